@@ -1,0 +1,58 @@
+Cicada-Ramp loop gain of the v-to-i loop and of the replica swing loop
+.include ../spice/cicada_ramp.spice
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vpre pre 0 0
+vpreb preb 0 {vdd}
+vref ref_src 0 0.3
+rref ref_src v_ref 10k
+cref v_ref 0 1p
+vsw sw_src 0 0.3
+rsw sw_src v_sw 10k
+vcm cm_src 0 0.9
+rcm cm_src v_cm 10k
+xbias vdd 0 en vbn vbp bias_gen
+
+* v-to-i loop, broken at the gate of m7; the sc resistor is its mean value and a second copy loads the amplifier
+xota vdd 0 en v_ref n gate_amp vbn vbp v_cm ota_p
+lbreak gate_amp gate 1T
+cbreak gate test 1T
+vtest test 0 dc 0 ac 1
+xsc vdd 0 en vbn v_ref 0 vdd 0 vdd gate n iref ca cb pre_x preb_x sc_network
+rsc n 0 {1/(1.6e-12*3.2e6)}
+xscl vdd 0 en vbn v_ref 0 vdd 0 vdd gate_amp n_l iref_l ca_l cb_l pre_l preb_l sc_network
+rscl n_l 0 {1/(1.6e-12*3.2e6)}
+xml iref_l iref_l vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=2 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
+xcore vdd 0 en pre preb vbn v_sw vg sb sc ca cb iref 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd 0 vdd x y a b ramp_core
+
+* replica loop, broken at v_g, with the mirror fed its mean current
+xamp2 vdd 0 en sb2 sc2 vg_amp vbn vbp v_cm ota_n
+lbreak2 vg_amp vg2 1T
+cbreak2 vg2 test2 1T
+vtest2 test2 0 dc 0 ac 1
+iref2 iref2 0 1.536u
+xcore2 vdd 0 en pre preb vbn v_sw vg2 sb2 sc2 ca2 cb2 iref2 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd 0 vdd x2 y2 a2 b2 ramp_core
+
+.control
+save all
+op
+ac dec 40 10 100meg
+let loop = -v(gate_amp)/v(gate)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+meas ac vi_ugf_hz when loop_db=0 fall=1
+meas ac vi_ph find loop_ph at=vi_ugf_hz
+let vi_pm_deg = 180 + vi_ph
+echo "vi_pm_deg = $&vi_pm_deg"
+let vi_ugf_khz = vi_ugf_hz/1e3
+echo "vi_ugf_khz = $&vi_ugf_khz"
+let loop2 = -v(vg_amp)/v(vg2)
+let loop2_db = db(loop2)
+let loop2_ph = 180/pi*cph(loop2)
+meas ac rep_ugf_hz when loop2_db=0 fall=1
+meas ac rep_ph find loop2_ph at=rep_ugf_hz
+let replica_pm_deg = 180 + rep_ph
+echo "replica_pm_deg = $&replica_pm_deg"
+.endc
+.end
