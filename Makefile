@@ -5,7 +5,7 @@ CELLS := bias_gen clock_gen code_logic ota_p ota_n sc_network ramp_core comparat
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/cicada_ramp.toml
 
-.PHONY: all netlist main test ci signoff clean
+.PHONY: all setup netlist main test signoff clean
 
 all: netlist
 
@@ -18,12 +18,16 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 	@sed -i '/^\*\* sch_path:/d' $@
 
-main: netlist
-	mkdir -p build/main
-	cd build/main && ngspice -b ../../benches/main.sp > main.log 2>&1 || { tail -20 main.log; exit 1; }
-	$(PYTHON) benches/measure.py main build/main/wave.txt --plot build/main/cicada_ramp_tt.png
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
-test: netlist
+# the whole ramp generator at typical and code 32, through the function bench
+main: setup netlist
+	signoff sim $(CONFIG) function --corner tt
+	$(PYTHON) benches/measure.py function build/signoff/cicada_ramp.sim.function/spec/function/tt --plot build/cicada_ramp_tt.png
+	@echo "plot: build/cicada_ramp_tt.png"
+
+test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist

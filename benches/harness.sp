@@ -1,34 +1,27 @@
-.param vdd=1.8 code=32 duty=0.5 fref=3.2e6 ten=0.2u ripple=0 rphase=0 tstop=24u
-.param bit0='floor(code/1)-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
-.param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)-2*floor(code/16)'
-.param bit4='floor(code/16)-2*floor(code/32)' bit5='floor(code/32)-2*floor(code/64)'
-.param bit6='floor(code/64)-2*floor(code/128)'
+.param vdd=1.8 duty=0.5 fref=3.2e6 ten=0.2u
 
-* supply, with an optional 20 MHz trapezoid held inside the range
-vsupply vdd_src 0 dc {vdd} pulse({vdd-ripple/2} {vdd+ripple/2} {rphase} 1n 1n 24n 50n)
+* supply source resistance and the load supply, kept apart so that power counts the ramp generator alone
 rsupply vdd_src vdd 0.5
 vload vload 0 {vdd}
 
-* references and clock through their source impedances
-ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
-ren en_src en 1k
-vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n {duty/fref-1n} {1/fref})
-rclk clk_src clk_ref 100
+* references through their source impedances
 vref ref_src 0 0.3
 rref ref_src v_ref 10k
 vsw sw_src 0 0.3
 rsw sw_src v_sw 10k
 vcm cm_src 0 0.9
 rcm cm_src v_cm 10k
+ren en_src en 1k
+rclk clk_src clk_ref 100
 
-* control word
-vc0 c0_src 0 {vdd*bit0}
-vc1 c1_src 0 {vdd*bit1}
-vc2 c2_src 0 {vdd*bit2}
-vc3 c3_src 0 {vdd*bit3}
-vc4 c4_src 0 {vdd*bit4}
-vc5 c5_src 0 {vdd*bit5}
-vc6 c6_src 0 {vdd*bit6}
+* control word, from the code on node codev, each bit through 1 kOhm
+bc0 c0_src 0 v={vdd}*(floor(v(codev)/1+0.01)-2*floor(v(codev)/2+0.01))
+bc1 c1_src 0 v={vdd}*(floor(v(codev)/2+0.01)-2*floor(v(codev)/4+0.01))
+bc2 c2_src 0 v={vdd}*(floor(v(codev)/4+0.01)-2*floor(v(codev)/8+0.01))
+bc3 c3_src 0 v={vdd}*(floor(v(codev)/8+0.01)-2*floor(v(codev)/16+0.01))
+bc4 c4_src 0 v={vdd}*(floor(v(codev)/16+0.01)-2*floor(v(codev)/32+0.01))
+bc5 c5_src 0 v={vdd}*(floor(v(codev)/32+0.01)-2*floor(v(codev)/64+0.01))
+bc6 c6_src 0 v={vdd}*(floor(v(codev)/64+0.01)-2*floor(v(codev)/128+0.01))
 rc0 c0_src code0 1k
 rc1 c1_src code1 1k
 rc2 c2_src code2 1k
@@ -36,6 +29,7 @@ rc3 c3_src code3 1k
 rc4 c4_src code4 1k
 rc5 c5_src code5 1k
 rc6 c6_src code6 1k
+rcodev codev 0 1meg
 
 xdut vdd 0 en clk_ref code0 code1 code2 code3 code4 code5 code6 v_ref v_sw v_cm tri_p tri_n sq cicada_ramp
 

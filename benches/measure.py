@@ -5,8 +5,11 @@ import sys
 
 import numpy as np
 
-
 SETTLE = 12e-6
+WINDOW = 12e-6
+SWING = 0.3
+ENABLE = 0.2e-6
+TRIANGLE = ["tri_p", "tri_n", "sq"]
 
 
 class MeasureError(Exception):
@@ -37,25 +40,27 @@ def crossings(time, value, level=0.0, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def cycles(time, diff, start):
-    """Rising zero crossings of the differential triangle from start on, as (begin, end) pairs."""
-    edges = crossings(time, diff)
-    edges = edges[edges >= start]
-    return list(zip(edges[:-1], edges[1:]))
+def differential(waves):
+    return waves["tri_p"] - waves["tri_n"]
+
+
+def period_edges(time, waves, start, stop=np.inf):
+    """Rising zero crossings of TRI_P - TRI_N from start to stop."""
+    edges = crossings(time, differential(waves))
+    return edges[(edges >= start) & (edges <= stop)]
 
 
 def good_cycles(time, waves, start, window, swing, vdd):
-    diff = waves["tri_p"] - waves["tri_n"]
+    """Full cycles in the window that opens at the first rising crossing after start."""
+    diff = differential(waves)
     sq_rise = crossings(time, waves["sq"], vdd / 2)
     sq_fall = crossings(time, waves["sq"], vdd / 2, rising=False)
-    edges = crossings(time, diff)
-    edges = edges[edges >= start]
+    edges = period_edges(time, waves, start)
     if edges.size == 0:
         return 0
-    stop = edges[0] + window
     count = 0
     for begin, end in zip(edges[:-1], edges[1:]):
-        if end > stop:
+        if end > edges[0] + window:
             break
         inside = (time >= begin) & (time <= end)
         peak = np.ptp(diff[inside]) if inside.any() else 0.0
@@ -64,20 +69,19 @@ def good_cycles(time, waves, start, window, swing, vdd):
     return count
 
 
-def periods(time, diff, start, count):
-    edges = crossings(time, diff)
-    edges = edges[edges >= start]
+def periods(time, waves, start, count, stop=np.inf):
+    edges = period_edges(time, waves, start, stop)
     if edges.size < count + 1:
-        raise MeasureError(f"only {max(edges.size - 1, 0)} full periods after {start * 1e6:.2f} us, {count} needed")
+        raise MeasureError(f"only {max(edges.size - 1, 0)} full periods from {start * 1e6:.2f} us, {count} needed")
     return np.diff(edges[: count + 1])
 
 
-def frequency(time, diff, start, count=10):
-    return 1.0 / periods(time, diff, start, count).mean()
+def frequency(time, waves, start, count=10, stop=np.inf):
+    return 1.0 / periods(time, waves, start, count, stop).mean()
 
 
 def worst_deviation(test, reference):
-    """Largest |period - reference mean| over the reference mean, in percent."""
+    """Largest |period - mean of the reference periods| over that mean, in percent."""
     test = np.asarray(test, dtype=float)
     reference = np.asarray(reference, dtype=float)
     if test.size == 0 or reference.size == 0:
@@ -86,34 +90,49 @@ def worst_deviation(test, reference):
     return 100.0 * np.max(np.abs(test - mean)) / mean
 
 
-def slope_nonlinearity(time, diff, start, count, swing):
-    """Largest deviation of each ramp from its own line fit over the central 90%, in percent of the swing."""
-    worst = 0.0
-    ramps = 0
-    tops = crossings(time, np.gradient(diff, time), 0.0, rising=False)
-    bottoms = crossings(time, np.gradient(diff, time), 0.0, rising=True)
-    turns = np.sort(np.concatenate([tops, bottoms]))
-    turns = turns[turns >= start]
-    for begin, end in zip(turns[:-1], turns[1:]):
-        inside = (time >= begin) & (time <= end)
+def ramps(time, waves, start, vdd):
+    """Half periods between successive SQ edges from start on."""
+    edges = np.sort(np.concatenate([crossings(time, waves["sq"], vdd / 2), crossings(time, waves["sq"], vdd / 2, rising=False)]))
+    edges = edges[edges >= start]
+    return list(zip(edges[:-1], edges[1:]))
+
+
+def slope_nonlinearity(time, waves, start, count, vdd, guard=20e-9):
+    """Largest deviation of a ramp from its own line over the central 90% of its time, in percent of its swing.
+
+    A ramp runs from the turning point near one SQ edge to the turning point near the next, so
+    the comparator's delay neither cuts a ramp short nor adds the turn to it.
+    """
+    diff = differential(waves)
+    worst, done = 0.0, 0
+    for begin, end in ramps(time, waves, start, vdd):
+        middle = begin + (end - begin) / 2
+        first = (time >= begin - guard) & (time <= middle)
+        second = (time >= middle) & (time <= end + guard)
+        if first.sum() < 4 or second.sum() < 4:
+            continue
+        rising = waves["sq"][(time >= begin) & (time <= end)].mean() > vdd / 2
+        pick = np.argmin if rising else np.argmax
+        other = np.argmax if rising else np.argmin
+        low_time = time[first][pick(diff[first])]
+        high_time = time[second][other(diff[second])]
+        inside = (time >= low_time) & (time <= high_time)
         if inside.sum() < 8:
             continue
-        low, high = diff[inside].min(), diff[inside].max()
-        if high - low < 0.5 * swing:
-            continue
-        margin = 0.05 * (high - low)
-        central = inside & (diff >= low + margin) & (diff <= high - margin)
+        low, high = np.min(diff[inside]), np.max(diff[inside])
+        margin = 0.05 * (high_time - low_time)
+        central = (time >= low_time + margin) & (time <= high_time - margin)
         if central.sum() < 6:
             continue
         fit = np.polyfit(time[central], diff[central], 1)
+        if (fit[0] > 0) != rising:
+            raise MeasureError(f"the ramp from {begin * 1e6:.3f} us runs against SQ")
         residual = diff[central] - np.polyval(fit, time[central])
         worst = max(worst, 100.0 * np.max(np.abs(residual)) / (high - low))
-        ramps += 1
-        if ramps == count:
-            break
-    if ramps < count:
-        raise MeasureError(f"only {ramps} whole ramps after {start * 1e6:.2f} us, {count} needed")
-    return worst
+        done += 1
+        if done == count:
+            return worst
+    raise MeasureError(f"only {done} whole ramps from {start * 1e6:.2f} us, {count} needed")
 
 
 def code_spread(codes, frequencies):
@@ -124,26 +143,43 @@ def code_spread(codes, frequencies):
 
 
 def e_from_codes(low_code, low_freq, high_code, high_freq):
-    """E in f = F / (N + E), from two codes."""
+    """E in f = F / (N + E), from the frequencies at two codes."""
+    if low_freq <= high_freq:
+        raise MeasureError("the lower code must run faster")
     return (high_code * high_freq - low_code * low_freq) / (low_freq - high_freq)
 
 
 def first_settled_cycle(time, waves, enable, tolerance=0.05, settled=5):
-    """End of the first cycle whose period and amplitude lie within tolerance of the last cycles' mean."""
-    diff = waves["tri_p"] - waves["tri_n"]
-    edges = crossings(time, diff)
-    edges = edges[edges > enable]
+    """Time from enable to the end of the first cycle from which every period and amplitude stays within tolerance of the last cycles."""
+    diff = differential(waves)
+    edges = period_edges(time, waves, enable)
     if edges.size < settled + 2:
         raise MeasureError("too few cycles after enable to judge start-up")
     spans = np.diff(edges)
     amplitudes = np.array([np.ptp(diff[(time >= a) & (time <= b)]) for a, b in zip(edges[:-1], edges[1:])])
-    final_period = spans[-settled:].mean()
-    final_amplitude = amplitudes[-settled:].mean()
-    good = (np.abs(spans / final_period - 1) <= tolerance) & (np.abs(amplitudes / final_amplitude - 1) <= tolerance)
+    good = (np.abs(spans / spans[-settled:].mean() - 1) <= tolerance) & (np.abs(amplitudes / amplitudes[-settled:].mean() - 1) <= tolerance)
     for index in range(len(good)):
         if good[index:].all():
             return edges[index + 1] - enable
     raise MeasureError("no cycle settles")
+
+
+def mean_power(time, current, vdd, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError("no samples in the power window")
+    return vdd * abs(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def segment_frequencies(time, waves, segments, skip=2, count=4):
+    """Mean frequency in each (begin, end) segment, after skipping the first periods of the segment."""
+    result = []
+    for begin, end in segments:
+        edges = period_edges(time, waves, begin, end)
+        if edges.size < skip + count + 1:
+            raise MeasureError(f"only {max(edges.size - 1, 0)} periods between {begin * 1e6:.2f} and {end * 1e6:.2f} us")
+        result.append(1.0 / np.diff(edges[skip: skip + count + 1]).mean())
+    return result
 
 
 def figure(name, value):
@@ -152,51 +188,210 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def run_dir(args):
-    return args.folder or os.environ.get("SIGNOFF_DIR", ".")
+def wave(folder, name="wave.txt", names=TRIANGLE):
+    return read_wave(os.path.join(folder, name), names)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="figures of the cicada-ramp benches")
-    parser.add_argument("bench")
-    parser.add_argument("folder", nargs="?")
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
-    parser.add_argument("--plot")
-    args = parser.parse_args(argv)
-    folder = run_dir(args)
-    wave_names = ["tri_p", "tri_n", "sq"]
-    try:
-        if args.bench in ("function", "main"):
-            time, waves = read_wave(os.path.join(folder, "wave.txt"), wave_names)
-            diff = waves["tri_p"] - waves["tri_n"]
-            figure("good_cycles", good_cycles(time, waves, SETTLE, 12e-6, 0.3, args.vdd))
-            figure("f_mhz", frequency(time, diff, SETTLE) / 1e6)
-            if args.plot:
-                plot(time, waves, args.plot)
-        else:
-            raise MeasureError(f"unknown bench {args.bench}")
-    except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        return 1
-    return 0
+def bench_function(folder, vdd):
+    time, waves = wave(folder)
+    figure("good_cycles", good_cycles(time, waves, SETTLE, WINDOW, SWING, vdd))
+    figure("f_mhz", frequency(time, waves, SETTLE) / 1e6)
+    return time, waves
+
+
+def bench_freq(folder, vdd):
+    time, waves = wave(folder, names=TRIANGLE + ["i_vdd"])
+    figure("f_mhz", frequency(time, waves, SETTLE) / 1e6)
+
+
+def bench_linearity(folder, vdd):
+    time, waves = wave(folder, names=TRIANGLE + ["i_vdd"])
+    figure("nonlin_pct", slope_nonlinearity(time, waves, SETTLE, 10, vdd))
+
+
+def bench_power(folder, vdd):
+    time, waves = wave(folder, names=TRIANGLE + ["i_vdd"])
+    edges = period_edges(time, waves, SETTLE)
+    if edges.size < 6:
+        raise MeasureError("fewer than 5 periods for the power window")
+    figure("total_mw", 1e3 * mean_power(time, waves["i_vdd"], vdd, edges[0], edges[5]))
+
+
+def bench_supply(folder, vdd):
+    low = frequency(*wave(folder, "wave_low.txt"), SETTLE)
+    high = frequency(*wave(folder, "wave_high.txt"), SETTLE)
+    figure("f_low_mhz", low / 1e6)
+    figure("f_high_mhz", high / 1e6)
+    figure("df_pct", 100.0 * abs(high - low) / low)
+
+
+def bench_startup(folder, vdd):
+    time, waves = wave(folder)
+    figure("first_cycle_us", 1e6 * first_settled_cycle(time, waves, ENABLE))
+
+
+def bench_ripple(folder, vdd):
+    time, waves = wave(folder)
+    clean = periods(time, waves, SETTLE, 15, 22e-6)
+    rippled = []
+    for phase in range(4):
+        edges = period_edges(time, waves, 22e-6 + 5e-6 * phase, 27e-6 + 5e-6 * phase)
+        if edges.size < 5:
+            raise MeasureError(f"only {max(edges.size - 1, 0)} periods at ripple phase {phase}")
+        rippled.extend(np.diff(edges))
+    figure("clean_period_ns", 1e9 * clean.mean())
+    figure("period_dev_pct", worst_deviation(rippled, clean))
+
+
+CODES = [16, 17, 18, 20, 24, 31, 32, 33, 48, 63, 64]
+CODE_SEGMENTS = [(12.0, 14.0), (14.0, 16.0), (16.0, 18.0), (18.0, 20.188), (20.188, 22.812), (22.812, 26.203),
+                 (26.203, 29.703), (29.703, 33.312), (33.312, 38.562), (38.562, 45.453), (45.453, 52.453)]
+ODD_CODES = [16, 0, 1, 15, 65, 127]
+ODD_SEGMENTS = [(12.0, 13.5), (13.5, 15.0), (15.0, 16.5), (16.5, 18.0), (18.0, 23.078), (23.078, 33.0)]
+
+
+def microseconds(segments):
+    return [(1e-6 * begin, 1e-6 * end) for begin, end in segments]
+
+
+def bench_codes(folder, vdd):
+    time, waves = wave(folder)
+    found = segment_frequencies(time, waves, microseconds(CODE_SEGMENTS))
+    for code, value in zip(CODES, found):
+        figure(f"f_code{code}_mhz", value / 1e6)
+    figure("fn_spread_pct", code_spread(CODES, found))
+
+
+def bench_e_factor(folder, vdd):
+    time, waves = wave(folder)
+    low, high = segment_frequencies(time, waves, microseconds([(12.0, 14.0), (14.0, 21.0)]))
+    figure("f_code16_mhz", low / 1e6)
+    figure("f_code64_mhz", high / 1e6)
+    figure("e_units", e_from_codes(16, low, 64, high))
+
+
+def bench_odd_codes(folder, vdd):
+    time, waves = wave(folder)
+    found = dict(zip(ODD_CODES, segment_frequencies(time, waves, microseconds(ODD_SEGMENTS), skip=1, count=3)))
+    for code, value in found.items():
+        figure(f"f_code{code}_mhz", value / 1e6)
+    figure("clamp_error_pct", max(100.0 * abs(found[code] / found[16] - 1) for code in (0, 1, 15)))
+
+
+def bench_duty(folder, vdd):
+    low = frequency(*wave(folder, "wave_40.txt"), SETTLE)
+    high = frequency(*wave(folder, "wave_60.txt"), SETTLE)
+    figure("f_duty40_mhz", low / 1e6)
+    figure("f_duty60_mhz", high / 1e6)
+    figure("duty_shift_pct", 100.0 * abs(high - low) / low)
+
+
+def bench_window(folder, vdd):
+    time, waves = wave(folder, names=TRIANGLE + ["a", "b"])
+    settled = time >= SETTLE
+    supply = 1.62
+    top = max(np.percentile(waves["tri_p"][settled], 99.5), np.percentile(waves["tri_n"][settled], 99.5))
+    bottom = min(np.percentile(waves["tri_p"][settled], 0.5), np.percentile(waves["tri_n"][settled], 0.5))
+    on_drop = []
+    for begin, end in ramps(time, waves, SETTLE, supply):
+        middle = (time >= begin + 0.2 * (end - begin)) & (time <= end - 0.2 * (end - begin))
+        if not middle.any():
+            continue
+        side = "tri_p" if waves["sq"][middle].mean() < supply / 2 else "tri_n"
+        drain = "a" if side == "tri_p" else "b"
+        on_drop.append(np.median(waves[side][middle] - waves[drain][middle]))
+    if len(on_drop) < 4:
+        raise MeasureError("fewer than 4 ramps for the node window")
+    diff = differential(waves)[settled]
+    figure("top_margin_v", supply - top)
+    figure("vsd_on_v", min(on_drop))
+    figure("bottom_v", bottom)
+    figure("swing_v", (np.percentile(diff, 99.5) - np.percentile(diff, 0.5)) / 2)
+
+
+MODE_EVENTS = {"code_step_us": (12e-6, 20e-6), "code_back_us": (20e-6, 24.3e-6), "en_toggle_us": (25.3e-6, 33e-6), "clk_restart_us": (38e-6, 48e-6)}
+
+
+def recovery(time, waves, event, stop, tolerance=0.05, settled=3):
+    """Time from the event to the end of the first cycle from which every period stays within tolerance of the last periods before stop."""
+    edges = period_edges(time, waves, event, stop)
+    if edges.size < settled + 2:
+        raise MeasureError(f"the ramp did not resume after the event at {event * 1e6:.2f} us")
+    spans = np.diff(edges)
+    good = np.abs(spans / spans[-settled:].mean() - 1) <= tolerance
+    for index in range(len(good)):
+        if good[index:].all():
+            return edges[index + 1] - event
+    raise MeasureError(f"no period settles after the event at {event * 1e6:.2f} us")
+
+
+def bench_modes(folder, vdd):
+    time, waves = wave(folder)
+    for name, (event, stop) in MODE_EVENTS.items():
+        figure(name, 1e6 * recovery(time, waves, event, stop))
+
+
+def bench_tempco(folder, vdd):
+    found = [frequency(*wave(folder, f"wave_{name}.txt"), SETTLE) for name in ("cold", "room", "hot")]
+    for name, value in zip(("cold", "room", "hot"), found):
+        figure(f"f_{name}_mhz", value / 1e6)
+    figure("tc_ppm", 1e6 * (max(found) - min(found)) / found[1] / 165.0)
+
+
+BENCHES = {
+    "function": bench_function,
+    "freq": bench_freq,
+    "linearity": bench_linearity,
+    "power": bench_power,
+    "supply": bench_supply,
+    "startup": bench_startup,
+    "ripple": bench_ripple,
+    "codes": bench_codes,
+    "e_factor": bench_e_factor,
+    "odd_codes": bench_odd_codes,
+    "duty": bench_duty,
+    "window": bench_window,
+    "modes": bench_modes,
+    "tempco": bench_tempco,
+}
 
 
 def plot(time, waves, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    shown = (time >= time[-1] - 3e-6)
+    shown = time >= time[-1] - 3e-6
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5))
     top.plot(time[shown] * 1e6, waves["tri_p"][shown], label="TRI_P")
     top.plot(time[shown] * 1e6, waves["tri_n"][shown], label="TRI_N")
+    top.plot(time[shown] * 1e6, differential(waves)[shown], label="TRI_P - TRI_N")
     top.set_ylabel("V")
-    top.legend(loc="upper right")
+    top.legend(loc="upper right", fontsize=8)
     bottom.plot(time[shown] * 1e6, waves["sq"][shown], color="k", label="SQ")
     bottom.set_ylabel("V")
     bottom.set_xlabel("time (us)")
-    bottom.legend(loc="upper right")
+    bottom.legend(loc="upper right", fontsize=8)
     fig.tight_layout()
     fig.savefig(path, dpi=90)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of the cicada-ramp benches")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    parser.add_argument("--plot")
+    args = parser.parse_args(argv)
+    try:
+        result = BENCHES[args.bench](args.folder, args.vdd)
+        if args.plot:
+            if args.bench != "function":
+                raise MeasureError("only the function bench is plotted")
+            plot(*result, args.plot)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,19 @@
+Cicada-Ramp frequency with CLK_REF at 40% and 60% duty
+.include ../spice/cicada_ramp.spice
+.include harness.sp
+vsupply vdd_src 0 {vdd}
+ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n {duty/fref-1n} {1/fref})
+vcode codev 0 32
+.control
+save v(tri_p) v(tri_n) v(sq)
+alterparam duty=0.4
+reset
+tran 5n 17.8u
+wrdata wave_40.txt v(tri_p) v(tri_n) v(sq)
+alterparam duty=0.6
+reset
+tran 5n 17.8u
+wrdata wave_60.txt v(tri_p) v(tri_n) v(sq)
+.endc
+.end

@@ -1,0 +1,11 @@
+.include ../spice/cicada_ramp.spice
+.include harness.sp
+vsupply vdd_src 0 {vdd}
+vcode codev 0 32
+ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n {duty/fref-1n} {1/fref})
+.control
+save v(tri_p) v(tri_n) v(sq) i(vsupply)
+tran 5n 17.8u
+wrdata wave.txt v(tri_p) v(tri_n) v(sq) i(vsupply)
+.endc

@@ -1,0 +1,153 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+VDD = 1.8
+
+
+def triangle(freq, amplitude, stop, step=1e-9, phase=0.0, bow=0.0):
+    """Differential triangle of the given peak amplitude, rising through zero at t = phase + k / freq, and its square."""
+    time = np.arange(0.0, stop, step)
+    cycle = ((time - phase) * freq) % 1.0
+    shape = np.where(cycle < 0.25, 4 * cycle, np.where(cycle < 0.75, 2 - 4 * cycle, 4 * cycle - 4))
+    shape = shape + bow * np.sin(2 * np.pi * 2 * cycle) ** 2 * np.sign(np.sin(2 * np.pi * cycle))
+    diff = amplitude * shape
+    rising = (cycle < 0.25) | (cycle >= 0.75)
+    waves = {"tri_p": 1.0 + diff / 2, "tri_n": 1.0 - diff / 2, "sq": np.where(rising, VDD, 0.0)}
+    return time, waves
+
+
+def write_wave(path, time, columns):
+    data = np.column_stack([item for column in columns for item in (time, column)])
+    np.savetxt(path, data)
+
+
+def test_crossings_rising_and_falling():
+    time = np.linspace(0, 1e-6, 10001)
+    value = np.sin(2 * np.pi * 2e6 * time)
+    rising = measure.crossings(time, value)
+    falling = measure.crossings(time, value, rising=False)
+    assert np.allclose(rising, [0.5e-6], atol=1e-10)
+    assert np.allclose(falling, [0.25e-6, 0.75e-6], atol=1e-10)
+
+
+def test_frequency_of_known_triangle():
+    time, waves = triangle(2.0e6, 0.3, 20e-6, phase=0.1e-6)
+    assert measure.frequency(time, waves, 12e-6) == pytest.approx(2.0e6, rel=1e-4)
+    time, waves = triangle(1.0e6, 0.3, 20e-6)
+    assert measure.frequency(time, waves, 5e-6) == pytest.approx(1.0e6, rel=1e-4)
+
+
+def test_period_edges_follow_tri_p_minus_tri_n():
+    time, waves = triangle(2.0e6, 0.3, 4e-6, phase=0.1e-6)
+    swapped = {"tri_p": waves["tri_n"], "tri_n": waves["tri_p"], "sq": waves["sq"]}
+    assert measure.period_edges(time, waves, 0)[0] == pytest.approx(0.1e-6, abs=1e-9)
+    assert measure.period_edges(time, swapped, 0)[0] == pytest.approx(0.35e-6, abs=1e-9)
+
+
+def test_too_few_periods_fail():
+    time, waves = triangle(2.0e6, 0.3, 14e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, waves, 12e-6)
+
+
+def test_good_cycles_counts_full_cycles():
+    time, waves = triangle(2.0e6, 0.3, 26e-6, phase=0.05e-6)
+    assert measure.good_cycles(time, waves, 12e-6, 12e-6, 0.3, VDD) == 24
+    time, waves = triangle(1.0e6, 0.3, 26e-6, phase=0.05e-6)
+    assert measure.good_cycles(time, waves, 12e-6, 12e-6, 0.3, VDD) == 12
+
+
+def test_good_cycles_rejects_small_triangle_and_dead_square():
+    time, waves = triangle(2.0e6, 0.2, 26e-6)
+    assert measure.good_cycles(time, waves, 12e-6, 12e-6, 0.3, VDD) == 0
+    time, waves = triangle(2.0e6, 0.3, 26e-6)
+    waves["sq"] = np.full_like(time, VDD)
+    assert measure.good_cycles(time, waves, 12e-6, 12e-6, 0.3, VDD) == 0
+
+
+def test_worst_deviation_both_orders():
+    reference = [500e-9, 500e-9, 500e-9]
+    assert measure.worst_deviation([495e-9, 510e-9], reference) == pytest.approx(2.0)
+    assert measure.worst_deviation([510e-9, 495e-9], reference) == pytest.approx(2.0)
+    assert measure.worst_deviation([520e-9], [480e-9, 520e-9]) == pytest.approx(4.0)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_deviation([], reference)
+
+
+def test_slope_nonlinearity_straight_and_bowed():
+    time, waves = triangle(2.0e6, 0.3, 20e-6, step=0.5e-9)
+    assert measure.slope_nonlinearity(time, waves, 12e-6, 10, VDD) < 0.05
+    time, waves = triangle(2.0e6, 0.3, 20e-6, step=0.5e-9, bow=0.02)
+    bowed = measure.slope_nonlinearity(time, waves, 12e-6, 10, VDD)
+    assert 0.3 < bowed < 1.5
+
+
+def test_code_spread_both_orders():
+    codes = [16, 32, 64]
+    assert measure.code_spread(codes, [4.0e6, 2.0e6, 1.0e6]) == pytest.approx(0.0)
+    spread = measure.code_spread(codes, [4.2e6, 2.0e6, 1.0e6])
+    assert spread == pytest.approx(100 * 3.2 / (67.2 + 64 + 64) * 3, rel=1e-6)
+    assert measure.code_spread(codes[::-1], [1.0e6, 2.0e6, 4.2e6]) == pytest.approx(spread)
+
+
+def test_e_from_codes_known_answer_and_sign():
+    for error in (0.5, -0.3):
+        low, high = 64e6 / (16 + error), 64e6 / (64 + error)
+        assert measure.e_from_codes(16, low, 64, high) == pytest.approx(error, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.e_from_codes(16, 1e6, 64, 4e6)
+
+
+def test_first_settled_cycle():
+    time, waves = triangle(2.0e6, 0.3, 20e-6, phase=0.0)
+    grow = np.clip(time / 6e-6, 0.2, 1.0)
+    waves = {name: (1.0 + (value - 1.0) * grow if name != "sq" else value) for name, value in waves.items()}
+    settled = measure.first_settled_cycle(time, waves, 0.2e-6)
+    assert 5.5e-6 < settled < 7e-6
+
+
+def test_mean_power():
+    time = np.linspace(0, 1e-6, 1001)
+    current = -100e-6 * np.ones_like(time)
+    assert measure.mean_power(time, current, 1.8, 0, 1e-6) == pytest.approx(180e-6)
+    assert measure.mean_power(time, 2 * current, 1.8, 0, 1e-6) == pytest.approx(360e-6)
+
+
+def test_segment_frequencies_and_recovery():
+    time, fast = triangle(4.0e6, 0.3, 20e-6)
+    slow = triangle(1.0e6, 0.3, 20e-6)[1]
+    waves = {name: np.where(time < 5e-6, fast[name], slow[name]) for name in fast}
+    found = measure.segment_frequencies(time, waves, [(0, 5e-6), (5e-6, 20e-6)], skip=1, count=3)
+    assert found[0] == pytest.approx(4.0e6, rel=1e-3)
+    assert found[1] == pytest.approx(1.0e6, rel=1e-3)
+    assert measure.recovery(time, waves, 5e-6, 20e-6) < 2.5e-6
+
+
+def test_read_wave_rejects_bad_input(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wave(str(tmp_path / "none.txt"), ["tri_p"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 0 2\n1e-9 x 1e-9 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wave(str(garbled), ["a", "b"])
+    short = tmp_path / "short.txt"
+    write_wave(short, np.arange(10) * 1e-9, [np.zeros(10)])
+    with pytest.raises(measure.MeasureError):
+        measure.read_wave(str(short), ["a", "b"])
+
+
+def test_main_reports_figures_and_fails_on_missing_wave(tmp_path, capsys):
+    time, waves = triangle(2.0e6, 0.3, 25.5e-6, step=2e-9)
+    write_wave(tmp_path / "wave.txt", time, [waves["tri_p"], waves["tri_n"], waves["sq"]])
+    assert measure.main(["function", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "good_cycles = 24" in printed
+    assert "f_mhz = 2" in printed
+    assert measure.main(["function", str(tmp_path / "missing")]) == 1
+    assert "no such waveform file" in capsys.readouterr().err
