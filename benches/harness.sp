@@ -15,13 +15,13 @@ ren en_src en 1k
 rclk clk_src clk_ref 100
 
 * control word, from the code on node codev, each bit through 1 kOhm
-bc0 c0_src 0 v={vdd}*(floor(v(codev)/1+0.01)-2*floor(v(codev)/2+0.01))
-bc1 c1_src 0 v={vdd}*(floor(v(codev)/2+0.01)-2*floor(v(codev)/4+0.01))
-bc2 c2_src 0 v={vdd}*(floor(v(codev)/4+0.01)-2*floor(v(codev)/8+0.01))
-bc3 c3_src 0 v={vdd}*(floor(v(codev)/8+0.01)-2*floor(v(codev)/16+0.01))
-bc4 c4_src 0 v={vdd}*(floor(v(codev)/16+0.01)-2*floor(v(codev)/32+0.01))
-bc5 c5_src 0 v={vdd}*(floor(v(codev)/32+0.01)-2*floor(v(codev)/64+0.01))
-bc6 c6_src 0 v={vdd}*(floor(v(codev)/64+0.01)-2*floor(v(codev)/128+0.01))
+bc0 c0_src 0 v={vdd}*(floor((v(codev)+0.5)/1)-2*floor((v(codev)+0.5)/2))
+bc1 c1_src 0 v={vdd}*(floor((v(codev)+0.5)/2)-2*floor((v(codev)+0.5)/4))
+bc2 c2_src 0 v={vdd}*(floor((v(codev)+0.5)/4)-2*floor((v(codev)+0.5)/8))
+bc3 c3_src 0 v={vdd}*(floor((v(codev)+0.5)/8)-2*floor((v(codev)+0.5)/16))
+bc4 c4_src 0 v={vdd}*(floor((v(codev)+0.5)/16)-2*floor((v(codev)+0.5)/32))
+bc5 c5_src 0 v={vdd}*(floor((v(codev)+0.5)/32)-2*floor((v(codev)+0.5)/64))
+bc6 c6_src 0 v={vdd}*(floor((v(codev)+0.5)/64)-2*floor((v(codev)+0.5)/128))
 rc0 c0_src code0 1k
 rc1 c1_src code1 1k
 rc2 c2_src code2 1k

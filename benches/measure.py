@@ -247,7 +247,7 @@ CODES = [16, 17, 18, 20, 24, 31, 32, 33, 48, 63, 64]
 CODE_SEGMENTS = [(12.0, 14.0), (14.0, 16.0), (16.0, 18.0), (18.0, 20.188), (20.188, 22.812), (22.812, 26.203),
                  (26.203, 29.703), (29.703, 33.312), (33.312, 38.562), (38.562, 45.453), (45.453, 52.453)]
 ODD_CODES = [16, 0, 1, 15, 65, 127]
-ODD_SEGMENTS = [(12.0, 13.5), (13.5, 15.0), (15.0, 16.5), (16.5, 18.0), (18.0, 23.078), (23.078, 33.0)]
+ODD_SEGMENTS = [(12.0, 14.0), (14.0, 16.0), (16.0, 18.0), (18.0, 20.0), (20.0, 26.0), (26.0, 38.0)]
 
 
 def microseconds(segments):
@@ -264,7 +264,7 @@ def bench_codes(folder, vdd):
 
 def bench_e_factor(folder, vdd):
     time, waves = wave(folder)
-    low, high = segment_frequencies(time, waves, microseconds([(12.0, 14.0), (14.0, 21.0)]))
+    low, high = segment_frequencies(time, waves, microseconds([(12.0, 15.0), (15.0, 23.0)]))
     figure("f_code16_mhz", low / 1e6)
     figure("f_code64_mhz", high / 1e6)
     figure("e_units", e_from_codes(16, low, 64, high))
