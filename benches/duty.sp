@@ -9,11 +9,11 @@ vcode codev 0 32
 save v(tri_p) v(tri_n) v(sq)
 alterparam duty=0.4
 reset
-tran 5n 19.5u
-wrdata wave_40.txt v(tri_p) v(tri_n) v(sq)
+tran 5n 23.5u
+wrdata wave_duty40.txt v(tri_p) v(tri_n) v(sq)
 alterparam duty=0.6
 reset
-tran 5n 19.5u
-wrdata wave_60.txt v(tri_p) v(tri_n) v(sq)
+tran 5n 23.5u
+wrdata wave_duty60.txt v(tri_p) v(tri_n) v(sq)
 .endc
 .end

@@ -4,10 +4,10 @@ Cicada-Ramp fixed error E from codes 16 and 64
 vsupply vdd_src 0 {vdd}
 ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n {duty/fref-1n} {1/fref})
-vcode codev 0 pwl(0 16 15u 16 15.001u 64)
+vcode codev 0 pwl(0 16 19u 16 19.001u 64)
 .control
 save v(tri_p) v(tri_n) v(sq)
-tran 5n 23u
+tran 5n 29u
 wrdata wave.txt v(tri_p) v(tri_n) v(sq)
 .endc
 .end

@@ -7,7 +7,7 @@ ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n {duty/fref-1n} {1/fref})
 .control
 save v(tri_p) v(tri_n) v(sq)
-tran 5n 25.5u
+tran 5n 29.5u
 wrdata wave.txt v(tri_p) v(tri_n) v(sq)
 .endc
 .end

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-SETTLE = 12e-6
+SETTLE = 16e-6
 WINDOW = 12e-6
 SWING = 0.3
 ENABLE = 0.2e-6
@@ -172,13 +172,18 @@ def mean_power(time, current, vdd, start, stop):
 
 
 def segment_frequencies(time, waves, segments, skip=2, count=4):
-    """Mean frequency in each (begin, end) segment, after skipping the first periods of the segment."""
+    """Mean frequency in each (begin, end) segment, after skipping the first periods of the segment.
+
+    A segment may carry its own skip and count as (begin, end, skip, count).
+    """
     result = []
-    for begin, end in segments:
+    for segment in segments:
+        begin, end = segment[:2]
+        first, many = segment[2:] if len(segment) == 4 else (skip, count)
         edges = period_edges(time, waves, begin, end)
-        if edges.size < skip + count + 1:
+        if edges.size < first + many + 1:
             raise MeasureError(f"only {max(edges.size - 1, 0)} periods between {begin * 1e6:.2f} and {end * 1e6:.2f} us")
-        result.append(1.0 / np.diff(edges[skip: skip + count + 1]).mean())
+        result.append(1.0 / np.diff(edges[first: first + many + 1]).mean())
     return result
 
 
@@ -217,12 +222,16 @@ def bench_power(folder, vdd):
     figure("total_mw", 1e3 * mean_power(time, waves["i_vdd"], vdd, edges[0], edges[5]))
 
 
+def frequency_change(folder, first, second, change):
+    """Frequencies of two runs of one deck, and their difference over the first, in percent."""
+    found = [frequency(*wave(folder, f"wave_{name}.txt"), SETTLE) for name in (first, second)]
+    for name, value in zip((first, second), found):
+        figure(f"f_{name}_mhz", value / 1e6)
+    figure(change, 100.0 * abs(found[1] - found[0]) / found[0])
+
+
 def bench_supply(folder, vdd):
-    low = frequency(*wave(folder, "wave_low.txt"), SETTLE)
-    high = frequency(*wave(folder, "wave_high.txt"), SETTLE)
-    figure("f_low_mhz", low / 1e6)
-    figure("f_high_mhz", high / 1e6)
-    figure("df_pct", 100.0 * abs(high - low) / low)
+    frequency_change(folder, "low", "high", "df_pct")
 
 
 def bench_startup(folder, vdd):
@@ -232,10 +241,10 @@ def bench_startup(folder, vdd):
 
 def bench_ripple(folder, vdd):
     time, waves = wave(folder)
-    clean = periods(time, waves, SETTLE, 15, 22e-6)
+    clean = periods(time, waves, SETTLE, 10, 26e-6)
     rippled = []
     for phase in range(4):
-        edges = period_edges(time, waves, 22e-6 + 5e-6 * phase, 27e-6 + 5e-6 * phase)
+        edges = period_edges(time, waves, 26e-6 + 5e-6 * phase, 31e-6 + 5e-6 * phase)
         if edges.size < 5:
             raise MeasureError(f"only {max(edges.size - 1, 0)} periods at ripple phase {phase}")
         rippled.extend(np.diff(edges))
@@ -244,14 +253,14 @@ def bench_ripple(folder, vdd):
 
 
 CODES = [16, 17, 18, 20, 24, 31, 32, 33, 48, 63, 64]
-CODE_SEGMENTS = [(12.0, 14.0), (14.0, 16.0), (16.0, 18.0), (18.0, 20.188), (20.188, 22.812), (22.812, 26.203),
-                 (26.203, 29.703), (29.703, 33.312), (33.312, 38.562), (38.562, 45.453), (45.453, 52.453)]
+CODE_SEGMENTS = [(16.0, 18.0), (18.0, 20.0), (20.0, 22.0), (22.0, 24.188), (24.188, 26.812), (26.812, 30.203),
+                 (30.203, 33.703), (33.703, 37.312), (37.312, 42.562), (42.562, 49.453), (49.453, 56.453)]
 ODD_CODES = [16, 0, 1, 15, 65, 127]
-ODD_SEGMENTS = [(12.0, 14.0), (14.0, 16.0), (16.0, 18.0), (18.0, 20.0), (20.0, 26.0), (26.0, 38.0)]
+ODD_SEGMENTS = [(16.0, 19.0, 2, 8), (19.0, 22.0, 2, 8), (22.0, 25.0, 2, 8), (25.0, 28.0, 2, 8), (28.0, 36.0, 1, 5), (36.0, 52.0, 1, 5)]
 
 
 def microseconds(segments):
-    return [(1e-6 * begin, 1e-6 * end) for begin, end in segments]
+    return [(1e-6 * segment[0], 1e-6 * segment[1], *segment[2:]) for segment in segments]
 
 
 def bench_codes(folder, vdd):
@@ -264,7 +273,7 @@ def bench_codes(folder, vdd):
 
 def bench_e_factor(folder, vdd):
     time, waves = wave(folder)
-    low, high = segment_frequencies(time, waves, microseconds([(12.0, 15.0), (15.0, 23.0)]))
+    low, high = segment_frequencies(time, waves, microseconds([(16.0, 19.0), (19.0, 29.0)]))
     figure("f_code16_mhz", low / 1e6)
     figure("f_code64_mhz", high / 1e6)
     figure("e_units", e_from_codes(16, low, 64, high))
@@ -272,18 +281,14 @@ def bench_e_factor(folder, vdd):
 
 def bench_odd_codes(folder, vdd):
     time, waves = wave(folder)
-    found = dict(zip(ODD_CODES, segment_frequencies(time, waves, microseconds(ODD_SEGMENTS), skip=1, count=3)))
+    found = dict(zip(ODD_CODES, segment_frequencies(time, waves, microseconds(ODD_SEGMENTS))))
     for code, value in found.items():
         figure(f"f_code{code}_mhz", value / 1e6)
     figure("clamp_error_pct", max(100.0 * abs(found[code] / found[16] - 1) for code in (0, 1, 15)))
 
 
 def bench_duty(folder, vdd):
-    low = frequency(*wave(folder, "wave_40.txt"), SETTLE)
-    high = frequency(*wave(folder, "wave_60.txt"), SETTLE)
-    figure("f_duty40_mhz", low / 1e6)
-    figure("f_duty60_mhz", high / 1e6)
-    figure("duty_shift_pct", 100.0 * abs(high - low) / low)
+    frequency_change(folder, "duty40", "duty60", "duty_shift_pct")
 
 
 def bench_window(folder, vdd):
@@ -309,7 +314,7 @@ def bench_window(folder, vdd):
     figure("swing_v", (np.percentile(diff, 99.5) - np.percentile(diff, 0.5)) / 2)
 
 
-MODE_EVENTS = {"code_step_us": (12e-6, 20e-6), "code_back_us": (20e-6, 24.3e-6), "en_toggle_us": (25.3e-6, 33e-6), "clk_restart_us": (38e-6, 48e-6)}
+MODE_EVENTS = {"code_step_us": (16e-6, 24e-6), "code_back_us": (24e-6, 28.3e-6), "en_toggle_us": (29.3e-6, 37e-6), "clk_restart_us": (42e-6, 52e-6)}
 
 
 def recovery(time, waves, event, stop, tolerance=0.05, settled=3):
@@ -338,6 +343,38 @@ def bench_tempco(folder, vdd):
     figure("tc_ppm", 1e6 * (max(found) - min(found)) / found[1] / 165.0)
 
 
+def phase_margin(frequency, gain_db, phase_deg):
+    """Unity-gain frequency and phase margin of a loop gain, at its first falling 0 dB crossing."""
+    frequency, gain_db, phase_deg = (np.asarray(value, dtype=float) for value in (frequency, gain_db, phase_deg))
+    if gain_db[0] <= 0:
+        raise MeasureError("the loop gain is below 0 dB at the lowest frequency")
+    falls = np.nonzero((gain_db[:-1] > 0) & (gain_db[1:] <= 0))[0]
+    if falls.size == 0:
+        raise MeasureError("the loop gain never falls through 0 dB")
+    index = falls[0]
+    share = gain_db[index] / (gain_db[index] - gain_db[index + 1])
+    unity = np.exp(np.log(frequency[index]) + share * (np.log(frequency[index + 1]) - np.log(frequency[index])))
+    phase = phase_deg[index] + share * (phase_deg[index + 1] - phase_deg[index])
+    return unity, 180.0 + phase
+
+
+def bench_stability(folder, vdd):
+    frequency, loops = read_wave(os.path.join(folder, "loops.txt"), ["vi_db", "vi_ph", "replica_db", "replica_ph"])
+    failed = []
+    for name in ("vi", "replica"):
+        try:
+            unity, margin = phase_margin(frequency, loops[f"{name}_db"], loops[f"{name}_ph"])
+        except MeasureError as error:
+            failed.append(f"{name} loop: {error}")
+            continue
+        figure(f"{name}_ugf_khz", unity / 1e3)
+        figure(f"{name}_pm_deg", margin)
+    if len(failed) == 2:
+        raise MeasureError("; ".join(failed))
+    for message in failed:
+        print(f"measure: {message}", file=sys.stderr)
+
+
 BENCHES = {
     "function": bench_function,
     "freq": bench_freq,
@@ -353,6 +390,7 @@ BENCHES = {
     "window": bench_window,
     "modes": bench_modes,
     "tempco": bench_tempco,
+    "stability": bench_stability,
 }
 
 

@@ -4,10 +4,10 @@ Cicada-Ramp codes outside the specified range
 vsupply vdd_src 0 {vdd}
 ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n {duty/fref-1n} {1/fref})
-vcode codev 0 pwl(0 16 14u 16 14.001u 0 16u 0 16.001u 1 18u 1 18.001u 15 20u 15 20.001u 65 26u 65 26.001u 127)
+vcode codev 0 pwl(0 16 19u 16 19.001u 0 22u 0 22.001u 1 25u 1 25.001u 15 28u 15 28.001u 65 36u 65 36.001u 127)
 .control
 save v(tri_p) v(tri_n) v(sq)
-tran 5n 38u
+tran 5n 52u
 wrdata wave.txt v(tri_p) v(tri_n) v(sq)
 .endc
 .end

@@ -38,21 +38,12 @@ xcore2 vdd 0 en pre preb vbn v_sw vg2 sb2 sc2 0 0 iref2 0 0 0 0 0 vdd 0 vdd vdd 
 save all
 op
 ac dec 40 10 100meg
-let loop = -v(gate_amp)/v(gate)
-let loop_db = db(loop)
-let loop_ph = 180/pi*cph(loop)
-meas ac vi_ugf_hz when loop_db=0 fall=1
-meas ac vi_ph find loop_ph at=vi_ugf_hz
-let vi_pm_deg = 180 + vi_ph
-echo "vi_pm_deg = $&vi_pm_deg"
-let vi_ugf_khz = vi_ugf_hz/1e3
-echo "vi_ugf_khz = $&vi_ugf_khz"
-let loop2 = -v(vg_amp)/v(vg2)
-let loop2_db = db(loop2)
-let loop2_ph = 180/pi*cph(loop2)
-meas ac rep_ugf_hz when loop2_db=0 fall=1
-meas ac rep_ph find loop2_ph at=rep_ugf_hz
-let replica_pm_deg = 180 + rep_ph
-echo "replica_pm_deg = $&replica_pm_deg"
+let vi_loop = -v(gate_amp)/v(gate)
+let replica_loop = -v(vg_amp)/v(vg2)
+let vi_db = db(vi_loop)
+let vi_ph = 180/pi*cph(vi_loop)
+let replica_db = db(replica_loop)
+let replica_ph = 180/pi*cph(replica_loop)
+wrdata loops.txt vi_db vi_ph replica_db replica_ph
 .endc
 .end

@@ -9,11 +9,11 @@ vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n {duty/fref-1n} {1/fref})
 save v(tri_p) v(tri_n) v(sq)
 alterparam vdd=1.62
 reset
-tran 5n 19.5u
+tran 5n 23.5u
 wrdata wave_low.txt v(tri_p) v(tri_n) v(sq)
 alterparam vdd=1.98
 reset
-tran 5n 19.5u
+tran 5n 23.5u
 wrdata wave_high.txt v(tri_p) v(tri_n) v(sq)
 .endc
 .end

@@ -8,13 +8,13 @@ vcode codev 0 32
 .control
 save v(tri_p) v(tri_n) v(sq)
 option temp=-40
-tran 5n 19.5u
+tran 5n 23.5u
 wrdata wave_cold.txt v(tri_p) v(tri_n) v(sq)
 option temp=27
-tran 5n 19.5u
+tran 5n 23.5u
 wrdata wave_room.txt v(tri_p) v(tri_n) v(sq)
 option temp=125
-tran 5n 19.5u
+tran 5n 23.5u
 wrdata wave_hot.txt v(tri_p) v(tri_n) v(sq)
 .endc
 .end

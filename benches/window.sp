@@ -9,7 +9,7 @@ vcode codev 0 32
 save v(tri_p) v(tri_n) v(sq) v(xdut.a) v(xdut.b)
 alterparam vdd=1.62
 reset
-tran 5n 19.5u
+tran 5n 23.5u
 wrdata wave.txt v(tri_p) v(tri_n) v(sq) v(xdut.a) v(xdut.b)
 .endc
 .end

@@ -94,30 +94,30 @@ C {lab_pin.sym} 20 1470 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 1440 0 0 {name=l38 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 20 1440 0 1 {name=l39 sig_type=std_logic lab=VSS}
 T {precharge current gate} 60 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MSX W=252 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MSX W=240 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1630 0 1 {name=l41 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 1600 0 0 {name=l42 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 1600 0 1 {name=l43 sig_type=std_logic lab=VDD}
-T {42 units, k = 10.5 sets f at code 32} 60 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=MSY W=252 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {forty units, i = 10 i_ref} 60 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=MSY W=240 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1790 0 1 {name=l45 sig_type=std_logic lab=Y}
 C {lab_pin.sym} -20 1760 0 0 {name=l46 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 1760 0 1 {name=l47 sig_type=std_logic lab=VDD}
-T {42 units, k = 10.5 sets f at code 32} 60 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MSD W=504 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {forty units, i = 10 i_ref} 60 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MSD W=480 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 30 0 1 {name=l49 sig_type=std_logic lab=SD}
 C {lab_pin.sym} 480 0 0 0 {name=l50 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 520 0 0 1 {name=l51 sig_type=std_logic lab=VDD}
-T {84 units, 2i for the replica} 560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 160 0 0 {name=MSC W=504 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {eighty units, 2i for the replica} 560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 160 0 0 {name=MSC W=480 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 130 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 190 0 1 {name=l53 sig_type=std_logic lab=SC}
 C {lab_pin.sym} 480 160 0 0 {name=l54 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 520 160 0 1 {name=l55 sig_type=std_logic lab=VDD}
-T {84 units, 2i for the shifted copy} 560 150 0 0 0.2 0.2 {}
+T {eighty units, 2i for the shifted copy} 560 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 320 0 0 {name=M1 W=52 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 290 0 1 {name=l56 sig_type=std_logic lab=X}
 C {lab_pin.sym} 520 350 0 1 {name=l57 sig_type=std_logic lab=A}

@@ -12,11 +12,9 @@ Y, so TRI_P - TRI_N is a triangle of +-V_SW, and the frequency is
 
     f = I / (4 C V_SW) = K M V_REF F_REF / (4 V_SW N)
 
-with I = K I_REF and I_REF = M C_u V_REF F_REF. With K = 10.5, M = 8 and V_REF = V_SW the
-product f N is 67.2 MHz in the ideal case. The 5% above 64 MHz centres the frequency at
-code 32 on the charge that the sampling halves of C_REF actually move and on the fixed error E
-at typical. The drains A and B of the pair go to loads made of a 12 kOhm res_high_po in series
-with an nfet_01v8 in triode, whose common gate V_G trims the load. The fixed part keeps the load
+with I = K I_REF and I_REF = M C_u V_REF F_REF. With K = 10, M = 8 and V_REF = V_SW the
+product f N is 64 MHz. The drains A and B of the pair go to loads made of a 12 kOhm
+res_high_po in series with an nfet_01v8 in triode, whose common gate V_G trims the load. The fixed part keeps the load
 far from saturation, so the pair recovers within about 20 ns after each switching event.
 
 The replica loop (ota_n) sets V_G. Device M3d copies the on device and its load copies the
@@ -114,4 +112,30 @@ node and 3 fF of bottom plate for each MIM unit). The layout is not drawn yet, s
 from an extracted netlist. The figures were made by ``signoff run signoff/cicada_ramp.toml``
 and are the same as in the README's table.
 
-RESULTS_TABLE
+The table of rows, with the figure at each corner, is the README's. The main operating points
+from the same run are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - frequency at code 32
+     - 2.05 MHz
+     - 1.60 MHz
+     - 2.10 MHz
+   * - swing across the capacitor
+     - 0.305 V
+     - 0.378 V
+     - 0.276 V
+   * - frequency at code 16 and code 64
+     - 4.13 and 1.02 MHz
+     - 3.30 and 0.79 MHz
+     - 4.16 and 1.06 MHz
+   * - supply power, code 32
+     - 0.22 mW
+     -
+     -
+

@@ -1,7 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first circuit, with its cause and its fix.
+Each entry is a failure met while building the first circuit, with its cause and its fix. An
+entry without a fix is still open and stands in ``signoff/pending``.
 
 Swing far below V_SW
 --------------------
@@ -10,30 +11,59 @@ of the PTAT switching-current cell had been drawn as eight triode devices in par
 series, so M3b ran at about 70 times the intended current and A' sat 0.3 V low. The devices are now
 in series.
 
-Swing still 20% low with the right PTAT current
------------------------------------------------
-With the loads at W = 1 um, L = 4 um the core reached only 0.18 V of swing. The loads ran with
-V_DS = 0.5 V against an overdrive of about 0.55 V, so a 4% shortfall of the core current against
-the replica moved A by 20%. The loads are now L = 8 um, which raises V_G and keeps them further from
-saturation, and the PTAT resistor was lengthened until the swing at typical reached 0.29 V.
-
 No model for a narrow long device at ss and -40 C
 -------------------------------------------------
 An nfet_01v8 of W = 0.42 um and L = 20 um stops ngspice at ss and -40 C (Pclm is not positive in
-its bin). The PTAT resistor uses W = 0.5 um and the start-up sense uses L = 8 um.
+its bin). The start-up sense device uses L = 8 um, and no device of that size remains.
+
+Pure triode loads saturate after each switching event
+-----------------------------------------------------
+With loads made of triode devices alone, A' of about 0.55 V left the load close to saturation, so
+it could sink little more than 2I. After each switching event the charge moved onto A or B
+drained slowly, the on device stayed in triode for up to 100 ns, the ramps bent (22% of swing) and
+at 1.62 V every third cycle ran long. Each load is now a 12 kOhm res_high_po in series with a
+triode nfet_01v8 (W = 2.5 um, L = 3 um) on V_G. The fixed part is linear, so the recovery takes
+about 20 ns, and the swing at typical came to 0.306 V. The PTAT resistor copies the same
+structure.
 
 Replica loop latched with V_G low
 ---------------------------------
 With a weak start-up pull-up the replica amplifier held V_G near 0.7 V for more than 10 us. At that
-V_G neither the replica load M6 nor the load under M3c could sink 2I, so A' and the drain of M3c
+V_G neither the replica load nor the load under M3c could sink 2I, so A' and the drain of M3c
 both rose to the supply and SB and SC were compared near the rail, where the error has no
 dependable sign. M3c now drains to VSS, so SC no longer follows V_G, and V_G is held at the rail
-during the enable precharge and whenever the PTAT cell carries no current. The loop therefore always
-settles from above.
+during the enable precharge and whenever the PTAT cell carries no current.
 
 Replica loop too slow to start
 ------------------------------
 The first ota_n carried 0.5 uA in its tail and slewed V_G at about 0.02 V/us, so V_G took about
 28 us to settle and the function window saw 3 to 9 MHz. The tail and the folding currents were
-raised four times. An eight-fold increase made the loop ring, because the replica's node SB, fed by
-the small switching current, sets a second pole near 1 MHz.
+raised four times. An eight-fold increase made the loop ring, because node SB, fed by the small
+switching current, sets a second pole near 1 MHz.
+
+Replica amplifier out of range at ss and -40 C (open)
+-----------------------------------------------------
+At ss, -40 C and 1.62 V the sources of M3b and M3c sit near 1.42 V, above the input range of
+ota_n, and the V_G that the loads would need is above the 1.26 V that ota_n's output stack reaches
+there. The loop stops regulating and the swing grows to 0.38 V, so the frequency at code 32 falls
+to 1.60 MHz. Two trials did not close it: NMOS followers in front of ota_n brought the inputs into
+range but left V_G pinned at the output limit (1.52 MHz), and wider load devices lowered the V_G
+that ss needs but left V_G slewing for more than 14 us from the rail at ff. The fix needs an
+amplifier output that reaches about 1.5 V at 1.62 V together with input level shifting.
+
+Supply ripple locks the oscillator (open)
+-----------------------------------------
+With 100 mVpp of 20 MHz ripple the period locks to eight or ten ripple periods (400 or 500 ns
+against 485 ns clean), an 18% deviation. Each 1 ns supply edge moves both timing nodes by about
+45 mV through the drain capacitance of the charge sources, whose wells and gate line follow VDD.
+The on node then kicks the drain of the on device, which is the gate of the off device, by 50 to
+90 mV for a few nanoseconds, so a ramp within that distance of its threshold switches at the edge.
+The timing core alone, with ideal bias and amplifier, locks only from 513 to 500 ns, so most of
+the effect comes through the loop and bias nodes of the whole circuit. Filtering the supply of
+the charge sources and shrinking their drain area are the next trials.
+
+Code 127 decoded as 63 in the benches
+-------------------------------------
+The bench decoded the control word with floor(code / 2^k + 0.01), which turns 127/128 into 1 and
+gave bit 6 the value -1, so code 127 ran at code 63's frequency. The harness now rounds with
+floor((code + 0.5) / 2^k).

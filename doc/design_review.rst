@@ -37,8 +37,8 @@ Plan review
    * - R3
      - The frequency and code-linearity budgets disagreed about E.
      - major
-     - M is chosen to centre E at typical, and only the corner spread of E stays in the
-       frequency budget.
+     - K = 10 and M = 8 as planned, which leaves f at code 32 within 2% of 2.00 MHz at typical
+       with E included, so only the corner spread of E stays in the frequency budget.
      - row ``frequency_code32``, every corner, 8 mismatch samples
    * - R4
      - A fixed switching current cancels the pair's overdrive at one temperature only.

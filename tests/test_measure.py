@@ -123,7 +123,7 @@ def test_segment_frequencies_and_recovery():
     time, fast = triangle(4.0e6, 0.3, 20e-6)
     slow = triangle(1.0e6, 0.3, 20e-6)[1]
     waves = {name: np.where(time < 5e-6, fast[name], slow[name]) for name in fast}
-    found = measure.segment_frequencies(time, waves, [(0, 5e-6), (5e-6, 20e-6)], skip=1, count=3)
+    found = measure.segment_frequencies(time, waves, [(0, 5e-6), (5e-6, 20e-6, 2, 10)], skip=1, count=3)
     assert found[0] == pytest.approx(4.0e6, rel=1e-3)
     assert found[1] == pytest.approx(1.0e6, rel=1e-3)
     assert measure.recovery(time, waves, 5e-6, 20e-6) < 2.5e-6
@@ -143,7 +143,7 @@ def test_read_wave_rejects_bad_input(tmp_path):
 
 
 def test_main_reports_figures_and_fails_on_missing_wave(tmp_path, capsys):
-    time, waves = triangle(2.0e6, 0.3, 25.5e-6, step=2e-9)
+    time, waves = triangle(2.0e6, 0.3, 29.5e-6, step=2e-9)
     write_wave(tmp_path / "wave.txt", time, [waves["tri_p"], waves["tri_n"], waves["sq"]])
     assert measure.main(["function", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
@@ -151,3 +151,29 @@ def test_main_reports_figures_and_fails_on_missing_wave(tmp_path, capsys):
     assert "f_mhz = 2" in printed
     assert measure.main(["function", str(tmp_path / "missing")]) == 1
     assert "no such waveform file" in capsys.readouterr().err
+
+
+def two_pole(frequency, gain, first, second):
+    loop = gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+    return 20 * np.log10(np.abs(loop)), np.degrees(np.unwrap(np.angle(loop)))
+
+
+def test_phase_margin_of_two_pole_loop():
+    frequency = np.logspace(1, 8, 561)
+    unity, margin = measure.phase_margin(frequency, *two_pole(frequency, 1000.0, 1e3, 1e6))
+    fine = np.logspace(5, 7, 20001)
+    assert unity == pytest.approx(fine[np.argmin(np.abs(two_pole(fine, 1000.0, 1e3, 1e6)[0]))], rel=0.01)
+    expected = 180 - np.degrees(np.arctan(unity / 1e3)) - np.degrees(np.arctan(unity / 1e6))
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert 45 < margin < 60
+    faster = measure.phase_margin(frequency, *two_pole(frequency, 1000.0, 1e3, 10e6))[1]
+    assert faster > margin + 20
+
+
+def test_phase_margin_without_crossing_fails():
+    frequency = np.logspace(1, 8, 281)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, *two_pole(frequency, 0.5, 1e3, 1e6))
+    gain_db = np.full_like(frequency, 20.0)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, gain_db, np.zeros_like(frequency))

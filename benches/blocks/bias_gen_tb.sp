@@ -2,7 +2,7 @@ bias_gen start-up, enable, ripple and supply current
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
-.include build/cells/bias_gen.spice
+.include ../../build/cells/bias_gen.spice
 
 * unit mirrors, plus about 1 pF of consumer gates on each line
 .subckt units VDD VBN VBP ND NP

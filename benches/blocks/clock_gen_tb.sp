@@ -2,7 +2,7 @@ clock_gen gap, edges, enable and supply current
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
-.include build/cells/clock_gen.spice
+.include ../../build/cells/clock_gen.spice
 
 .param per=312.5n
 .subckt dut VDD EN CLK PH1 PH1B PH2 PH2B

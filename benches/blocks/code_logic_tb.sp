@@ -2,7 +2,7 @@ code_logic all 128 codes
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
-.include build/cells/code_logic.spice
+.include ../../build/cells/code_logic.spice
 
 .param slot=40n
 

@@ -4,7 +4,7 @@
 * other corners: ss with .temp -40 and vdd=1.62, ff with .temp 125 and vdd=1.98
 .param vdd=1.8
 .option savecurrents=0
-.include build/cells/ota_p.spice
+.include ../../build/cells/ota_p.spice
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 ibn vdd vbn 1u

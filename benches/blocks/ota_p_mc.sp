@@ -1,7 +1,7 @@
 * ota_p random offset: 25 mismatch draws in one deck (tt_mm), each in its own level-shift loop
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .temp 27
-.include build/cells/ota_p.spice
+.include ../../build/cells/ota_p.spice
 vdd vdd 0 1.8
 ven en 0 1.8
 ibn vdd vbn 1u

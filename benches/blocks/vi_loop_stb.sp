@@ -5,8 +5,8 @@
 * the compensation at the gate sits in sc_network, so a second sc_network copy loads the amplifier output
 * the switched-capacitor resistor is replaced by its average value 1/(c_ref f_ref)
 .param vdd=1.8
-.include build/cells/ota_p.spice
-.include build/cells/sc_network.spice
+.include ../../build/cells/ota_p.spice
+.include ../../build/cells/sc_network.spice
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 ibn vdd vbn 1u

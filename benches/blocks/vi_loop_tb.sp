@@ -4,8 +4,8 @@
 * other corners: ss with .temp -40 and vdd=1.62, ff with .temp 125 and vdd=1.98
 .param vdd=1.8
 .param tper=312.5n tgap=5n tedge=1n ten=1u
-.include build/cells/ota_p.spice
-.include build/cells/sc_network.spice
+.include ../../build/cells/ota_p.spice
+.include ../../build/cells/sc_network.spice
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 {ten} 0 {ten+tedge} {vdd})
 ibn vdd vbn pwl(0 0 {ten} 0 {ten+tedge} 1u)
