@@ -4,10 +4,10 @@ Cicada-Ramp codes outside the specified range
 vsupply vdd_src 0 {vdd}
 ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n {duty/fref-1n} {1/fref})
-vcode codev 0 pwl(0 16 19u 16 19.001u 0 22u 0 22.001u 1 25u 1 25.001u 15 28u 15 28.001u 65 36u 65 36.001u 127)
+vcode codev 0 pwl(0 16 20u 16 20.001u 0 24u 0 24.001u 1 28u 1 28.001u 15 32u 15 32.001u 65 40u 65 40.001u 127)
 .control
 save v(tri_p) v(tri_n) v(sq)
-tran 5n 52u
+tran 5n 56u
 wrdata wave.txt v(tri_p) v(tri_n) v(sq)
 .endc
 .end
