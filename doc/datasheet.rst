@@ -123,19 +123,18 @@ from the same run are below.
      - ss_cold
      - ff_hot
    * - frequency at code 32
-     - 2.05 MHz
+     - 1.99 MHz
      - 1.60 MHz
-     - 2.10 MHz
+     - 1.99 MHz
    * - swing across the capacitor
-     - 0.305 V
-     - 0.378 V
-     - 0.276 V
+     - 0.293 V
+     - 0.359 V
+     - 0.275 V
    * - frequency at code 16 and code 64
-     - 4.13 and 1.02 MHz
-     - 3.30 and 0.79 MHz
-     - 4.16 and 1.06 MHz
+     - 4.14 and 0.98 MHz
+     - 3.30 and 0.80 MHz
+     - 3.92 and 1.00 MHz
    * - supply power, code 32
-     - 0.22 mW
+     - 0.21 mW
      -
      -
-

@@ -58,8 +58,9 @@ against 485 ns clean), an 18% deviation. Each 1 ns supply edge moves both timing
 45 mV through the drain capacitance of the charge sources, whose wells and gate line follow VDD.
 The on node then kicks the drain of the on device, which is the gate of the off device, by 50 to
 90 mV for a few nanoseconds, so a ramp within that distance of its threshold switches at the edge.
-The timing core alone, with ideal bias and amplifier, locks only from 513 to 500 ns, so most of
-the effect comes through the loop and bias nodes of the whole circuit. Filtering the supply of
+A run of the timing core alone, with an ideal amplifier and ideal bias (a design-time deck that
+the project does not keep), locked only from 513 to 500 ns, so most of the effect comes through
+the loop and bias nodes of the whole circuit. Filtering the supply of
 the charge sources and shrinking their drain area are the next trials.
 
 Code 127 decoded as 63 in the benches
@@ -67,3 +68,28 @@ Code 127 decoded as 63 in the benches
 The bench decoded the control word with floor(code / 2^k + 0.01), which turns 127/128 into 1 and
 gave bit 6 the value -1, so code 127 ran at code 63's frequency. The harness now rounds with
 floor((code + 0.5) / 2^k).
+
+Slow settling tail after enable (open)
+--------------------------------------
+At typical the frequency still rose by 2% between 12 us and 18 us after enable. The enable
+precharge of sc_network leaves M7's gate at about 0.34 V against 0.9 V, because its 1.5 uA
+replica cannot charge the 3.2 pF compensation network within the 1.3 us one-shot, and the V-to-I
+loop then settles for about 15 us. The measurement windows now open 16 us after enable, and the
+start-up row (first cycle within 5% of the settled period) is still met. A stronger precharge
+source is the fix.
+
+Fixed error follows the charge current (open)
+---------------------------------------------
+Lowering the mirror ratio K from 10.5 to 10, to centre code 32 at typical, lowered the
+frequency at code 64 by 4.8% but left code 16 within 0.2%. E went from -0.24 to -1.05 and the
+code spread from 3.6% to 5.5%. At 4 MHz the half period is 125 ns, so the 20 to 40 ns that the
+pair takes to recover after each switching event is a large share of it, and that time does not
+scale with the current. Faster recovery after switching is the fix; it also serves the slope
+nonlinearity.
+
+Frequency depends on the clock's duty (open)
+--------------------------------------------
+Between CLK_REF duty 40% and 60% the frequency at typical moves by 0.99%. The block bench
+``benches/blocks/vi_loop_tb.sp``, with a stand-in mirror load, showed under 20 ppm, so the dependence comes
+from the whole circuit: the mirror gate line and the bias lines see the clock edges. It has not
+been traced further.

@@ -41,25 +41,25 @@ The plot is the last 3 us of the function bench at tt (schematic, code 32), made
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads; the layout is not drawn yet, so
-no row is signed off on extracted transistors as the specification asks. The figures were made by
-`signoff run signoff/cicada_ramp.toml` (the run that CI makes) on 2026-12-19. Frequency at code
-32 is shown as the range of its 8 mismatch samples.
+Every figure is from the schematic with estimated wire loads. The layout is not drawn yet, so no
+row is signed off on extracted transistors as the specification asks. The figures were made by
+`signoff run signoff/cicada_ramp.toml`, the run that CI makes, on 2026-12-19. Frequency at code
+32 is the range of its 8 mismatch samples.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical | 19 to 28 cycles in 12 us | 24 | | | met |
-| function_corners | 19 to 28 cycles in 12 us | 24 | 19 | 25 | met |
-| frequency_code32 | 1.90 to 2.10 MHz | 2.01 to 2.08 | 1.59 to 1.63 | 2.06 to 2.15 | pending |
-| supply_step | at most 1.5% | 1.43% | 5.9% | 0.55% | pending |
-| ripple_period | at most 2% | 18.4% | 21.5% | 17.6% | pending |
-| slope_linearity | at most 1.5% of swing | 2.3% | 14% | 0.73% | pending |
-| code_linearity_transistors | at most 4% | 3.6% | | | met |
-| startup | at most 20 us | 12.8 us | 6.8 us | 8.7 us | met |
-| power | at most 0.9 mW | 0.22 mW | | | met |
-| tempco (stretch) | at most 300 ppm/C | 969 ppm/C | | | unmet, gates nothing |
+| function_typical | 19 to 28 cycles in 12 us | 23 | | | met |
+| function_corners | 19 to 28 cycles in 12 us | 23 | 19 | 23 | met |
+| frequency_code32 | 1.90 to 2.10 MHz | 1.95 to 2.03 | 1.59 to 1.64 | 1.96 to 2.04 | pending |
+| supply_step | at most 1.5% | 0.63% | 8.7% | 0.57% | pending |
+| ripple_period | at most 2% | 21.6% | 99% | 21.6% | pending |
+| slope_linearity | at most 1.5% of swing | 2.2% | 16% | 0.76% | pending |
+| code_linearity_transistors | at most 4% | 5.5% | | | pending |
+| startup | at most 20 us | 10.6 us | 10.6 us | 7.4 us | met |
+| power | at most 0.9 mW | 0.21 mW | | | met |
+| tempco (stretch) | at most 300 ppm/C | 1084 ppm/C | | | unmet, gates nothing |
 | vi_loop_stability | at least 45 deg | 57.7 deg | 62.1 deg | 53.0 deg | met |
-| replica_loop_stability | at least 45 deg | 96.3 deg | no crossing | 94.9 deg | pending |
+| replica_loop_stability | at least 45 deg | 98.3 deg | no crossing | 96.0 deg | pending |
 | bias_startup | at most 5 us | 1.38 us | 1.22 us | 1.12 us | met |
 | model_agreement | at most 2% | | | | pending, model not built |
 | code_linearity_model | at most 4% | | | | pending, model not built |
@@ -70,20 +70,20 @@ The project's own rows answer the design review (`doc/design_review.rst`):
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| node_window_top | at least 0.1 V | 0.30 V | 0.09 V | 0.54 V | pending |
-| node_window_on_device | at least 0.1 V | 0.42 V | 0.49 V | 0.22 V | met |
-| node_window_bottom | at least 0.2 V | 0.75 V | 1.01 V | 0.58 V | met |
-| capacitor_swing | 0.285 to 0.315 V | 0.305 V | 0.378 V | 0.276 V | pending |
-| fixed_error | -0.25 to 0.25 | -0.24 | -0.87 | 0.34 | pending |
-| clock_duty | at most 0.1% | 0.36% | 0.19% | 0.61% | pending |
-| codes_below_16 | at most 1% | CODES_TT | CODES_SS | CODES_FF | CODES_STATUS |
-| recovery_code_step | at most 20 us | 1.0 us | 2.5 us | 1.5 us | met |
-| recovery_code_back | at most 20 us | 0.45 us | 0.48 us | 0.24 us | met |
-| recovery_enable | at most 20 us | 6.3 us | 5.5 us | 6.1 us | met |
-| recovery_clock | at most 20 us | 8.2 us | 2.8 us | 8.5 us | met |
-| ripple_detuned_code | at most 2% | 20.8% | 24.1% | 20.2% | pending |
+| node_window_top | at least 0.1 V | 0.32 V | 0.11 V | 0.56 V | met |
+| node_window_on_device | at least 0.1 V | 0.44 V | 0.53 V | 0.21 V | met |
+| node_window_bottom | at least 0.2 V | 0.75 V | 1.00 V | 0.58 V | met |
+| capacitor_swing | 0.285 to 0.315 V | 0.293 V | 0.359 V | 0.275 V | pending |
+| fixed_error | -0.25 to 0.25 | -1.05 | -0.73 | 0.50 | pending |
+| clock_duty | at most 0.1% | 0.99% | 0.04% | 0.37% | pending |
+| codes_below_16 | at most 1% | 1.06% | 1.38% | 0.59% | pending |
+| recovery_code_step | at most 20 us | 1.5 us | 2.5 us | 1.6 us | met |
+| recovery_code_back | at most 20 us | 0.28 us | 0.50 us | 0.40 us | met |
+| recovery_enable | at most 20 us | 6.5 us | 5.8 us | 6.0 us | met |
+| recovery_clock | at most 20 us | 7.9 us | 3.2 us | 8.3 us | met |
+| ripple_detuned_code | at most 2% | 23.1% | 60% | 22.7% | pending |
 
-What is pending, and why, is listed in `signoff/pending`; `doc/design_notes.rst` gives the cause
+What is pending, and why, is listed in `signoff/pending`. `doc/design_notes.rst` gives the cause
 of each miss.
 
 ## Use
