@@ -177,3 +177,20 @@ def test_phase_margin_without_crossing_fails():
     gain_db = np.full_like(frequency, 20.0)
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(frequency, gain_db, np.zeros_like(frequency))
+
+
+def window_case(folder, drop_a, drop_b):
+    time, waves = triangle(2.0e6, 0.3, 24e-6, step=2e-9)
+    waves["sq"] = np.where(waves["sq"] > 0, 1.62, 0.0)
+    write_wave(folder / "wave.txt", time, [waves["tri_p"], waves["tri_n"], waves["sq"], waves["tri_p"] - drop_a, waves["tri_n"] - drop_b])
+
+
+def test_window_figures_both_orders(tmp_path, capsys):
+    for drop_a, drop_b in ((0.4, 0.3), (0.3, 0.4)):
+        window_case(tmp_path, drop_a, drop_b)
+        assert measure.main(["window", str(tmp_path)]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+        assert float(printed["vsd_on_v"]) == pytest.approx(0.3, abs=1e-3)
+        assert float(printed["swing_v"]) == pytest.approx(0.3, abs=0.01)
+        assert float(printed["top_margin_v"]) == pytest.approx(1.62 - 1.15, abs=0.01)
+        assert float(printed["bottom_v"]) == pytest.approx(0.85, abs=0.01)
