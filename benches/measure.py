@@ -158,10 +158,18 @@ def first_settled_cycle(time, waves, enable, tolerance=0.05, settled=5):
     spans = np.diff(edges)
     amplitudes = np.array([np.ptp(diff[(time >= a) & (time <= b)]) for a, b in zip(edges[:-1], edges[1:])])
     good = (np.abs(spans / spans[-settled:].mean() - 1) <= tolerance) & (np.abs(amplitudes / amplitudes[-settled:].mean() - 1) <= tolerance)
+    end = first_lasting(edges, good)
+    if end is None:
+        raise MeasureError("no cycle settles")
+    return end - enable
+
+
+def first_lasting(edges, good):
+    """End of the first period from which every period is good, or None."""
     for index in range(len(good)):
         if good[index:].all():
-            return edges[index + 1] - enable
-    raise MeasureError("no cycle settles")
+            return edges[index + 1]
+    return None
 
 
 def mean_power(time, current, vdd, start, stop):
@@ -323,11 +331,10 @@ def recovery(time, waves, event, stop, tolerance=0.05, settled=3):
     if edges.size < settled + 2:
         raise MeasureError(f"the ramp did not resume after the event at {event * 1e6:.2f} us")
     spans = np.diff(edges)
-    good = np.abs(spans / spans[-settled:].mean() - 1) <= tolerance
-    for index in range(len(good)):
-        if good[index:].all():
-            return edges[index + 1] - event
-    raise MeasureError(f"no period settles after the event at {event * 1e6:.2f} us")
+    end = first_lasting(edges, np.abs(spans / spans[-settled:].mean() - 1) <= tolerance)
+    if end is None:
+        raise MeasureError(f"no period settles after the event at {event * 1e6:.2f} us")
+    return end - event
 
 
 def bench_modes(folder, vdd):
