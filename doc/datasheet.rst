@@ -73,6 +73,9 @@ Ports
 Blocks
 ------
 
+The supply currents below come from the block benches in ``benches/blocks``, run by hand at tt
+while the blocks were designed, and for ramp_core from the whole-circuit runs.
+
 .. list-table::
    :header-rows: 1
 

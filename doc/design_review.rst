@@ -116,7 +116,7 @@ Second review
    * - 2
      - The ripple bench subtracted the clock's own ripple pattern.
      - major
-     - Each rippled period is compared with the mean of 15 clean periods (a multiple of five).
+     - Each rippled period is compared with the mean of 10 clean periods (a multiple of five).
      - row ``ripple_period``
    * - 3
      - Four rows that the specification sets on extracted transistors ran on the schematic.
