@@ -99,10 +99,10 @@ while the blocks were designed, and for ramp_core from the whole-circuit runs.
      - I_REF
    * - ota_n
      - folded cascode, nfet_01v8 pair, 21.6 pF output capacitor with a series zero
-     - about 5 uA
+     - 1.2 uA in its block bench before its currents were raised four times; not measured since
    * - ramp_core
      - mirror, timing pair, loads, replica, PTAT cell, start-up, C_REF units, 7-bit array
-     - about 100 uA
+     - the rest of the 117 uA that the power bench measures for the whole circuit at tt
    * - comparator
      - pfet_01v8_lvt pair, push-pull second stage, two inverters
      - 7 uA
