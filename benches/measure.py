@@ -76,8 +76,8 @@ def periods(time, waves, start, count, stop=np.inf):
     return np.diff(edges[: count + 1])
 
 
-def frequency(time, waves, start, count=10, stop=np.inf):
-    return 1.0 / periods(time, waves, start, count, stop).mean()
+def frequency(time, waves, start, count=10):
+    return 1.0 / periods(time, waves, start, count).mean()
 
 
 def worst_deviation(test, reference):
