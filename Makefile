@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-CELLS := bias_gen clock_gen code_logic ota_p ota_n sc_network ramp_core comparator
+CELLS := bias_gen clock_gen code_logic ota_p ota_n sc_network ramp_core core_ctl comparator
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/cicada_ramp.toml
 
