@@ -1,15 +1,15 @@
-.param vdd=1.8 duty=0.5 fref=3.2e6 ten=0.2u
+.param vdd=1.8 duty=0.5 fref=3.2e6 ten=0.2u vref=0.3 vsw=0.3 vcm=0.9
 
 * supply source resistance and the load supply, kept apart so that power counts the ramp generator alone
 rsupply vdd_src vdd 0.5
 vload vload 0 {vdd}
 
 * references through their source impedances
-vref ref_src 0 0.3
+vref ref_src 0 {vref}
 rref ref_src v_ref 10k
-vsw sw_src 0 0.3
+vsw sw_src 0 {vsw}
 rsw sw_src v_sw 10k
-vcm cm_src 0 0.9
+vcm cm_src 0 {vcm}
 rcm cm_src v_cm 10k
 ren en_src en 1k
 rclk clk_src clk_ref 100

@@ -1,16 +1,17 @@
 Cicada-Ramp loop gain of the v-to-i loop and of the replica swing loop
 .include ../spice/cicada_ramp.spice
+.param vref=0.3 vsw=0.3 vcm=0.9
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vpre pre 0 0
 vpreb preb 0 {vdd}
-vref ref_src 0 0.3
+vref ref_src 0 {vref}
 rref ref_src v_ref 10k
 cref v_ref 0 1p
-vsw sw_src 0 0.3
+vsw sw_src 0 {vsw}
 rsw sw_src v_sw 10k
-vcm cm_src 0 0.9
+vcm cm_src 0 {vcm}
 rcm cm_src v_cm 10k
 xbias vdd 0 en vbn vbp bias_gen
 
