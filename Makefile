@@ -5,7 +5,7 @@ CELLS := bias_gen clock_gen code_logic ota_p ota_n sc_network ramp_core core_ctl
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/cicada_ramp.toml
 
-.PHONY: all setup netlist main test signoff clean
+.PHONY: all setup netlist main test signoff clean decompose
 
 all: netlist
 
@@ -29,6 +29,21 @@ main: setup netlist
 
 test: setup netlist
 	$(PYTHON) -m pytest -q tests
+
+# frequency error decomposition at every corner and at -40 and 125 C at typical; make -j5 runs them side by side
+DECOMPOSE_tt := --corner tt
+DECOMPOSE_ss_cold := --corner ss_cold
+DECOMPOSE_ff_hot := --corner ff_hot
+DECOMPOSE_tt_cold := --corner tt --at temp=-40
+DECOMPOSE_tt_hot := --corner tt --at temp=125
+DECOMPOSE := tt ss_cold ff_hot tt_cold tt_hot
+
+decompose: $(DECOMPOSE:%=build/decompose/%.txt)
+	@for run in $(DECOMPOSE); do printf '%-8s ' $$run; grep -h '^decompose' build/decompose/$$run.txt | sed 's/^decompose [a-z_]*: //'; done
+
+build/decompose/%.txt: netlist
+	@mkdir -p build/decompose
+	signoff sim $(CONFIG) decompose $(DECOMPOSE_$*) --out build/decompose/$* > $@
 
 signoff: netlist
 	signoff run $(CONFIG)

@@ -350,6 +350,69 @@ def bench_tempco(folder, vdd):
     figure("tc_ppm", 1e6 * (max(found) - min(found)) / found[1] / 165.0)
 
 
+K_MIRROR = 10
+M_REF = 8
+F_REF = 3.2e6
+DECOMPOSE_SEGMENTS = [(16.0, 19.5, 0, 6), (19.5, 22.5, 2, 8), (22.5, 30.0, 2, 4)]
+
+
+def read_named(path, names):
+    """Values that a deck printed as "name = value" lines; every name must be there once."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such values file")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            parts = line.split("=")
+            if len(parts) != 2:
+                raise MeasureError(f"{path}: unparsed line {line.strip()!r}")
+            name = parts[0].strip()
+            try:
+                value = float(parts[1])
+            except ValueError:
+                raise MeasureError(f"{path}: {name} is not a number") from None
+            if name in found or not np.isfinite(value):
+                raise MeasureError(f"{path}: {name} repeated or not finite")
+            found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no value for {' '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def decomposition(f32, f16, f64, swing, iref, icharge, cu, vref, vsw, code=32):
+    """The four ratios whose product is f / f_ideal at the code, and what the product leaves."""
+    if min(iref, icharge, cu, vref, vsw, swing) <= 0:
+        raise MeasureError("a current, capacitance or voltage of the decomposition is not positive")
+    ideal = K_MIRROR * M_REF * vref * F_REF / (4 * vsw * code)
+    terms = {
+        "mirror": icharge / (K_MIRROR * iref),
+        "vi": iref / (M_REF * cu * vref * F_REF),
+        "swing": vsw / swing,
+        "fixed": code / (code + e_from_codes(16, f16, 64, f64)),
+    }
+    terms["other"] = f32 / ideal / np.prod(list(terms.values()))
+    return ideal, terms
+
+
+def bench_decompose(folder, vdd):
+    time, waves = wave(folder)
+    iref, cu, vref, vsw, xmid, icharge = read_named(os.path.join(folder, "values.txt"), ["iref", "unit", "vref", "vsw", "mid_ramp", "icharge"])
+    f32, f16, f64 = segment_frequencies(time, waves, microseconds(DECOMPOSE_SEGMENTS))
+    window = (time >= 16e-6) & (time <= 19.5e-6)
+    diff = differential(waves)[window]
+    swing = (np.percentile(diff, 99.5) - np.percentile(diff, 0.5)) / 2
+    ideal, terms = decomposition(f32, f16, f64, swing, iref, icharge, cu, vref, vsw)
+    figure("f_code32_mhz", f32 / 1e6)
+    figure("f_ideal_mhz", ideal / 1e6)
+    figure("iref_ua", iref * 1e6)
+    figure("unit_ff", cu * 1e15)
+    figure("mid_ramp_v", xmid)
+    for name, value in terms.items():
+        figure(f"{name}_ratio", value)
+    figure("e_units", e_from_codes(16, f16, 64, f64))
+
+
 def phase_margin(frequency, gain_db, phase_deg):
     """Unity-gain frequency and phase margin of a loop gain, at its first falling 0 dB crossing."""
     frequency, gain_db, phase_deg = (np.asarray(value, dtype=float) for value in (frequency, gain_db, phase_deg))
@@ -398,6 +461,7 @@ BENCHES = {
     "modes": bench_modes,
     "tempco": bench_tempco,
     "stability": bench_stability,
+    "decompose": bench_decompose,
 }
 
 

@@ -194,3 +194,44 @@ def test_window_figures_both_orders(tmp_path, capsys):
         assert float(printed["swing_v"]) == pytest.approx(0.3, abs=0.01)
         assert float(printed["top_margin_v"]) == pytest.approx(1.62 - 1.15, abs=0.01)
         assert float(printed["bottom_v"]) == pytest.approx(0.85, abs=0.01)
+
+
+def test_decomposition_of_known_ratios():
+    iref, unit, vref, vsw = 1.6e-6, 200e-15, 0.3, 0.3
+    ideal = 10 * 8 * vref * 3.2e6 / (4 * vsw * 32)
+    f16, f64 = 64e6 / 16.5, 64e6 / 64.5
+    fixed = 32 / 32.5
+    f32 = ideal * 1.01 * (iref / (8 * unit * vref * 3.2e6)) * (vsw / 0.31) * fixed
+    found, terms = measure.decomposition(f32, f16, f64, 0.31, iref, 1.01 * 10 * iref, unit, vref, vsw)
+    assert found == pytest.approx(2.0e6)
+    assert terms["mirror"] == pytest.approx(1.01)
+    assert terms["vi"] == pytest.approx(1.6e-6 / (8 * 200e-15 * 0.3 * 3.2e6))
+    assert terms["swing"] == pytest.approx(0.3 / 0.31)
+    assert terms["fixed"] == pytest.approx(fixed)
+    assert terms["other"] == pytest.approx(1.0)
+    _, doubled = measure.decomposition(f32, f16, f64, 0.31, iref, 2.02 * 10 * iref, unit, vref, vsw)
+    assert doubled["mirror"] == pytest.approx(2.02)
+    assert doubled["other"] == pytest.approx(0.5)
+
+
+def test_decomposition_refuses_swapped_codes_and_bad_values():
+    with pytest.raises(measure.MeasureError):
+        measure.decomposition(2e6, 64e6 / 64.5, 64e6 / 16.5, 0.3, 1.6e-6, 16e-6, 200e-15, 0.3, 0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.decomposition(2e6, 64e6 / 16.5, 64e6 / 64.5, 0.3, -1.6e-6, 16e-6, 200e-15, 0.3, 0.3)
+
+
+def test_read_named(tmp_path):
+    path = tmp_path / "values.txt"
+    path.write_text("iref = 1.5e-06\nunit = 2.0e-13\n")
+    assert measure.read_named(str(path), ["unit", "iref"]) == [2.0e-13, 1.5e-06]
+    with pytest.raises(measure.MeasureError):
+        measure.read_named(str(path), ["iref", "vref"])
+    path.write_text("iref = 1.5e-06\nunit 2.0e-13\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_named(str(path), ["iref"])
+    path.write_text("iref = 1.5e-06\niref = 1.6e-06\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_named(str(path), ["iref"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_named(str(tmp_path / "missing.txt"), ["iref"])
