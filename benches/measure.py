@@ -10,6 +10,7 @@ WINDOW = 12e-6
 SWING = 0.3
 ENABLE = 0.2e-6
 TRIANGLE = ["tri_p", "tri_n", "sq"]
+SETTLED = TRIANGLE + ["i_vdd", "a", "b"]
 
 
 class MeasureError(Exception):
@@ -135,6 +136,46 @@ def slope_nonlinearity(time, waves, start, count, vdd, guard=20e-9):
     raise MeasureError(f"only {done} whole ramps from {start * 1e6:.2f} us, {count} needed")
 
 
+def turn_steps(time, waves, start, vdd, count, span=10e-9):
+    """Step back of the capacitor voltage at each turn, in volts: the largest excess over the next ramp's own slope within span after the turning point."""
+    diff = differential(waves)
+    halves = ramps(time, waves, start, vdd)
+    steps = []
+    for (begin, end), (_, after) in zip(halves[:-1], halves[1:]):
+        rising = waves["sq"][(time >= end) & (time <= after)].mean() > vdd / 2
+        sign = 1.0 if rising else -1.0
+        near = (time >= end - 0.1 * (end - begin)) & (time <= end + 0.1 * (after - end))
+        if near.sum() < 3:
+            raise MeasureError(f"too few points at the turn near {end * 1e6:.3f} us")
+        turn = time[near][np.argmin(sign * diff[near])]
+        inside = (time >= turn + 0.3 * (after - end)) & (time <= turn + 0.7 * (after - end))
+        if inside.sum() < 4:
+            raise MeasureError(f"too few points on the ramp after {end * 1e6:.3f} us")
+        slope = sign * np.polyfit(time[inside], diff[inside], 1)[0]
+        if slope <= 0:
+            raise MeasureError(f"the ramp after {end * 1e6:.3f} us runs against SQ")
+        window = (time >= turn) & (time <= turn + span)
+        base = diff[time == turn][0]
+        steps.append(np.max(sign * (diff[window] - base) - slope * (time[window] - turn)))
+        if len(steps) == count:
+            return np.array(steps)
+    raise MeasureError(f"only {len(steps)} turns from {start * 1e6:.2f} us, {count} needed")
+
+
+def drain_levels(time, waves, start, vdd):
+    """Peak of A and B, and the median level of the high drain during the middle of each ramp."""
+    settled = time >= start
+    highs = []
+    for begin, end in ramps(time, waves, start, vdd):
+        middle = (time >= begin + 0.3 * (end - begin)) & (time <= end - 0.3 * (end - begin))
+        if middle.sum() < 2:
+            continue
+        highs.append(np.median(np.maximum(waves["a"][middle], waves["b"][middle])))
+    if len(highs) < 4:
+        raise MeasureError("fewer than 4 ramps for the drain levels")
+    return max(waves["a"][settled].max(), waves["b"][settled].max()), float(np.median(highs))
+
+
 def code_spread(codes, frequencies):
     if len(codes) != len(frequencies) or len(codes) < 2:
         raise MeasureError("codes and frequencies do not pair up")
@@ -213,17 +254,21 @@ def bench_function(folder, vdd):
 
 
 def bench_freq(folder, vdd):
-    time, waves = wave(folder, names=TRIANGLE + ["i_vdd"])
+    time, waves = wave(folder, names=SETTLED)
     figure("f_mhz", frequency(time, waves, SETTLE) / 1e6)
 
 
 def bench_linearity(folder, vdd):
-    time, waves = wave(folder, names=TRIANGLE + ["i_vdd"])
+    time, waves = wave(folder, names=SETTLED)
     figure("nonlin_pct", slope_nonlinearity(time, waves, SETTLE, 10, vdd))
+    figure("turn_step_mv", 1e3 * turn_steps(time, waves, SETTLE, vdd, 10).max())
+    peak, high = drain_levels(time, waves, SETTLE, vdd)
+    figure("drain_peak_v", peak)
+    figure("drain_high_v", high)
 
 
 def bench_power(folder, vdd):
-    time, waves = wave(folder, names=TRIANGLE + ["i_vdd"])
+    time, waves = wave(folder, names=SETTLED)
     edges = period_edges(time, waves, SETTLE)
     if edges.size < 6:
         raise MeasureError("fewer than 5 periods for the power window")

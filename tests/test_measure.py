@@ -235,3 +235,48 @@ def test_read_named(tmp_path):
         measure.read_named(str(path), ["iref"])
     with pytest.raises(measure.MeasureError):
         measure.read_named(str(tmp_path / "missing.txt"), ["iref"])
+
+
+def stepped_triangle(low_step, high_step, amplitude=0.3, slope=2.4e6, stop=24e-6, step=0.5e-9):
+    """A triangle between -amplitude and +amplitude whose capacitor voltage steps back by low_step at each minimum and by high_step at each maximum."""
+    time = np.arange(0.0, stop, step)
+    rise = (2 * amplitude - low_step) / slope
+    fall = (2 * amplitude - high_step) / slope
+    phase = time % (rise + fall)
+    rising = phase < rise
+    diff = np.where(rising, -amplitude + low_step + slope * phase, amplitude - high_step - slope * (phase - rise))
+    waves = {"tri_p": 1.0 + diff / 2, "tri_n": 1.0 - diff / 2, "sq": np.where(rising, VDD, 0.0)}
+    return time, waves
+
+
+def test_turn_step_of_known_jumps():
+    time, waves = stepped_triangle(0.02, 0.02)
+    steps = measure.turn_steps(time, waves, 16e-6, VDD, 10)
+    assert np.allclose(steps, 0.02, atol=3e-3)
+    time, waves = stepped_triangle(0.0, 0.0)
+    assert measure.turn_steps(time, waves, 16e-6, VDD, 10).max() < 3e-3
+
+
+def test_turn_step_worst_in_both_orders():
+    for low, high in ((0.01, 0.04), (0.04, 0.01)):
+        time, waves = stepped_triangle(low, high)
+        assert measure.turn_steps(time, waves, 16e-6, VDD, 10).max() == pytest.approx(0.04, abs=3e-3)
+
+
+def test_turn_step_needs_enough_turns():
+    time, waves = stepped_triangle(0.02, 0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.turn_steps(time, waves, 16e-6, VDD, 40)
+
+
+def test_drain_levels_peak_and_high():
+    time, waves = stepped_triangle(0.0, 0.0)
+    rising = waves["sq"] > VDD / 2
+    waves["a"] = np.where(rising, 0.0, 0.5)
+    waves["b"] = np.where(rising, 0.55, 0.0)
+    waves["b"][np.searchsorted(time, 18.0e-6)] = 1.1
+    peak, high = measure.drain_levels(time, waves, 16e-6, VDD)
+    assert peak == pytest.approx(1.1)
+    assert 0.5 <= high <= 0.55
+    waves["a"][np.searchsorted(time, 18.0e-6)] = 1.3
+    assert measure.drain_levels(time, waves, 16e-6, VDD)[0] == pytest.approx(1.3)
