@@ -243,171 +243,171 @@ C {capa.sym} 2500 640 0 0 {name=CWY m=1 value=50f footprint=1206 device="ceramic
 C {lab_pin.sym} 2500 610 0 1 {name=l217 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2500 670 0 1 {name=l218 sig_type=std_logic lab=VSS}
 T {wire estimate on y} 2560 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 800 0 0 {name=MSNT0 W=0.6 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 800 0 0 {name=MSNT0 W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 770 0 1 {name=l219 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2520 830 0 1 {name=l220 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 2480 800 0 0 {name=l221 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 2520 800 0 1 {name=l222 sig_type=std_logic lab=VSS}
-T {switch, 1 units of 0.6 um} 2560 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 960 0 0 {name=MSPT0 W=0.6 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch, 1 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 2560 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 960 0 0 {name=MSPT0 W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 930 0 1 {name=l223 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 2520 990 0 1 {name=l224 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2480 960 0 0 {name=l225 sig_type=std_logic lab=DB0}
 C {lab_pin.sym} 2520 960 0 1 {name=l226 sig_type=std_logic lab=VDD}
-T {switch, 1 units of 0.6 um} 2560 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1120 0 0 {name=MSNB0 W=0.6 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, 1 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 2560 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1120 0 0 {name=MSNB0 W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 1090 0 1 {name=l227 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2520 1150 0 1 {name=l228 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 2480 1120 0 0 {name=l229 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 2520 1120 0 1 {name=l230 sig_type=std_logic lab=VSS}
-T {switch, 1 units of 0.6 um} 2560 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 1280 0 0 {name=MSPB0 W=0.6 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch, 1 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 2560 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1280 0 0 {name=MSPB0 W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 1250 0 1 {name=l231 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 2520 1310 0 1 {name=l232 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2480 1280 0 0 {name=l233 sig_type=std_logic lab=DB0}
 C {lab_pin.sym} 2520 1280 0 1 {name=l234 sig_type=std_logic lab=VDD}
-T {switch, 1 units of 0.6 um} 2560 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1440 0 0 {name=MSNT1 W=0.6 L=0.15 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, 1 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 2560 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1440 0 0 {name=MSNT1 W=2 L=0.15 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 1410 0 1 {name=l235 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2520 1470 0 1 {name=l236 sig_type=std_logic lab=T1A}
 C {lab_pin.sym} 2480 1440 0 0 {name=l237 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 2520 1440 0 1 {name=l238 sig_type=std_logic lab=VSS}
-T {switch, 2 units of 0.6 um} 2560 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 1600 0 0 {name=MSPT1 W=0.6 L=0.15 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch, 2 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 2560 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1600 0 0 {name=MSPT1 W=2 L=0.15 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 1570 0 1 {name=l239 sig_type=std_logic lab=T1A}
 C {lab_pin.sym} 2520 1630 0 1 {name=l240 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2480 1600 0 0 {name=l241 sig_type=std_logic lab=DB1}
 C {lab_pin.sym} 2520 1600 0 1 {name=l242 sig_type=std_logic lab=VDD}
-T {switch, 2 units of 0.6 um} 2560 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1760 0 0 {name=MSNB1 W=0.6 L=0.15 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, 2 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 2560 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1760 0 0 {name=MSNB1 W=2 L=0.15 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 1730 0 1 {name=l243 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2520 1790 0 1 {name=l244 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 2480 1760 0 0 {name=l245 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 2520 1760 0 1 {name=l246 sig_type=std_logic lab=VSS}
-T {switch, 2 units of 0.6 um} 2560 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MSPB1 W=0.6 L=0.15 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch, 2 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 2560 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MSPB1 W=2 L=0.15 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 1 {name=l247 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 3020 30 0 1 {name=l248 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2980 0 0 0 {name=l249 sig_type=std_logic lab=DB1}
 C {lab_pin.sym} 3020 0 0 1 {name=l250 sig_type=std_logic lab=VDD}
-T {switch, 2 units of 0.6 um} 3060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 160 0 0 {name=MSNT2 W=0.6 L=0.15 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, 2 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 160 0 0 {name=MSNT2 W=2 L=0.15 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 130 0 1 {name=l251 sig_type=std_logic lab=X}
 C {lab_pin.sym} 3020 190 0 1 {name=l252 sig_type=std_logic lab=T2A}
 C {lab_pin.sym} 2980 160 0 0 {name=l253 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 3020 160 0 1 {name=l254 sig_type=std_logic lab=VSS}
-T {switch, 4 units of 0.6 um} 3060 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 320 0 0 {name=MSPT2 W=0.6 L=0.15 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch, 4 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3060 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 320 0 0 {name=MSPT2 W=2 L=0.15 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 290 0 1 {name=l255 sig_type=std_logic lab=T2A}
 C {lab_pin.sym} 3020 350 0 1 {name=l256 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2980 320 0 0 {name=l257 sig_type=std_logic lab=DB2}
 C {lab_pin.sym} 3020 320 0 1 {name=l258 sig_type=std_logic lab=VDD}
-T {switch, 4 units of 0.6 um} 3060 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 480 0 0 {name=MSNB2 W=0.6 L=0.15 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, 4 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3060 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 480 0 0 {name=MSNB2 W=2 L=0.15 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 450 0 1 {name=l259 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 3020 510 0 1 {name=l260 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 2980 480 0 0 {name=l261 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 3020 480 0 1 {name=l262 sig_type=std_logic lab=VSS}
-T {switch, 4 units of 0.6 um} 3060 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 640 0 0 {name=MSPB2 W=0.6 L=0.15 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch, 4 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3060 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 640 0 0 {name=MSPB2 W=2 L=0.15 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 610 0 1 {name=l263 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 3020 670 0 1 {name=l264 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2980 640 0 0 {name=l265 sig_type=std_logic lab=DB2}
 C {lab_pin.sym} 3020 640 0 1 {name=l266 sig_type=std_logic lab=VDD}
-T {switch, 4 units of 0.6 um} 3060 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 800 0 0 {name=MSNT3 W=0.6 L=0.15 nf=1 mult=8 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, 4 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3060 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 800 0 0 {name=MSNT3 W=2 L=0.15 nf=1 mult=8 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 770 0 1 {name=l267 sig_type=std_logic lab=X}
 C {lab_pin.sym} 3020 830 0 1 {name=l268 sig_type=std_logic lab=T3}
 C {lab_pin.sym} 2980 800 0 0 {name=l269 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 3020 800 0 1 {name=l270 sig_type=std_logic lab=VSS}
-T {switch, 8 units of 0.6 um} 3060 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 960 0 0 {name=MSPT3 W=0.6 L=0.15 nf=1 mult=8 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch, 8 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3060 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 960 0 0 {name=MSPT3 W=2 L=0.15 nf=1 mult=8 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 930 0 1 {name=l271 sig_type=std_logic lab=T3}
 C {lab_pin.sym} 3020 990 0 1 {name=l272 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2980 960 0 0 {name=l273 sig_type=std_logic lab=DB3}
 C {lab_pin.sym} 3020 960 0 1 {name=l274 sig_type=std_logic lab=VDD}
-T {switch, 8 units of 0.6 um} 3060 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1120 0 0 {name=MSNB3 W=0.6 L=0.15 nf=1 mult=8 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, 8 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3060 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1120 0 0 {name=MSNB3 W=2 L=0.15 nf=1 mult=8 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 1090 0 1 {name=l275 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 3020 1150 0 1 {name=l276 sig_type=std_logic lab=B3}
 C {lab_pin.sym} 2980 1120 0 0 {name=l277 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 3020 1120 0 1 {name=l278 sig_type=std_logic lab=VSS}
-T {switch, 8 units of 0.6 um} 3060 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1280 0 0 {name=MSPB3 W=0.6 L=0.15 nf=1 mult=8 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch, 8 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3060 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1280 0 0 {name=MSPB3 W=2 L=0.15 nf=1 mult=8 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 1250 0 1 {name=l279 sig_type=std_logic lab=B3}
 C {lab_pin.sym} 3020 1310 0 1 {name=l280 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2980 1280 0 0 {name=l281 sig_type=std_logic lab=DB3}
 C {lab_pin.sym} 3020 1280 0 1 {name=l282 sig_type=std_logic lab=VDD}
-T {switch, 8 units of 0.6 um} 3060 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1440 0 0 {name=MSNT4 W=0.6 L=0.15 nf=1 mult=16 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, 8 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3060 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1440 0 0 {name=MSNT4 W=2 L=0.15 nf=1 mult=16 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 1410 0 1 {name=l283 sig_type=std_logic lab=X}
 C {lab_pin.sym} 3020 1470 0 1 {name=l284 sig_type=std_logic lab=T4}
 C {lab_pin.sym} 2980 1440 0 0 {name=l285 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 3020 1440 0 1 {name=l286 sig_type=std_logic lab=VSS}
-T {switch, 16 units of 0.6 um} 3060 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1600 0 0 {name=MSPT4 W=0.6 L=0.15 nf=1 mult=16 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch, 16 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3060 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1600 0 0 {name=MSPT4 W=2 L=0.15 nf=1 mult=16 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 1570 0 1 {name=l287 sig_type=std_logic lab=T4}
 C {lab_pin.sym} 3020 1630 0 1 {name=l288 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2980 1600 0 0 {name=l289 sig_type=std_logic lab=DB4}
 C {lab_pin.sym} 3020 1600 0 1 {name=l290 sig_type=std_logic lab=VDD}
-T {switch, 16 units of 0.6 um} 3060 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1760 0 0 {name=MSNB4 W=0.6 L=0.15 nf=1 mult=16 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, 16 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3060 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1760 0 0 {name=MSNB4 W=2 L=0.15 nf=1 mult=16 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 1730 0 1 {name=l291 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 3020 1790 0 1 {name=l292 sig_type=std_logic lab=B4}
 C {lab_pin.sym} 2980 1760 0 0 {name=l293 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 3020 1760 0 1 {name=l294 sig_type=std_logic lab=VSS}
-T {switch, 16 units of 0.6 um} 3060 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MSPB4 W=0.6 L=0.15 nf=1 mult=16 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch, 16 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3060 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MSPB4 W=2 L=0.15 nf=1 mult=16 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 -30 0 1 {name=l295 sig_type=std_logic lab=B4}
 C {lab_pin.sym} 3520 30 0 1 {name=l296 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 3480 0 0 0 {name=l297 sig_type=std_logic lab=DB4}
 C {lab_pin.sym} 3520 0 0 1 {name=l298 sig_type=std_logic lab=VDD}
-T {switch, 16 units of 0.6 um} 3560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 160 0 0 {name=MSNT5 W=0.6 L=0.15 nf=1 mult=32 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, 16 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 160 0 0 {name=MSNT5 W=2 L=0.15 nf=1 mult=32 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 130 0 1 {name=l299 sig_type=std_logic lab=X}
 C {lab_pin.sym} 3520 190 0 1 {name=l300 sig_type=std_logic lab=T5}
 C {lab_pin.sym} 3480 160 0 0 {name=l301 sig_type=std_logic lab=D5}
 C {lab_pin.sym} 3520 160 0 1 {name=l302 sig_type=std_logic lab=VSS}
-T {switch, 32 units of 0.6 um} 3560 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 320 0 0 {name=MSPT5 W=0.6 L=0.15 nf=1 mult=32 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch, 32 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3560 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 320 0 0 {name=MSPT5 W=2 L=0.15 nf=1 mult=32 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 290 0 1 {name=l303 sig_type=std_logic lab=T5}
 C {lab_pin.sym} 3520 350 0 1 {name=l304 sig_type=std_logic lab=X}
 C {lab_pin.sym} 3480 320 0 0 {name=l305 sig_type=std_logic lab=DB5}
 C {lab_pin.sym} 3520 320 0 1 {name=l306 sig_type=std_logic lab=VDD}
-T {switch, 32 units of 0.6 um} 3560 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 480 0 0 {name=MSNB5 W=0.6 L=0.15 nf=1 mult=32 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, 32 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3560 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 480 0 0 {name=MSNB5 W=2 L=0.15 nf=1 mult=32 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 450 0 1 {name=l307 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 3520 510 0 1 {name=l308 sig_type=std_logic lab=B5}
 C {lab_pin.sym} 3480 480 0 0 {name=l309 sig_type=std_logic lab=D5}
 C {lab_pin.sym} 3520 480 0 1 {name=l310 sig_type=std_logic lab=VSS}
-T {switch, 32 units of 0.6 um} 3560 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 640 0 0 {name=MSPB5 W=0.6 L=0.15 nf=1 mult=32 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch, 32 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3560 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 640 0 0 {name=MSPB5 W=2 L=0.15 nf=1 mult=32 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 610 0 1 {name=l311 sig_type=std_logic lab=B5}
 C {lab_pin.sym} 3520 670 0 1 {name=l312 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 3480 640 0 0 {name=l313 sig_type=std_logic lab=DB5}
 C {lab_pin.sym} 3520 640 0 1 {name=l314 sig_type=std_logic lab=VDD}
-T {switch, 32 units of 0.6 um} 3560 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 800 0 0 {name=MSNT6 W=0.6 L=0.15 nf=1 mult=64 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, 32 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3560 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 800 0 0 {name=MSNT6 W=2 L=0.15 nf=1 mult=64 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 770 0 1 {name=l315 sig_type=std_logic lab=X}
 C {lab_pin.sym} 3520 830 0 1 {name=l316 sig_type=std_logic lab=T6}
 C {lab_pin.sym} 3480 800 0 0 {name=l317 sig_type=std_logic lab=D6}
 C {lab_pin.sym} 3520 800 0 1 {name=l318 sig_type=std_logic lab=VSS}
-T {switch, 64 units of 0.6 um} 3560 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 960 0 0 {name=MSPT6 W=0.6 L=0.15 nf=1 mult=64 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch, 64 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3560 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 960 0 0 {name=MSPT6 W=2 L=0.15 nf=1 mult=64 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 930 0 1 {name=l319 sig_type=std_logic lab=T6}
 C {lab_pin.sym} 3520 990 0 1 {name=l320 sig_type=std_logic lab=X}
 C {lab_pin.sym} 3480 960 0 0 {name=l321 sig_type=std_logic lab=DB6}
 C {lab_pin.sym} 3520 960 0 1 {name=l322 sig_type=std_logic lab=VDD}
-T {switch, 64 units of 0.6 um} 3560 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 1120 0 0 {name=MSNB6 W=0.6 L=0.15 nf=1 mult=64 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, 64 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3560 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1120 0 0 {name=MSNB6 W=2 L=0.15 nf=1 mult=64 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 1090 0 1 {name=l323 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 3520 1150 0 1 {name=l324 sig_type=std_logic lab=B6}
 C {lab_pin.sym} 3480 1120 0 0 {name=l325 sig_type=std_logic lab=D6}
 C {lab_pin.sym} 3520 1120 0 1 {name=l326 sig_type=std_logic lab=VSS}
-T {switch, 64 units of 0.6 um} 3560 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 1280 0 0 {name=MSPB6 W=0.6 L=0.15 nf=1 mult=64 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch, 64 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3560 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 1280 0 0 {name=MSPB6 W=2 L=0.15 nf=1 mult=64 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 1250 0 1 {name=l327 sig_type=std_logic lab=B6}
 C {lab_pin.sym} 3520 1310 0 1 {name=l328 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 3480 1280 0 0 {name=l329 sig_type=std_logic lab=DB6}
 C {lab_pin.sym} 3520 1280 0 1 {name=l330 sig_type=std_logic lab=VDD}
-T {switch, 64 units of 0.6 um} 3560 1270 0 0 0.2 0.2 {}
+T {switch, 64 units of 2 um; 0.6 um units put about 35 kOhm a unit in series with the array} 3560 1270 0 0 0.2 0.2 {}
