@@ -78,14 +78,34 @@ loop then settles for about 15 us. The measurement windows now open 16 us after 
 start-up row (first cycle within 5% of the settled period) is still met. A stronger precharge
 source is the fix.
 
-Fixed error follows the charge current (open)
----------------------------------------------
-Lowering the mirror ratio K from 10.5 to 10, to centre code 32 at typical, lowered the
-frequency at code 64 by 4.8% but left code 16 within 0.2%. E went from -0.24 to -1.05 and the
-code spread from 3.6% to 5.5%. At 4 MHz the half period is 125 ns, so the 20 to 40 ns that the
-pair takes to recover after each switching event is a large share of it, and that time does not
-scale with the current. Faster recovery after switching is the fix; it also serves the slope
-nonlinearity.
+Fixed error and turn step came from the array switches
+-------------------------------------------------------
+E was -1.05 at tt and moved by units between corners, the slope nonlinearity was 2.3% at tt,
+and the capacitor voltage appeared to step back by 80 mV at each turn. A probe of one period at
+tt (the function deck with time points forced every 0.25 ns) saved both plates of bit 5 as well as
+X and Y. Before a turn X - Y was -0.2925 V while the plates read -0.2800 V, so 12.5 mV stood
+across the two switch groups at the ramp current of 11 uA (about 1.1 kOhm at code 32, 35 kOhm
+for a unit). During the turn the capacitor current peaked at 52 uA, and X - Y jumped by 91 mV while
+the plates moved by only 10 mV. The step was the switches' drop, not charge lost from the
+capacitor, and 2 I R_sw of it stays for the whole ramp, which is the R_sw term of E.
+
+Three trials were made on the step at tt (code 32, settled deck). NMOS diode clamps of
+4/0.15 um on A, B and the replica node cut the drain peak from 1.14 V to 0.82 V and left the
+step at 92 mV. Dummy pair devices of M1's size that cross-couple the gate swings equally onto X
+and Y cut it to 68 mV. Array switches of 2 um a unit in place of 0.6 um cut it to 32 mV, took E to
+0.065 at tt and 0.075 at ss_cold, and the slope nonlinearity at tt to 1.25%. Wider switches
+(4 and 6 um) left the step near 25 mV and made the slope worse (3.6% and 5.3%), and 1 um gave
+-0.45 for E. The switches are now 2 um a unit.
+
+Slope at ff_hot after the turn (open)
+-------------------------------------
+With 2 um switches the slope nonlinearity at ff_hot rose from 0.76% to 2.9% (1 um: 1.44%,
+1.4 um: 2.17%). A probe at ff_hot showed no step at the turn, but the on-side drain stays near
+0.96 V and the on node falls by 0.29 V over about 40 ns, because the device that turns on is in
+triode (V_SD about 0.09 V) and the common mode of X and Y slews through the load resistance. The
+parasitic capacitance of the ramping node then adds C_pX dY/dt to the ramp current, so the ramp
+runs 40% faster in its first 10 ns. The larger switch junctions slow that common-mode settling. A
+faster common-mode discharge at the turn, or less capacitance on X and Y, is the next trial.
 
 Frequency depends on the clock's duty (open)
 --------------------------------------------
