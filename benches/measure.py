@@ -401,7 +401,7 @@ F_REF = 3.2e6
 DECOMPOSE_SEGMENTS = [(16.0, 19.5, 0, 6), (19.5, 22.5, 2, 8), (22.5, 30.0, 2, 4)]
 
 
-def read_named(path, names):
+def read_printed(path, names):
     """Values that a deck printed as "name = value" lines; every name must be there once."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such values file")
@@ -442,7 +442,7 @@ def decomposition(f32, f16, f64, swing, iref, icharge, cu, vref, vsw, code=32):
 
 def bench_decompose(folder, vdd):
     time, waves = wave(folder)
-    iref, cu, vref, vsw, xmid, icharge = read_named(os.path.join(folder, "values.txt"), ["iref", "unit", "vref", "vsw", "mid_ramp", "icharge"])
+    iref, cu, vref, vsw, xmid, icharge = read_printed(os.path.join(folder, "values.txt"), ["iref", "unit", "vref", "vsw", "mid_ramp", "icharge"])
     f32, f16, f64 = segment_frequencies(time, waves, microseconds(DECOMPOSE_SEGMENTS))
     window = (time >= 16e-6) & (time <= 19.5e-6)
     diff = differential(waves)[window]

@@ -224,17 +224,17 @@ def test_decomposition_refuses_swapped_codes_and_bad_values():
 def test_read_named(tmp_path):
     path = tmp_path / "values.txt"
     path.write_text("iref = 1.5e-06\nunit = 2.0e-13\n")
-    assert measure.read_named(str(path), ["unit", "iref"]) == [2.0e-13, 1.5e-06]
+    assert measure.read_printed(str(path), ["unit", "iref"]) == [2.0e-13, 1.5e-06]
     with pytest.raises(measure.MeasureError):
-        measure.read_named(str(path), ["iref", "vref"])
+        measure.read_printed(str(path), ["iref", "vref"])
     path.write_text("iref = 1.5e-06\nunit 2.0e-13\n")
     with pytest.raises(measure.MeasureError):
-        measure.read_named(str(path), ["iref"])
+        measure.read_printed(str(path), ["iref"])
     path.write_text("iref = 1.5e-06\niref = 1.6e-06\n")
     with pytest.raises(measure.MeasureError):
-        measure.read_named(str(path), ["iref"])
+        measure.read_printed(str(path), ["iref"])
     with pytest.raises(measure.MeasureError):
-        measure.read_named(str(tmp_path / "missing.txt"), ["iref"])
+        measure.read_printed(str(tmp_path / "missing.txt"), ["iref"])
 
 
 def stepped_triangle(low_step, high_step, amplitude=0.3, slope=2.4e6, stop=24e-6, step=0.5e-9):
