@@ -5,7 +5,7 @@ CELLS := bias_gen clock_gen code_logic ota_p ota_n sc_network ramp_core core_ctl
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/cicada_ramp.toml
 
-.PHONY: all setup netlist main test signoff clean decompose
+.PHONY: all setup netlist main test signoff clean decompose crossings
 
 all: netlist
 
@@ -44,6 +44,10 @@ decompose: $(DECOMPOSE:%=build/decompose/%.txt)
 build/decompose/%.txt: netlist
 	@mkdir -p build/decompose
 	signoff sim $(CONFIG) decompose $(DECOMPOSE_$*) --out build/decompose/$* > $@
+
+# every block bench once at the crossings of process, supply, temperature and passives beyond the locked corners
+crossings: netlist
+	bash benches/blocks/crossings.sh | tee build/crossings.log
 
 signoff: netlist
 	signoff run $(CONFIG)
