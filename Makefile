@@ -47,7 +47,8 @@ build/decompose/%.txt: netlist
 
 # every block bench once at the crossings of process, supply, temperature and passives beyond the locked corners
 crossings: netlist
-	bash benches/blocks/crossings.sh | tee build/crossings.log
+	bash benches/blocks/crossings.sh > build/crossings.log 2>&1 || { cat build/crossings.log; exit 1; }
+	@cat build/crossings.log
 
 signoff: netlist
 	signoff run $(CONFIG)

@@ -141,3 +141,101 @@ Second review
      - Not built yet. Both readings must be taken the same number of CLK_TEST cycles after their
        window edge, and the bench must check COUNT against WINDOW alone within one count.
      - ``signoff/pending``: counter
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and probed at tt with 100 mVpp of 20 MHz supply ripple.
+The sections on supply and clock ripple, the swing loop range, the frequency error decomposition
+and mirror matching answer these findings, and R25 came from the waveforms of every turn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R13
+     - With ripple the period locked to 400 ns against 504 ns clean. The reference pins, M7's gate
+       and IREF carried the ripple and moved their means, and each 1 ns edge kicked X and Y.
+     - critical
+     - Hold capacitors behind V_REF, V_SW and V_CM, amplifier input pairs in wells tied to their
+       tails, the charge sources on the filtered rail VDDC, bias lines decoupled to their own rails.
+     - bench ``ripple_paths`` (ripple and mean shift of each node, kick of one edge), every corner;
+       rows ``ripple_period`` and ``ripple_detuned_code``
+   * - R14
+     - The swing loop left its range at ss, -40 C: ota_n's inputs sat above its input range and
+       the V_G that the loads need above its output limit.
+     - critical
+     - V_G kept inside the amplifier's output range and the inputs inside theirs at every corner,
+       with V_G precharged inside its window.
+     - bench ``window`` with the loop's operating points; rows ``capacitor_swing`` and
+       ``replica_loop_stability``, every corner; ``make crossings``
+   * - R15
+     - The clean periods spread by 4% with the 3.2 MHz clock.
+     - major
+     - Two RC sections on the mirror gate line.
+     - bench ``ripple_paths`` (clean period-to-period spread)
+   * - R16
+     - Nothing named the term that moves the frequency by 1084 ppm/C.
+     - major
+     - The frequency at code 32 is split into four measured ratios.
+     - bench ``decompose`` and ``make decompose`` (every corner, and -40 and 125 C at tt)
+   * - R17
+     - M8 had 48 um2 of gate, about 2% sigma of mirror error.
+     - major
+     - Equal degenerated units, the charge current to M8's current held to 0.43% sigma.
+     - ``make mirror-mc`` (200 samples at tt and ss, -40 C); row ``frequency_code32`` with
+       8 samples
+   * - R18
+     - The frequency still rose 2% from 12 to 18 us after enable.
+     - major
+     - Both filter nodes and M7's gate precharged close to their settled levels.
+     - bench ``precharge`` (the gate line's error at the end of the one-shot); row ``startup``
+   * - R19
+     - Two empty files named ``0`` stood in the tree.
+     - minor
+     - Removed.
+     - the tree
+   * - R20
+     - A capacitor on M7's gate costs the V-to-I loop its phase margin or its start-up time.
+     - critical
+     - The ripple at M7's gate is removed at its sources.
+     - row ``vi_loop_stability``, every corner; bench ``ripple_paths`` at M7's gate
+   * - R21
+     - ota_p's input pair coupled 2 to 2.5 pF of each gate to the supply through its well.
+     - major
+     - Input devices in wells tied to their tail, the tail decoupled to VSS, hold capacitors
+       behind the pins.
+     - bench ``ripple_paths`` at V_REF, V_SW, V_CM and N
+   * - R22
+     - An area rule for M8 left 2.1 to 3.5% of mirror error at 3 sigma, and wider units added
+       drain junction to the timing nodes.
+     - major
+     - A sigma rule shown by Monte Carlo, degenerated units and shared drains.
+     - ``make mirror-mc``; row ``fixed_error``
+   * - R23
+     - A mirror to that rule holds about 100 pF on its gate line, which the one-shot could not
+       precharge.
+     - critical
+     - Both filter nodes precharged with the filter resistors bypassed, by a diode of M8's units.
+     - bench ``precharge``; row ``startup``, every corner
+   * - R24
+     - A VDDC drop, or a cascode, leaves too little saturation margin for the charge sources at
+       ss, -40 C and 1.62 V.
+     - major
+     - VDDC only, at least 50 ns, the replica sources at a quarter of the current, V_SW = V_REF
+       lowered to 0.25 V where needed.
+     - bench ``window`` (V_SD and saturation voltage of each charge source at the ramp top)
+   * - R25
+     - The capacitor voltage seemed to step back by 76 to 80 mV at each turn, and E was the
+       small difference of two large terms.
+     - critical
+     - Probed again: the step was the drop across the array switches (about 35 kOhm a unit), not
+       charge lost from the capacitor. The switches are now 2 um a unit, which took E to 0.07 at
+       tt. The remaining step and the slope at ff_hot are open (see the design notes).
+     - bench ``linearity`` (turn step and drain peak); rows ``turn_step``, ``fixed_error``,
+       ``slope_linearity``, every corner
