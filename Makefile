@@ -1,11 +1,11 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-CELLS := bias_gen clock_gen code_logic ota_p ota_n sc_network ramp_core core_ctl comparator
+CELLS := bias_gen clock_gen code_logic ota_p ota_n sc_network ramp_core core_ctl comparator ref_hold
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/cicada_ramp.toml
 
-.PHONY: all setup netlist main test signoff clean
+.PHONY: all setup netlist main test signoff clean mirror-mc
 
 all: netlist
 
@@ -29,6 +29,10 @@ main: setup netlist
 
 test: setup netlist
 	$(PYTHON) -m pytest -q tests
+
+# dc monte carlo of m8 and the charge sources, 200 samples at tt and ss_cold
+mirror-mc: build/cells/ramp_core.spice
+	$(PYTHON) benches/mirror_mc.py --corner tt --corner ss_cold
 
 signoff: netlist
 	signoff run $(CONFIG)

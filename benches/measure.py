@@ -382,6 +382,130 @@ def bench_stability(folder, vdd):
         print(f"measure: {message}", file=sys.stderr)
 
 
+def read_named(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name without v()."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such waveform file")
+    with open(path) as handle:
+        header = handle.readline().split()
+    if len(header) < 2 or header[0] != "time":
+        raise MeasureError(f"{path}: no vector names on the first line")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable waveform ({error})") from None
+    if data.shape[0] < 4 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[1]} columns under {len(header)} names, or fewer than 4 points")
+    if np.any(np.diff(data[:, 0]) < 0) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: time runs backwards or a value is not finite")
+    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in header]
+    return data[:, 0], {name: data[:, index] for index, name in enumerate(names) if index}
+
+
+def folded_ripple(time, value, start, stop, period=50e-9, bins=200):
+    """Peak to peak of the part of value that repeats with the ripple period, averaged over whole periods from start."""
+    count = int((stop - start) / period)
+    if count < 4:
+        raise MeasureError("fewer than 4 ripple periods to fold")
+    grid = start + np.arange(count * bins) * (period / bins)
+    folded = np.interp(grid, time, value).reshape(count, bins).mean(axis=0)
+    return np.ptp(folded)
+
+
+def window_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"no samples from {start * 1e6:.2f} to {stop * 1e6:.2f} us")
+    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def edge_kick(time, value, edges, turns, before=6e-9, after=6e-9, guard=30e-9):
+    """Largest departure of value from its own line before each edge, within after of the edge.
+
+    Edges within guard of a turn of the cell are skipped, because the turn itself moves the node.
+    """
+    worst, used = 0.0, 0
+    for edge in edges:
+        if turns.size and np.min(np.abs(turns - edge)) < guard:
+            continue
+        early = (time >= edge - before) & (time <= edge - 0.5e-9)
+        late = (time >= edge) & (time <= edge + after)
+        if early.sum() < 3 or late.sum() < 3:
+            continue
+        fit = np.polyfit(time[early], value[early], 1)
+        worst = max(worst, np.max(np.abs(value[late] - np.polyval(fit, time[late]))))
+        used += 1
+    if used < 4:
+        raise MeasureError(f"only {used} supply edges clear of a turn")
+    return worst
+
+
+RIPPLE_NODES = {"v_ref": "v_ref", "v_sw": "v_sw", "v_cm": "v_cm", "n": "xdut.xvi.n", "m7_gate": "xdut.xvi.gate",
+                "iref": "xdut.iref", "pf": "xdut.xcore.pf", "pg": "xdut.pg", "vg": "xdut.vg", "sb": "xdut.sb",
+                "sc": "xdut.sc", "vddc": "xdut.xcore.vddc"}
+RIPPLE_START = 21e-6
+CLEAN_START = 14e-6
+
+
+def bench_ripple_paths(folder, vdd):
+    time, waves = read_named(os.path.join(folder, "paths.txt"))
+    stop = time[-1]
+    span = stop - (RIPPLE_START + 1e-6)
+    clean = (RIPPLE_START - 0.2e-6 - span, RIPPLE_START - 0.2e-6)
+    for label, node in RIPPLE_NODES.items():
+        if node not in waves:
+            continue
+        figure(f"{label}_ripple_mv", 1e3 * folded_ripple(time, waves[node], RIPPLE_START + 1e-6, stop))
+        figure(f"{label}_shift_mv", 1e3 * (window_mean(time, waves[node], RIPPLE_START + 1e-6, stop)
+                                          - window_mean(time, waves[node], *clean)))
+    if "xdut.xcore.vddc" in waves:
+        drive = waves["xdut.xcore.vddc"] - waves["xdut.pg"]
+        figure("drive_ripple_mv", 1e3 * folded_ripple(time, drive, RIPPLE_START + 1e-6, stop))
+        figure("drive_shift_mv", 1e3 * (window_mean(time, drive, RIPPLE_START + 1e-6, stop) - window_mean(time, drive, *clean)))
+    turns = crossings(time, waves["xdut.a"] - waves["xdut.b"])
+    turns = np.concatenate([turns, crossings(time, waves["xdut.a"] - waves["xdut.b"], rising=False)])
+    rises = np.arange(RIPPLE_START, stop - 50e-9, 50e-9)
+    edges = np.concatenate([rises, rises + 25e-9])
+    figure("kick_x_mv", 1e3 * edge_kick(time, waves["tri_p"], edges, turns))
+    figure("kick_y_mv", 1e3 * edge_kick(time, waves["tri_n"], edges, turns))
+    drain = np.maximum(waves["xdut.a"], waves["xdut.b"])
+    figure("kick_drain_mv", 1e3 * edge_kick(time, drain, edges, turns))
+    spans = np.diff(period_edges(time, waves, CLEAN_START, RIPPLE_START))
+    if spans.size < 6:
+        raise MeasureError(f"only {spans.size} clean periods")
+    figure("clean_spread_pct", 100.0 * np.ptp(spans) / spans.mean())
+
+
+def settled_from(time, waves, enable, tolerance=1e-3, span=5, final=8):
+    """Time from enable to the end of the first run of span periods from which every such run's mean stays within tolerance of the last final periods."""
+    edges = period_edges(time, waves, enable)
+    if edges.size < span + final + 2:
+        raise MeasureError("too few periods after enable to judge settling")
+    spans = np.diff(edges)
+    reference = spans[-final:].mean()
+    means = np.convolve(spans, np.ones(span) / span, mode="valid")
+    end = first_lasting(edges[span - 1:], np.abs(means / reference - 1) <= tolerance)
+    if end is None:
+        raise MeasureError("the frequency never stays within tolerance")
+    return end - enable
+
+
+def bench_precharge(folder, vdd):
+    time, waves = read_named(os.path.join(folder, "precharge.txt"))
+    falls = crossings(time, waves["xdut.pre"], vdd / 2, rising=False)
+    rises = crossings(time, waves["xdut.pre"], vdd / 2)
+    if rises.size == 0 or falls.size == 0 or falls[0] <= rises[0]:
+        raise MeasureError("no one-shot on PRE")
+    end = falls[0]
+    figure("one_shot_us", 1e6 * (end - rises[0]))
+    for label, node in (("pg", "xdut.pg"), ("pf", "xdut.xcore.pf"), ("iref", "xdut.iref"), ("m7_gate", "xdut.xvi.gate")):
+        if node not in waves:
+            continue
+        settled = window_mean(time, waves[node], time[-1] - 4e-6, time[-1])
+        figure(f"{label}_error_mv", 1e3 * (np.interp(end, time, waves[node]) - settled))
+    figure("settle_01_us", 1e6 * settled_from(time, waves, ENABLE))
+
+
 BENCHES = {
     "function": bench_function,
     "freq": bench_freq,
@@ -390,6 +514,8 @@ BENCHES = {
     "supply": bench_supply,
     "startup": bench_startup,
     "ripple": bench_ripple,
+    "ripple_paths": bench_ripple_paths,
+    "precharge": bench_precharge,
     "codes": bench_codes,
     "e_factor": bench_e_factor,
     "odd_codes": bench_odd_codes,

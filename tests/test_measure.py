@@ -194,3 +194,106 @@ def test_window_figures_both_orders(tmp_path, capsys):
         assert float(printed["swing_v"]) == pytest.approx(0.3, abs=0.01)
         assert float(printed["top_margin_v"]) == pytest.approx(1.62 - 1.15, abs=0.01)
         assert float(printed["bottom_v"]) == pytest.approx(0.85, abs=0.01)
+
+
+def test_folded_ripple_keeps_the_ripple_alone():
+    time = np.arange(0.0, 8e-6, 0.25e-9)
+    value = 5e-3 * np.sin(2 * np.pi * 20e6 * time) + 10e-3 * np.sin(2 * np.pi * 3.2e6 * time) + 20e-3 * np.sin(2 * np.pi * 2e6 * time)
+    assert measure.folded_ripple(time, value, 0.0, 5e-6) == pytest.approx(10e-3, rel=0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.folded_ripple(time, value, 0.0, 0.1e-6)
+
+
+def test_edge_kick_picks_the_largest_both_orders():
+    time = np.arange(0.0, 2e-6, 0.1e-9)
+    edges = 0.1e-6 + 50e-9 * np.arange(30)
+    for first, second in ((3e-3, 7e-3), (7e-3, 3e-3)):
+        value = 1e6 * time * 1e-3
+        for index, edge in enumerate(edges):
+            late = time >= edge
+            value[late] -= (first if index % 2 else second) * np.exp(-(time[late] - edge) / 2e-9)
+        assert measure.edge_kick(time, value, edges, np.array([])) == pytest.approx(7e-3, rel=0.05)
+    assert measure.edge_kick(time, 1e6 * time * 1e-3, edges, np.array([])) < 1e-6
+    with pytest.raises(measure.MeasureError):
+        measure.edge_kick(time, value, edges, edges)
+
+
+NAMED = ["v(vdd)", "v(tri_p)", "v(tri_n)", "v(xdut.a)", "v(xdut.b)", "v(v_ref)", "v(xdut.xvi.gate)"]
+
+
+def paths_case(folder, shift, kick):
+    step = 0.5e-9
+    time, waves = triangle(2.0e6, 0.3, 29e-6, step=step, phase=0.07e-6)
+    edges = measure.RIPPLE_START + 25e-9 * np.arange(int((29e-6 - measure.RIPPLE_START) / 25e-9))
+    bump = np.zeros_like(time)
+    for edge in edges:
+        late = time >= edge
+        bump[late] += kick * np.exp(-(time[late] - edge) / 2e-9)
+    rippled = time >= measure.RIPPLE_START
+    ref = 0.3 + rippled * (shift + 2e-3 * np.sin(2 * np.pi * 20e6 * time))
+    a = np.where(waves["sq"] > VDD / 2, 0.5, 0.1)
+    columns = [np.full_like(time, 1.8), waves["tri_p"] + bump, waves["tri_n"], a, 0.6 - a, ref, np.full_like(time, 0.9)]
+    with open(folder / "paths.txt", "w") as handle:
+        handle.write(" ".join(["time"] + NAMED) + "\n")
+        np.savetxt(handle, np.column_stack([time] + columns))
+
+
+def figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.strip().splitlines())}
+
+
+def test_ripple_paths_known_figures_and_sign(tmp_path, capsys):
+    for shift in (1e-3, -1e-3):
+        paths_case(tmp_path, shift, 4e-3)
+        assert measure.main(["ripple_paths", str(tmp_path)]) == 0
+        found = figures(capsys.readouterr().out)
+        assert found["v_ref_ripple_mv"] == pytest.approx(4.0, rel=0.05)
+        assert found["v_ref_shift_mv"] == pytest.approx(1e3 * shift, rel=0.05)
+        assert found["m7_gate_ripple_mv"] == pytest.approx(0.0, abs=1e-6)
+        assert found["kick_x_mv"] == pytest.approx(4.0, rel=0.1)
+        assert found["kick_y_mv"] < 0.1
+        assert found["clean_spread_pct"] < 0.1
+
+
+def test_ripple_paths_rejects_bad_input(tmp_path):
+    assert measure.main(["ripple_paths", str(tmp_path)]) == 1
+    (tmp_path / "paths.txt").write_text("1 2 3\n4 5 6\n")
+    assert measure.main(["ripple_paths", str(tmp_path)]) == 1
+    (tmp_path / "paths.txt").write_text("time v(tri_p)\n" + "0 1 2\n" * 5)
+    assert measure.main(["ripple_paths", str(tmp_path)]) == 1
+
+
+import mirror_mc  # noqa: E402
+
+
+def test_mirror_sigma_known_answer_and_bad_log():
+    values = 10.0 * (1 + 0.004 * np.tile([-1.0, 1.0], 50))
+    assert mirror_mc.sigma_pct(values) == pytest.approx(0.4 * np.sqrt(100 / 99), rel=1e-6)
+    log = "".join(f"i(vx{k}) = {-1.5e-5 * (1 + 0.01 * (-1) ** k):e}\ni(vy{k}) = {1.5e-5:e}\n" for k in range(20))
+    x, y = mirror_mc.ratios(log, 20)
+    assert x.mean() == pytest.approx(1.5e-5 / mirror_mc.IREF, rel=1e-6)
+    assert mirror_mc.worst_sigma(x, y) == mirror_mc.worst_sigma(y, x) == pytest.approx(mirror_mc.sigma_pct(x))
+    with pytest.raises(mirror_mc.MonteCarloError):
+        mirror_mc.ratios(log, 21)
+    with pytest.raises(mirror_mc.MonteCarloError):
+        mirror_mc.sigma_pct([1.0, 2.0])
+
+
+def chirp(stop, tau, error, step=1e-9):
+    """Triangle whose frequency approaches 2 MHz as 1 - error exp(-t / tau)."""
+    time = np.arange(0.0, stop, step)
+    cycles = 2e6 * (time + error * tau * (np.exp(-time / tau) - 1))
+    cycle = cycles % 1.0
+    shape = np.where(cycle < 0.25, 4 * cycle, np.where(cycle < 0.75, 2 - 4 * cycle, 4 * cycle - 4))
+    return time, {"tri_p": 1.0 + 0.15 * shape, "tri_n": 1.0 - 0.15 * shape, "sq": np.zeros_like(time)}
+
+
+def test_settled_from_known_time_and_sign():
+    for error in (0.02, -0.02):
+        time, waves = chirp(30e-6, 2e-6, error)
+        found = measure.settled_from(time, waves, 0.0)
+        assert 6.8e-6 < found < 8.2e-6
+    time, waves = chirp(30e-6, 2e-6, 0.2)
+    assert 11.5e-6 < measure.settled_from(time, waves, 0.0) < 13.5e-6
+    with pytest.raises(measure.MeasureError):
+        measure.settled_from(time[:4000], {name: value[:4000] for name, value in waves.items()}, 0.0)
