@@ -54,11 +54,11 @@ C {lab_pin.sym} 580 200 0 0 {name=l29 lab=PRE}
 C {lab_pin.sym} 620 230 0 1 {name=l30 lab=CZ}
 C {lab_pin.sym} 620 200 0 1 {name=l31 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 350 0 0 {name=M32 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {shorts r1 during precharge} 650 330 0 0 0.15 0.15 {}
+T {shorts r1 during precharge; well on the gate, clear of vdd} 650 330 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 320 0 1 {name=l32 lab=CZ}
 C {lab_pin.sym} 580 350 0 0 {name=l33 lab=PREB}
 C {lab_pin.sym} 620 380 0 1 {name=l34 lab=GATE}
-C {lab_pin.sym} 620 350 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 620 350 0 1 {name=l35 lab=GATE}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {minimum size, small injection} 650 -220 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 -230 0 1 {name=l36 lab=N}
@@ -101,8 +101,8 @@ C {lab_pin.sym} 1120 -130 0 1 {name=l60 lab=XS}
 C {lab_pin.sym} 1080 -100 0 0 {name=l61 lab=VBN}
 C {lab_pin.sym} 1120 -70 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 1120 -100 0 1 {name=l63 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 50 0 0 {name=C2 W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {about 1 us with 1 ua} 1150 30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 50 0 0 {name=C2 W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {one-shot of about 3.5 us with 1 ua} 1150 30 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 20 0 1 {name=l64 lab=X}
 C {lab_pin.sym} 1100 80 0 1 {name=l65 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=M12 W=0.42 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -142,11 +142,11 @@ C {lab_pin.sym} 1480 0 0 0 {name=l87 lab=XB}
 C {lab_pin.sym} 1520 30 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l89 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {complement for ramp_core} 1750 -320 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1720 -330 0 1 {name=l90 lab=VDD}
+T {complement for ramp_core, high level from the quiet rail} 1750 -320 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1720 -330 0 1 {name=l90 lab=VDDP}
 C {lab_pin.sym} 1680 -300 0 0 {name=l91 lab=PRE}
 C {lab_pin.sym} 1720 -270 0 1 {name=l92 lab=PREB}
-C {lab_pin.sym} 1720 -300 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 1720 -300 0 1 {name=l93 lab=VDDP}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -200 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {complement for ramp_core} 1750 -220 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1720 -230 0 1 {name=l94 lab=PREB}
@@ -177,14 +177,14 @@ C {lab_pin.sym} 2220 -380 0 1 {name=l110 lab=VDD}
 C {lab_pin.sym} 2180 -350 0 0 {name=l111 lab=PRE}
 C {lab_pin.sym} 2220 -320 0 1 {name=l112 lab=PD}
 C {lab_pin.sym} 2220 -350 0 1 {name=l113 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -250 0 0 {name=M23 W=2 L=2 nf=1 mult=3 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {1.5 ua, near i_ref} 2250 -270 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -250 0 0 {name=M23 W=2 L=2 nf=1 mult=16 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {8 ua, charges the gate network within the one-shot} 2250 -270 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2220 -280 0 1 {name=l114 lab=VDD}
 C {lab_pin.sym} 2180 -250 0 0 {name=l115 lab=PD}
 C {lab_pin.sym} 2220 -220 0 1 {name=l116 lab=PG}
 C {lab_pin.sym} 2220 -250 0 1 {name=l117 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -100 0 0 {name=M22 W=2 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {replica of m7} 2250 -120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -100 0 0 {name=M22 W=10.7 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {replica of m7 at 5.3 times its current} 2250 -120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2220 -130 0 1 {name=l118 lab=PG}
 C {lab_pin.sym} 2180 -100 0 0 {name=l119 lab=PG}
 C {lab_pin.sym} 2220 -70 0 1 {name=l120 lab=VREF}
@@ -202,11 +202,11 @@ C {lab_pin.sym} 2380 100 0 0 {name=l127 lab=PRE}
 C {lab_pin.sym} 2420 130 0 1 {name=l128 lab=VREF}
 C {lab_pin.sym} 2420 100 0 1 {name=l129 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -250 0 0 {name=M29 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {precharge switch} 2450 -270 0 0 0.15 0.15 {}
+T {precharge switch; well on the gate, clear of vdd} 2450 -270 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 -280 0 1 {name=l130 lab=PG}
 C {lab_pin.sym} 2380 -250 0 0 {name=l131 lab=PREB}
 C {lab_pin.sym} 2420 -220 0 1 {name=l132 lab=GATE}
-C {lab_pin.sym} 2420 -250 0 1 {name=l133 lab=VDD}
+C {lab_pin.sym} 2420 -250 0 1 {name=l133 lab=GATE}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=EN}
@@ -223,3 +223,14 @@ C {iopin.sym} -400 -160 0 0 {name=p13 lab=CA}
 C {iopin.sym} -400 -140 0 0 {name=p14 lab=CB}
 C {opin.sym} -400 -120 0 0 {name=p15 lab=PRE}
 C {opin.sym} -400 -100 0 0 {name=p16 lab=PREB}
+C {sky130_fd_pr/res_high_po.sym} 2800 -300 0 0 {name=RP W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
+T {quiet high level for preb, which reaches m7 gate through the switch overlaps; about 50k} 2850 -320 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2800 -330 0 1 {name=l134 lab=VDD}
+C {lab_pin.sym} 2800 -270 0 1 {name=l135 lab=VDDP}
+C {lab_pin.sym} 2780 -300 0 0 {name=l136 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -150 0 0 {name=MCP W=20 L=8 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {about 5 pf, tau 250 ns} 2850 -170 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2820 -180 0 1 {name=l137 lab=VSS}
+C {lab_pin.sym} 2780 -150 0 0 {name=l138 lab=VDDP}
+C {lab_pin.sym} 2820 -120 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 2820 -150 0 1 {name=l140 lab=VSS}
