@@ -441,10 +441,10 @@ def edge_kick(time, value, edges, turns, before=6e-9, after=6e-9, guard=30e-9):
 
 
 RIPPLE_NODES = {"v_ref": "v_ref", "v_sw": "v_sw", "v_cm": "v_cm", "n": "xdut.xvi.n", "m7_gate": "xdut.xvi.gate",
-                "iref": "xdut.iref", "pf": "xdut.xcore.pf", "pg": "xdut.pg", "vg": "xdut.vg", "sb": "xdut.sb",
+                "iref": "xdut.iref", "gl": "xdut.xcore.gl", "pf": "xdut.xcore.pf", "pg": "xdut.pg", "vg": "xdut.vg", "sb": "xdut.sb",
                 "sc": "xdut.sc", "vddc": "xdut.xcore.vddc"}
-RIPPLE_START = 21e-6
-CLEAN_START = 14e-6
+RIPPLE_START = 23e-6
+CLEAN_START = 17e-6
 
 
 def bench_ripple_paths(folder, vdd):
@@ -498,7 +498,7 @@ def bench_precharge(folder, vdd):
         raise MeasureError("no one-shot on PRE")
     end = falls[0]
     figure("one_shot_us", 1e6 * (end - rises[0]))
-    for label, node in (("pg", "xdut.pg"), ("pf", "xdut.xcore.pf"), ("iref", "xdut.iref"), ("m7_gate", "xdut.xvi.gate")):
+    for label, node in (("pg", "xdut.pg"), ("pf", "xdut.xcore.pf"), ("gl", "xdut.xcore.gl"), ("m7_gate", "xdut.xvi.gate")):
         if node not in waves:
             continue
         settled = window_mean(time, waves[node], time[-1] - 4e-6, time[-1])

@@ -52,10 +52,10 @@ def kit_header(corner):
 
 def deck(lines, header, samples, drop):
     text = ["mirror ratio monte carlo", header, ".param MC_MM_SWITCH=1", ".option klu"]
-    text += [".subckt mirror VDDC VSS IREF PG X Y"] + lines + [".ends mirror", "vdd vddc 0 {vdd}"]
+    text += [".subckt mirror VDDC VSS IREF GL PG X Y"] + lines + [".ends mirror", "vdd vddc 0 {vdd}"]
     # every sample is its own instance, so each unit draws its own mismatch
     for k in range(samples):
-        text += [f"xs{k} vddc 0 ir{k} ir{k} x{k} y{k} mirror", f"iin{k} ir{k} 0 {IREF}",
+        text += [f"xs{k} vddc 0 ir{k} ir{k} ir{k} x{k} y{k} mirror", f"iin{k} ir{k} 0 {IREF}",
                  f"vx{k} x{k} 0 {{vdd-{drop}}}", f"vy{k} y{k} 0 {{vdd-{drop}}}"]
     text += [".control", "op"]
     text += [f"print i(vx{k}) i(vy{k})" for k in range(samples)]

@@ -1,7 +1,7 @@
 Cicada-Ramp ripple paths at code 32
 .include ../spice/cicada_ramp.spice
 .include harness.sp
-.param centre='min(max(vdd, 1.67), 1.93)' ripple=0.1 rcode=32 tripple=21u
+.param centre='min(max(vdd, 1.67), 1.93)' ripple=0.1 rcode=32 tripple=23u
 
 * clean supply, then a 20 MHz trapezoid held inside the range; the offset source makes the first edge a 1 ns edge too
 vcentre vdd_src rip_a {centre}
@@ -13,8 +13,8 @@ vclk clk_src 0 pulse(0 {centre} 50n 1n 1n {duty/fref-1n} {1/fref})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(tri_p) v(tri_n) v(xdut.a) v(xdut.b) v(v_ref) v(v_sw) v(v_cm) v(xdut.xvi.n) v(xdut.xvi.gate) v(xdut.iref) v(xdut.pg) v(xdut.vg) v(xdut.sb) v(xdut.sc) v(xdut.xcore.pf) v(xdut.xcore.vddc)
-tran 1n 29u 0 1n
-wrdata paths.txt v(vdd) v(tri_p) v(tri_n) v(xdut.a) v(xdut.b) v(v_ref) v(v_sw) v(v_cm) v(xdut.xvi.n) v(xdut.xvi.gate) v(xdut.iref) v(xdut.pg) v(xdut.vg) v(xdut.sb) v(xdut.sc) v(xdut.xcore.pf) v(xdut.xcore.vddc)
+save v(vdd) v(tri_p) v(tri_n) v(xdut.a) v(xdut.b) v(v_ref) v(v_sw) v(v_cm) v(xdut.xvi.n) v(xdut.xvi.gate) v(xdut.iref) v(xdut.pg) v(xdut.vg) v(xdut.sb) v(xdut.sc) v(xdut.xcore.gl) v(xdut.xcore.pf) v(xdut.xcore.vddc)
+tran 1n 30u 0 1n
+wrdata paths.txt v(vdd) v(tri_p) v(tri_n) v(xdut.a) v(xdut.b) v(v_ref) v(v_sw) v(v_cm) v(xdut.xvi.n) v(xdut.xvi.gate) v(xdut.iref) v(xdut.pg) v(xdut.vg) v(xdut.sb) v(xdut.sc) v(xdut.xcore.gl) v(xdut.xcore.pf) v(xdut.xcore.vddc)
 .endc
 .end

@@ -15,30 +15,30 @@ C {iopin.sym} -400 280 0 0 {name=p8 lab=SB}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=IREF}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=PG}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=PD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MPRE W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MPRE W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=l16 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 670 0 1 {name=l17 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} -20 640 0 0 {name=l18 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 20 640 0 1 {name=l19 sig_type=std_logic lab=VDD}
-T {filter bypass during precharge} 60 630 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 640 0 0 {name=l18 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 20 640 0 1 {name=l19 sig_type=std_logic lab=VSS}
+T {filter bypass during precharge; nmos, because the line sits below a pmos threshold} 60 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MOFF W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 830 0 1 {name=l21 sig_type=std_logic lab=PG}
 C {lab_pin.sym} -20 800 0 0 {name=l22 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 800 0 1 {name=l23 sig_type=std_logic lab=VDD}
 T {mirror off while disabled} 60 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1120 0 0 {name=MPDS W=8 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MPDS W=8 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1090 0 1 {name=l28 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 1150 0 1 {name=l29 sig_type=std_logic lab=PD}
-C {lab_pin.sym} -20 1120 0 0 {name=l30 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 20 1120 0 1 {name=l31 sig_type=std_logic lab=VDD}
-T {precharge switch} 60 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MPDN W=80 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1120 0 0 {name=l30 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 20 1120 0 1 {name=l31 sig_type=std_logic lab=VSS}
+T {precharge switch, nmos for the low line} 60 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MPDN W=58 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 1 {name=l32 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20 1310 0 1 {name=l33 sig_type=std_logic lab=PDN}
 C {lab_pin.sym} -20 1280 0 0 {name=l34 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1280 0 1 {name=l35 sig_type=std_logic lab=VSS}
-T {precharge current, about 40 ua from vbn} 60 1270 0 0 0.2 0.2 {}
+T {precharge current; with the 8 ua follower bias about 40 ua into the diode} 60 1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=MPDE W=10 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=l36 sig_type=std_logic lab=PDN}
 C {lab_pin.sym} 20 1470 0 1 {name=l37 sig_type=std_logic lab=VSS}

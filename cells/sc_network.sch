@@ -50,13 +50,13 @@ C {lab_pin.sym} 300 380 0 1 {name=l27 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M31 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {shorts r1 during precharge} 650 180 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 170 0 1 {name=l28 lab=GATE}
-C {lab_pin.sym} 580 200 0 0 {name=l29 lab=PRE}
+C {lab_pin.sym} 580 200 0 0 {name=l29 lab=PV}
 C {lab_pin.sym} 620 230 0 1 {name=l30 lab=CZ}
 C {lab_pin.sym} 620 200 0 1 {name=l31 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 350 0 0 {name=M32 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {shorts r1 during precharge; well on the gate, clear of vdd} 650 330 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 320 0 1 {name=l32 lab=CZ}
-C {lab_pin.sym} 580 350 0 0 {name=l33 lab=PREB}
+C {lab_pin.sym} 580 350 0 0 {name=l33 lab=PVB}
 C {lab_pin.sym} 620 380 0 1 {name=l34 lab=GATE}
 C {lab_pin.sym} 620 350 0 1 {name=l35 lab=GATE}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -101,8 +101,8 @@ C {lab_pin.sym} 1120 -130 0 1 {name=l60 lab=XS}
 C {lab_pin.sym} 1080 -100 0 0 {name=l61 lab=VBN}
 C {lab_pin.sym} 1120 -70 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 1120 -100 0 1 {name=l63 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 50 0 0 {name=C2 W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {one-shot of about 3.5 us with 1 ua} 1150 30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 50 0 0 {name=C2 W=62 L=62 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {core one-shot of about 8 us with 1 ua; it outlasts the v-to-i recovery} 1150 30 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 20 0 1 {name=l64 lab=X}
 C {lab_pin.sym} 1100 80 0 1 {name=l65 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=M12 W=0.42 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 2020 0 0 1 {name=l101 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=M25 W=0.42 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {on only during pre} 2050 -120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 -130 0 1 {name=l102 lab=PD}
-C {lab_pin.sym} 1980 -100 0 0 {name=l103 lab=PRE}
+C {lab_pin.sym} 1980 -100 0 0 {name=l103 lab=PV}
 C {lab_pin.sym} 2020 -70 0 1 {name=l104 lab=PS}
 C {lab_pin.sym} 2020 -100 0 1 {name=l105 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -250 0 0 {name=M24 W=2 L=2 nf=1 mult=2 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 2020 -250 0 1 {name=l109 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -350 0 0 {name=M27 W=0.42 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {mirror off after pre} 2250 -370 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2220 -380 0 1 {name=l110 lab=VDD}
-C {lab_pin.sym} 2180 -350 0 0 {name=l111 lab=PRE}
+C {lab_pin.sym} 2180 -350 0 0 {name=l111 lab=PV}
 C {lab_pin.sym} 2220 -320 0 1 {name=l112 lab=PD}
 C {lab_pin.sym} 2220 -350 0 1 {name=l113 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -250 0 0 {name=M23 W=2 L=2 nf=1 mult=16 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -183,8 +183,8 @@ C {lab_pin.sym} 2220 -280 0 1 {name=l114 lab=VDD}
 C {lab_pin.sym} 2180 -250 0 0 {name=l115 lab=PD}
 C {lab_pin.sym} 2220 -220 0 1 {name=l116 lab=PG}
 C {lab_pin.sym} 2220 -250 0 1 {name=l117 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -100 0 0 {name=M22 W=10.7 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {replica of m7 at 5.3 times its current} 2250 -120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -100 0 0 {name=M22 W=34 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {replica of m7, sized to its level at 8 ua} 2250 -120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2220 -130 0 1 {name=l118 lab=PG}
 C {lab_pin.sym} 2180 -100 0 0 {name=l119 lab=PG}
 C {lab_pin.sym} 2220 -70 0 1 {name=l120 lab=VREF}
@@ -192,19 +192,19 @@ C {lab_pin.sym} 2220 -100 0 1 {name=l121 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -100 0 0 {name=M28 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {precharge switch} 2450 -120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 -130 0 1 {name=l122 lab=GATE}
-C {lab_pin.sym} 2380 -100 0 0 {name=l123 lab=PRE}
+C {lab_pin.sym} 2380 -100 0 0 {name=l123 lab=PV}
 C {lab_pin.sym} 2420 -70 0 1 {name=l124 lab=PG}
 C {lab_pin.sym} 2420 -100 0 1 {name=l125 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=M33 W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {precharges c_f3 from the reference pin} 2450 80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=M33 W=8 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {precharges c_f3 from the reference pin and holds it against m7} 2450 80 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 70 0 1 {name=l126 lab=N}
-C {lab_pin.sym} 2380 100 0 0 {name=l127 lab=PRE}
+C {lab_pin.sym} 2380 100 0 0 {name=l127 lab=PV}
 C {lab_pin.sym} 2420 130 0 1 {name=l128 lab=VREF}
 C {lab_pin.sym} 2420 100 0 1 {name=l129 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -250 0 0 {name=M29 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {precharge switch; well on the gate, clear of vdd} 2450 -270 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 -280 0 1 {name=l130 lab=PG}
-C {lab_pin.sym} 2380 -250 0 0 {name=l131 lab=PREB}
+C {lab_pin.sym} 2380 -250 0 0 {name=l131 lab=PVB}
 C {lab_pin.sym} 2420 -220 0 1 {name=l132 lab=GATE}
 C {lab_pin.sym} 2420 -250 0 1 {name=l133 lab=GATE}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
@@ -234,3 +234,65 @@ C {lab_pin.sym} 2820 -180 0 1 {name=l137 lab=VSS}
 C {lab_pin.sym} 2780 -150 0 0 {name=l138 lab=VDDP}
 C {lab_pin.sym} 2820 -120 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 2820 -150 0 1 {name=l140 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -300 0 0 {name=MV8 W=0.42 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {short one-shot for the v-to-i loop} 3250 -320 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3220 -330 0 1 {name=l301 lab=VDD}
+C {lab_pin.sym} 3180 -300 0 0 {name=l302 lab=EN}
+C {lab_pin.sym} 3220 -270 0 1 {name=l303 lab=XV}
+C {lab_pin.sym} 3220 -300 0 1 {name=l304 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -200 0 0 {name=MV10 W=0.42 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 -230 0 1 {name=l305 lab=XV}
+C {lab_pin.sym} 3180 -200 0 0 {name=l306 lab=EN}
+C {lab_pin.sym} 3220 -170 0 1 {name=l307 lab=XVS}
+C {lab_pin.sym} 3220 -200 0 1 {name=l308 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -100 0 0 {name=MV11 W=2 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 ua} 3250 -120 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3220 -130 0 1 {name=l309 lab=XVS}
+C {lab_pin.sym} 3180 -100 0 0 {name=l310 lab=VBN}
+C {lab_pin.sym} 3220 -70 0 1 {name=l311 lab=VSS}
+C {lab_pin.sym} 3220 -100 0 1 {name=l312 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 50 0 0 {name=CV W=44 L=44 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {about 3.5 us with 1 ua; the amplifier settles inside it} 3250 30 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3200 20 0 1 {name=l313 lab=XV}
+C {lab_pin.sym} 3200 80 0 1 {name=l314 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -300 0 0 {name=MV12 W=0.42 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 -330 0 1 {name=l315 lab=VDD}
+C {lab_pin.sym} 3380 -300 0 0 {name=l316 lab=XV}
+C {lab_pin.sym} 3420 -270 0 1 {name=l317 lab=XVB}
+C {lab_pin.sym} 3420 -300 0 1 {name=l318 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -200 0 0 {name=MV13 W=0.42 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 -230 0 1 {name=l319 lab=XVB}
+C {lab_pin.sym} 3380 -200 0 0 {name=l320 lab=XV}
+C {lab_pin.sym} 3420 -170 0 1 {name=l321 lab=VSS}
+C {lab_pin.sym} 3420 -200 0 1 {name=l322 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -300 0 0 {name=MV14 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -330 0 1 {name=l323 lab=VDD}
+C {lab_pin.sym} 3580 -300 0 0 {name=l324 lab=ENB}
+C {lab_pin.sym} 3620 -270 0 1 {name=l325 lab=NRV}
+C {lab_pin.sym} 3620 -300 0 1 {name=l326 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -200 0 0 {name=MV15 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -230 0 1 {name=l327 lab=NRV}
+C {lab_pin.sym} 3580 -200 0 0 {name=l328 lab=XVB}
+C {lab_pin.sym} 3620 -170 0 1 {name=l329 lab=PV}
+C {lab_pin.sym} 3620 -200 0 1 {name=l330 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -100 0 0 {name=MV16 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -130 0 1 {name=l331 lab=PV}
+C {lab_pin.sym} 3580 -100 0 0 {name=l332 lab=ENB}
+C {lab_pin.sym} 3620 -70 0 1 {name=l333 lab=VSS}
+C {lab_pin.sym} 3620 -100 0 1 {name=l334 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MV17 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -30 0 1 {name=l335 lab=PV}
+C {lab_pin.sym} 3580 0 0 0 {name=l336 lab=XVB}
+C {lab_pin.sym} 3620 30 0 1 {name=l337 lab=VSS}
+C {lab_pin.sym} 3620 0 0 1 {name=l338 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -300 0 0 {name=MV18 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {complement from the quiet rail} 3850 -320 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3820 -330 0 1 {name=l339 lab=VDDP}
+C {lab_pin.sym} 3780 -300 0 0 {name=l340 lab=PV}
+C {lab_pin.sym} 3820 -270 0 1 {name=l341 lab=PVB}
+C {lab_pin.sym} 3820 -300 0 1 {name=l342 lab=VDDP}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -200 0 0 {name=MV19 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 -230 0 1 {name=l343 lab=PVB}
+C {lab_pin.sym} 3780 -200 0 0 {name=l344 lab=PV}
+C {lab_pin.sym} 3820 -170 0 1 {name=l345 lab=VSS}
+C {lab_pin.sym} 3820 -200 0 1 {name=l346 lab=VSS}

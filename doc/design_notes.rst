@@ -51,17 +51,72 @@ range but left V_G pinned at the output limit (1.52 MHz), and wider load devices
 that ss needs but left V_G slewing for more than 14 us from the rail at ff. The fix needs an
 amplifier output that reaches about 1.5 V at 1.62 V together with input level shifting.
 
-Supply ripple locks the oscillator (open)
+Supply ripple locks the oscillator
+----------------------------------
+With 100 mVpp of 20 MHz ripple the period locked to eight or ten ripple periods (400 or 500 ns
+against 485 ns clean), an 18% deviation. The ripple-path bench (``ripple_paths``, tt, first
+circuit) found the paths that the plan's probe table names: 126 mV on the V_REF pin, 214 mV on
+M7's gate with a mean shift of -23 mV, 164 mV on IREF, 100 mV on the gate line, a kick of 49 mV
+on X and Y and 195 mV on the on-side drain at each supply edge, and a clean period spread of
+0.50%. The fixes, each at its source:
+
+- 10 pF MIM hold capacitors behind V_REF, V_SW and V_CM (``ref_hold``).
+- ota_p's input pair in its own well on the tail, the tail held by 2 pF to VSS.
+- ota_p's PMOS side (output stage, cascode bias, tail source) on a local rail VDDA, 10 kOhm and
+  20 pF from VDD, with its PMOS bias made locally from VBN on that rail, so that no bias line
+  crosses between VDD and VDDA.
+- The pfet switches on M7's gate in a well on the gate, and their gate line PREB driven from a
+  quiet rail (50 kOhm, 5 pF), because PREB reached the gate through their overlap.
+- The charge sources, M8, the replica charge sources and the precharge diode on VDDC,
+  260 Ohm and about 200 pF from VDD (52 ns); every capacitor of the mirror gate line sits on VDDC.
+
+The first pass left 3.6 mV on M7's gate, 21 mV on VDDC and a 20 mV kick on X and Y
+(``ripple_paths``, tt).
+
+Replica sources on the old mirror reference
+-------------------------------------------
+After M8 became two degenerated units of 20/10, MSD and MSC (480/2, no degeneration) drew
+about 90 uA each from the gate line's level, VDDC sagged by 100 mV and the swing loop lost its
+range. They are now each forty units' worth of the same device (800/10, eight fingers) with
+the unit resistor over forty, 2I as before.
+
+PMOS precharge switches cannot pass the gate line
+-------------------------------------------------
+The bypass and precharge switches of the gate line were pfets on PREB. The line settles 1.1
+to 1.2 V below VDD, under a pfet threshold, so the switches opened before the line arrived and
+the precharge diode sat 0.2 V below the line (``precharge``, tt). They are nfets on PRE now.
+
+Mirror gate line settles slowly
+-------------------------------
+With the source degeneration the reference M8 presents about 90 kOhm (1/gm plus its
+resistor), not the 30 kOhm of the plan, and the line holds about 110 pF (the replica sources
+carry 2I each). Its slowest mode is therefore the line capacitance times M8's resistance and
+both filter resistors, about 12 us, and a 10 mV precharge error still shows as a drift of the
+period after 16 us (``precharge``, tt). The filter resistors were cut to 20 kOhm and 5 kOhm,
+which still attenuates 6.4 MHz about a thousandfold. The plan's 1.5 us cannot hold with a
+mirror to the sigma rule: the line must then be smaller (replica sources at a quarter of the
+current) and the precharge accurate.
+
+V-to-I loop overshoots after the one-shot
 -----------------------------------------
-With 100 mVpp of 20 MHz ripple the period locks to eight or ten ripple periods (400 or 500 ns
-against 485 ns clean), an 18% deviation. Each 1 ns supply edge moves both timing nodes by about
-45 mV through the drain capacitance of the charge sources, whose wells and gate line follow VDD.
-The on node then kicks the drain of the on device, which is the gate of the off device, by 50 to
-90 mV for a few nanoseconds, so a ramp within that distance of its threshold switches at the edge.
-A run of the timing core alone, with an ideal amplifier and ideal bias (a design-time deck that
-the project does not keep), locked only from 513 to 500 ns, so most of the effect comes through
-the loop and bias nodes of the whole circuit. Filtering the supply of
-the charge sources and shrinking their drain area are the next trials.
+At the end of the enable one-shot M7's gate fell from its precharged 0.94 V to 0.3 V and
+came back only after 5 us, with IREF floating meanwhile, which moved the gate line by 40 mV
+(``precharge``, tt). The precharged gate sat 30 to 70 mV high, so M7 pushed N 80 mV above
+V_REF against the weak clamp of N, and ota_p left the one-shot sinking its full output
+current into a node of 60 fF. The V-to-I loop now has its own one-shot of about 2 us, the
+clamp of N is four times wider, the gate replica sits at the settled level, and the gate line
+stays bypassed and held by the precharge diode for about 5 us, until the loop has settled.
+
+No drain room for M7 at ss_cold
+-------------------------------
+With M8 as two degenerated units of 20/10 on VDDC, its gate-source voltage at ss_cold is about
+1.30 V, so at 1.62 V its diode left M7's drain at 0.29 V against N at 0.28 V. M7 went into
+triode, its gate ran to the rail and the V-to-I loop had no gain (``stability``, ss_cold).
+M8's gate is now a follower (2/1 nfet, 8 uA) below its drain, which moves M7's drain to
+about 1.0 V at ss_cold and 1.34 V at tt, and holds M8's drain near the charge sources' own
+drain level. A 1.5 pF capacitor from M7's drain to VDDC sets the dominant pole of that local
+loop. The V-to-I loop's margin is 71, 63 and 54 degrees at ss_cold, tt and ff_hot
+(``stability``).
 
 Code 127 decoded as 63 in the benches
 -------------------------------------

@@ -223,8 +223,8 @@ NAMED = ["v(vdd)", "v(tri_p)", "v(tri_n)", "v(xdut.a)", "v(xdut.b)", "v(v_ref)",
 
 def paths_case(folder, shift, kick):
     step = 0.5e-9
-    time, waves = triangle(2.0e6, 0.3, 29e-6, step=step, phase=0.07e-6)
-    edges = measure.RIPPLE_START + 25e-9 * np.arange(int((29e-6 - measure.RIPPLE_START) / 25e-9))
+    time, waves = triangle(2.0e6, 0.3, 30e-6, step=step, phase=0.07e-6)
+    edges = measure.RIPPLE_START + 25e-9 * np.arange(int((30e-6 - measure.RIPPLE_START) / 25e-9))
     bump = np.zeros_like(time)
     for edge in edges:
         late = time >= edge
