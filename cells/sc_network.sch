@@ -56,7 +56,7 @@ C {lab_pin.sym} 620 200 0 1 {name=l31 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 350 0 0 {name=M32 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {shorts r1 during precharge; well on the gate, clear of vdd} 650 330 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 320 0 1 {name=l32 lab=CZ}
-C {lab_pin.sym} 580 350 0 0 {name=l33 lab=PVB}
+C {lab_pin.sym} 580 350 0 0 {name=l33 lab=PREB}
 C {lab_pin.sym} 620 380 0 1 {name=l34 lab=GATE}
 C {lab_pin.sym} 620 350 0 1 {name=l35 lab=GATE}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -141,18 +141,6 @@ C {lab_pin.sym} 1520 -30 0 1 {name=l86 lab=PRE}
 C {lab_pin.sym} 1480 0 0 0 {name=l87 lab=XB}
 C {lab_pin.sym} 1520 30 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l89 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {complement for ramp_core, high level from the quiet rail} 1750 -320 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1720 -330 0 1 {name=l90 lab=VDDP}
-C {lab_pin.sym} 1680 -300 0 0 {name=l91 lab=PRE}
-C {lab_pin.sym} 1720 -270 0 1 {name=l92 lab=PREB}
-C {lab_pin.sym} 1720 -300 0 1 {name=l93 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -200 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {complement for ramp_core} 1750 -220 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1720 -230 0 1 {name=l94 lab=PREB}
-C {lab_pin.sym} 1680 -200 0 0 {name=l95 lab=PRE}
-C {lab_pin.sym} 1720 -170 0 1 {name=l96 lab=VSS}
-C {lab_pin.sym} 1720 -200 0 1 {name=l97 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M26 W=2 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {nmos unit, 1 ua} 2050 -20 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 -30 0 1 {name=l98 lab=PS}
@@ -204,7 +192,7 @@ C {lab_pin.sym} 2420 100 0 1 {name=l129 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -250 0 0 {name=M29 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {precharge switch; well on the gate, clear of vdd} 2450 -270 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 -280 0 1 {name=l130 lab=PG}
-C {lab_pin.sym} 2380 -250 0 0 {name=l131 lab=PVB}
+C {lab_pin.sym} 2380 -250 0 0 {name=l131 lab=PREB}
 C {lab_pin.sym} 2420 -220 0 1 {name=l132 lab=GATE}
 C {lab_pin.sym} 2420 -250 0 1 {name=l133 lab=GATE}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
@@ -286,13 +274,13 @@ C {lab_pin.sym} 3580 0 0 0 {name=l336 lab=XVB}
 C {lab_pin.sym} 3620 30 0 1 {name=l337 lab=VSS}
 C {lab_pin.sym} 3620 0 0 1 {name=l338 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 -300 0 0 {name=MV18 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {complement from the quiet rail} 3850 -320 0 0 0.15 0.15 {}
+T {complement from the quiet rail; the preb output carries the short one-shot} 3850 -320 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3820 -330 0 1 {name=l339 lab=VDDP}
 C {lab_pin.sym} 3780 -300 0 0 {name=l340 lab=PV}
-C {lab_pin.sym} 3820 -270 0 1 {name=l341 lab=PVB}
+C {lab_pin.sym} 3820 -270 0 1 {name=l341 lab=PREB}
 C {lab_pin.sym} 3820 -300 0 1 {name=l342 lab=VDDP}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 -200 0 0 {name=MV19 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 -230 0 1 {name=l343 lab=PVB}
+C {lab_pin.sym} 3820 -230 0 1 {name=l343 lab=PREB}
 C {lab_pin.sym} 3780 -200 0 0 {name=l344 lab=PV}
 C {lab_pin.sym} 3820 -170 0 1 {name=l345 lab=VSS}
 C {lab_pin.sym} 3820 -200 0 1 {name=l346 lab=VSS}
