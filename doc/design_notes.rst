@@ -118,6 +118,47 @@ drain level. A 1.5 pF capacitor from M7's drain to VDDC sets the dominant pole o
 loop. The V-to-I loop's margin is 71, 63 and 54 degrees at ss_cold, tt and ff_hot
 (``stability``).
 
+Period deviation with supply ripple (open)
+------------------------------------------
+Row ripple_period, bench ``ripple`` at tt; the first circuit read 21.6%.
+
+1. Hold capacitors, ota_p's tail wells and quiet rail, VDDC and the two-section gate line:
+   8.9% (``ripple``, tt). The rippled periods lock to 500 ns, ten ripple periods, and the clean
+   periods still drift from 466 to 498 ns, because V_G was held at the rail for the whole 8 us
+   gate-line one-shot and the replica loop then slewed for 20 us. ``ripple_paths`` at tt shows
+   V_G's mean moving by -70 mV under ripple and SB's by +12 mV (ota_n, whose input wells and
+   PMOS side still sit on VDD), and a 20 mV kick on X and Y at each supply edge from the
+   wells and gates of the array switches, which sit on VDD; the charge-source gate drive
+   (VDDC minus the gate line) carries 0.3 mV.
+2. PREB, which only releases V_G now, follows the short one-shot of the V-to-I loop:
+   6.4% (``ripple``, tt). The clean window still drifts by 4%, and the lock to 500 ns remains.
+3. A wider level-shift follower, so that M8 keeps its drain room at ff_hot: 5.7% at tt, 3.0%
+   at ss_cold and 5.1% at ff_hot (``ripple``). The clean periods at tt still rise from 462 to
+   500 ns between 16 and 26 us, and the rippled ones sit at 500 ns. The row stays open; what
+   remains is the settling tail, the replica loop's rectification and the kick through the
+   array switches, none of them in this converter.
+
+The same design reads 3.0% at tt, 5.4% at ss_cold and 0.75% at ff_hot at code 33
+(``ripple_detuned``), against 23%, 60% and 23% for the first circuit.
+
+Mirror ratio sigma
+------------------
+The first M8 had 48 um2 of gate, about 2% sigma. M8 is now two units and each charge source
+twenty units of pfet_01v8 20/10 (two fingers, shared drain), each unit with a res_high_po of
+0.69/170 (about 81 kOhm) in its source, which drops 62 mV at 0.75 uA. The DC Monte Carlo of
+these devices alone (``make mirror-mc``, 200 samples, fixed seeds) gives a sigma of the charge
+current over M8's current of 0.225% at tt and 0.234% at ss_cold, against the rule of 0.43%.
+Its 200 samples take about six minutes of CPU at each corner, because the kit's models expand
+slowly per instance, so it is a make target and not a bench.
+
+Drop of the filtered rail VDDC (open)
+-------------------------------------
+VDDC is 260 Ohm and about 200 pF from VDD (52 ns). It carries the charge sources, M8, the
+precharge diode and the replica sources, which still run at 2I each, so it draws about 95 uA
+and drops 25 mV at tt, 31 mV at ss_cold and 25 mV at ff_hot (``precharge``), against 15 mV.
+At a quarter of the current in the replica sources, as the plan has it, the rail draws about
+55 uA and drops about 15 mV; the resistor and capacitor were sized for that.
+
 Code 127 decoded as 63 in the benches
 -------------------------------------
 The bench decoded the control word with floor(code / 2^k + 0.01), which turns 127/128 into 1 and
@@ -126,12 +167,29 @@ floor((code + 0.5) / 2^k).
 
 Slow settling tail after enable (open)
 --------------------------------------
-At typical the frequency still rose by 2% between 12 us and 18 us after enable. The enable
-precharge of sc_network leaves M7's gate at about 0.34 V against 0.9 V, because its 1.5 uA
-replica cannot charge the 3.2 pF compensation network within the 1.3 us one-shot, and the V-to-I
-loop then settles for about 15 us. The measurement windows now open 16 us after enable, and the
-start-up row (first cycle within 5% of the settled period) is still met. A stronger precharge
-source is the fix.
+At typical the frequency still rose by 2% between 12 us and 18 us after enable, because the
+1.3 us one-shot left M7's gate at 0.34 V against 0.9 V. The V-to-I loop now has a one-shot of
+about 3.5 us at tt with an 8 uA replica of M7 (``precharge``, tt: M7's gate within 23 mV of its
+settled level at the end of the core one-shot, and the loop settled by 8 us). The gate line
+is precharged by a diode of 53 of M8's units at about 40 uA, with both filter resistors
+bypassed, during a core one-shot of 8.0 us at tt, 11.8 us at ss_cold and 5.3 us at ff_hot. Its
+error at the end of that one-shot (``precharge``) is -14 mV at tt, +52 mV at ss_cold and
+-91 mV at ff_hot, because the diode's current comes from VBN and does not track I_REF over
+the corners; the line then settles by about 16 us at every corner. At ff_hot the core one-shot
+ends before the V-to-I loop has recovered from its own release (M7's gate at 0.13 to 0.29 V
+between 4 and 6 us), so IREF rises to the rail and the line moves again. Both one-shots and
+the precharge currents should come from one source that tracks I_REF, not from VBN.
+
+The frequency does not stay within 0.1% before the end of the 30 us run at any corner
+(``precharge``: 28.9 us at ss_cold, beyond the run at tt), because V_G, released from the rail
+at the end of the short one-shot, still slews from 1.52 V to 1.45 V between 18 and 28 us at tt.
+The first settled cycle at code 64 comes at 18.8 us at tt, 15.1 us at ss_cold and 16.0 us at
+ff_hot (``startup``), against 10.6, 10.6 and 7.4 us for the first circuit.
+
+At ss_cold the bypass MPRE ties M7's drain to the precharged line, which sits at 0.30 V
+there, next to N, so M7 leaves saturation during the core one-shot and its gate rises to
+1.27 V (``precharge``, ss_cold). With the level-shifted reference MPRE is no longer needed and
+should go; that change was not yet simulated.
 
 Fixed error follows the charge current (open)
 ---------------------------------------------
