@@ -71,7 +71,22 @@ on X and Y and 195 mV on the on-side drain at each supply edge, and a clean peri
   260 Ohm and about 200 pF from VDD (52 ns); every capacitor of the mirror gate line sits on VDDC.
 
 The first pass left 3.6 mV on M7's gate, 21 mV on VDDC and a 20 mV kick on X and Y
-(``ripple_paths``, tt).
+(``ripple_paths``, tt). The present design, from ``ripple_paths`` (20 MHz ripple peak to peak,
+mean shift in brackets, mV; the shift of V_G includes its settling drift between the windows):
+
+=========================  ===================  ==============  ==============  ==============
+node                       first circuit, tt    tt              ss_cold         ff_hot
+=========================  ===================  ==============  ==============  ==============
+V_REF pin                  126 (0.0)            0.04 (0.0)      0.04 (0.0)      0.02 (0.0)
+N                          4.7 (+2.3)           0.10 (+0.07)    0.11 (-0.17)    0.10 (+0.08)
+M7's gate                  214 (-23)            2.2 (+0.06)     1.6 (-0.08)     3.8 (+0.04)
+VDDC minus gate line       (no VDDC)            0.34 (-0.66)    1.27 (+0.37)    0.26 (-0.83)
+V_G                        24 (-77)             8.9 (-57)       10 (-18)        9.1 (-20)
+SB                         44 (-24)             3.1 (+9.9)      8.9 (+5.9)      3.5 (+3.5)
+kick on X, one edge        49                   21              17              20
+kick on the on-side drain  195                  91              81              76
+clean period spread (%)    0.50                 4.1             0.42            2.5
+=========================  ===================  ==============  ==============  ==============
 
 Replica sources on the old mirror reference
 -------------------------------------------
