@@ -1,11 +1,11 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-CELLS := bias_gen clock_gen code_logic ota_p ota_n sc_network ramp_core core_ctl comparator
+CELLS := bias_gen clock_gen code_logic ota_p ota_n sc_network ramp_core core_ctl comparator ref_hold
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/cicada_ramp.toml
 
-.PHONY: all setup netlist main test signoff clean decompose crossings
+.PHONY: all setup netlist main test signoff clean decompose crossings mirror-mc
 
 all: netlist
 
@@ -49,6 +49,10 @@ build/decompose/%.txt: netlist
 crossings: netlist
 	bash benches/blocks/crossings.sh > build/crossings.log 2>&1 || { cat build/crossings.log; exit 1; }
 	@cat build/crossings.log
+
+# dc monte carlo of m8 and the charge sources, 200 samples at tt and ss_cold
+mirror-mc: build/cells/ramp_core.spice
+	$(PYTHON) benches/mirror_mc.py --corner tt --corner ss_cold
 
 signoff: netlist
 	signoff run $(CONFIG)
