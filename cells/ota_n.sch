@@ -25,114 +25,115 @@ C {lab_pin.sym} -20 220 0 0 {name=l6 lab=EN}
 C {lab_pin.sym} 20 250 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 220 0 1 {name=l8 lab=VSS}
 T {enable inverter} -60 265 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M13 W=1 L=3 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} -20 660 0 0 {name=l10 lab=VBPC}
-C {lab_pin.sym} 20 690 0 1 {name=l11 lab=VBPC}
-C {lab_pin.sym} 20 660 0 1 {name=l12 lab=VDD}
-T {weak diode sets top vsd} -60 705 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=M12 W=2 L=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 1 {name=l13 lab=VBPC}
-C {lab_pin.sym} -20 1100 0 0 {name=l14 lab=VBN}
-C {lab_pin.sym} 20 1130 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 20 1100 0 1 {name=l16 lab=VSS}
-T {long l, under 0.5 uA} -60 1145 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 410 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} -20 440 0 0 {name=l18 lab=EN}
-C {lab_pin.sym} 20 470 0 1 {name=l19 lab=VBPC}
-C {lab_pin.sym} 20 440 0 1 {name=l20 lab=VDD}
+C {lab_pin.sym} 20 410 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} -20 440 0 0 {name=l10 lab=EN}
+C {lab_pin.sym} 20 470 0 1 {name=l11 lab=VBPC}
+C {lab_pin.sym} 20 440 0 1 {name=l12 lab=VDD}
 T {cascodes off when disabled} -60 485 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 880 0 0 {name=M1 W=40 L=6 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 850 0 1 {name=l21 lab=FL}
-C {lab_pin.sym} 300 880 0 0 {name=l22 lab=INP}
-C {lab_pin.sym} 340 910 0 1 {name=l23 lab=TAIL}
-C {lab_pin.sym} 340 880 0 1 {name=l24 lab=VSS}
-T {weak inversion, area for offset} 260 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 880 0 0 {name=M2 W=40 L=6 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 850 0 1 {name=l25 lab=FR}
-C {lab_pin.sym} 620 880 0 0 {name=l26 lab=INN}
-C {lab_pin.sym} 660 910 0 1 {name=l27 lab=TAIL}
-C {lab_pin.sym} 660 880 0 1 {name=l28 lab=VSS}
-T {weak inversion, area for offset} 580 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1100 0 0 {name=M11 W=8 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 1070 0 1 {name=l29 lab=TAIL}
-C {lab_pin.sym} 300 1100 0 0 {name=l30 lab=VBN}
-C {lab_pin.sym} 340 1130 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 340 1100 0 1 {name=l32 lab=VSS}
-T {tail, four units for slew at enable} 260 1145 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -220 0 0 {name=M3 W=36 L=3.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -250 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 940 -220 0 0 {name=l34 lab=VBP}
-C {lab_pin.sym} 980 -190 0 1 {name=l35 lab=FLM}
-C {lab_pin.sym} 980 -220 0 1 {name=l36 lab=VDD}
-T {stacked top, about 2.5 uA for slew} 900 -175 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -220 0 0 {name=M4 W=36 L=3.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 -250 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 1260 -220 0 0 {name=l38 lab=VBP}
-C {lab_pin.sym} 1300 -190 0 1 {name=l39 lab=FRM}
-C {lab_pin.sym} 1300 -220 0 1 {name=l40 lab=VDD}
-T {stacked top, about 2.5 uA for slew} 1220 -175 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M16 W=36 L=3.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 1 {name=l41 lab=FLM}
-C {lab_pin.sym} 940 0 0 0 {name=l42 lab=VBP}
-C {lab_pin.sym} 980 30 0 1 {name=l43 lab=FL}
-C {lab_pin.sym} 980 0 0 1 {name=l44 lab=VDD}
-T {stacked top, about 2.5 uA for slew} 900 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M17 W=36 L=3.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 1 {name=l45 lab=FRM}
-C {lab_pin.sym} 1260 0 0 0 {name=l46 lab=VBP}
-C {lab_pin.sym} 1300 30 0 1 {name=l47 lab=FR}
-C {lab_pin.sym} 1300 0 0 1 {name=l48 lab=VDD}
-T {stacked top, about 2.5 uA for slew} 1220 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 660 0 0 {name=R2 W=0.69 L=220 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 630 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 0 690 0 1 {name=l14 lab=VBPT}
+C {lab_pin.sym} -20 660 0 0 {name=l15 lab=VSS}
+T {sets the v_sd of the tops, about 0.2 v} -60 705 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M13 W=8 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 850 0 1 {name=l16 lab=VBPT}
+C {lab_pin.sym} -20 880 0 0 {name=l17 lab=VBPC}
+C {lab_pin.sym} 20 910 0 1 {name=l18 lab=VBPC}
+C {lab_pin.sym} 20 880 0 1 {name=l19 lab=VDD}
+T {as the cascodes, at their current} -60 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=M12 W=4 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l20 lab=VBPC}
+C {lab_pin.sym} -20 1100 0 0 {name=l21 lab=VBN}
+C {lab_pin.sym} 20 1130 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 20 1100 0 1 {name=l23 lab=VSS}
+T {two bias units, as a cascode} -60 1145 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 880 0 0 {name=M1 W=20 L=5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 850 0 1 {name=l24 lab=FL}
+C {lab_pin.sym} 300 880 0 0 {name=l25 lab=INP}
+C {lab_pin.sym} 340 910 0 1 {name=l26 lab=TAIL}
+C {lab_pin.sym} 340 880 0 1 {name=l27 lab=TAIL}
+T {own p-well in deep n-well, tied to the tail} 260 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 880 0 0 {name=M2 W=20 L=5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 850 0 1 {name=l28 lab=FR}
+C {lab_pin.sym} 620 880 0 0 {name=l29 lab=INN}
+C {lab_pin.sym} 660 910 0 1 {name=l30 lab=TAIL}
+C {lab_pin.sym} 660 880 0 1 {name=l31 lab=TAIL}
+T {own p-well in deep n-well, tied to the tail} 580 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1100 0 0 {name=M11 W=4 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 1070 0 1 {name=l32 lab=TAIL}
+C {lab_pin.sym} 300 1100 0 0 {name=l33 lab=VBN}
+C {lab_pin.sym} 340 1130 0 1 {name=l34 lab=VSS}
+C {lab_pin.sym} 340 1100 0 1 {name=l35 lab=VSS}
+T {tail, two bias units} 260 1145 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1100 0 0 {name=C2 W=20 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 640 1070 0 1 {name=l36 lab=TAIL}
+C {lab_pin.sym} 640 1130 0 1 {name=l37 lab=VSS}
+T {tail decoupled to vss} 580 1145 0 0 0.15 0.15 {}
+C {capa.sym} 640 1320 0 0 {name=C3 m=1 value=40f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 640 1290 0 1 {name=l38 lab=TAIL}
+C {lab_pin.sym} 640 1350 0 1 {name=l39 lab=VDD}
+T {p-well to deep n-well estimate} 580 1365 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M3 W=12 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 1 {name=l40 lab=VDD}
+C {lab_pin.sym} 940 0 0 0 {name=l41 lab=VBP}
+C {lab_pin.sym} 980 30 0 1 {name=l42 lab=FL}
+C {lab_pin.sym} 980 0 0 1 {name=l43 lab=VDD}
+T {three units, above the whole tail} 900 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M4 W=12 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 1 {name=l44 lab=VDD}
+C {lab_pin.sym} 1260 0 0 0 {name=l45 lab=VBP}
+C {lab_pin.sym} 1300 30 0 1 {name=l46 lab=FR}
+C {lab_pin.sym} 1300 0 0 1 {name=l47 lab=VDD}
+T {three units, above the whole tail} 1220 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 220 0 0 {name=M5 W=8 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 190 0 1 {name=l49 lab=FL}
-C {lab_pin.sym} 940 220 0 0 {name=l50 lab=VBPC}
-C {lab_pin.sym} 980 250 0 1 {name=l51 lab=NL}
-C {lab_pin.sym} 980 220 0 1 {name=l52 lab=VDD}
+C {lab_pin.sym} 980 190 0 1 {name=l48 lab=FL}
+C {lab_pin.sym} 940 220 0 0 {name=l49 lab=VBPC}
+C {lab_pin.sym} 980 250 0 1 {name=l50 lab=NL}
+C {lab_pin.sym} 980 220 0 1 {name=l51 lab=VDD}
 T {wide cascode for swing} 900 265 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 220 0 0 {name=M6 W=8 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 190 0 1 {name=l53 lab=FR}
-C {lab_pin.sym} 1260 220 0 0 {name=l54 lab=VBPC}
-C {lab_pin.sym} 1300 250 0 1 {name=l55 lab=OUT}
-C {lab_pin.sym} 1300 220 0 1 {name=l56 lab=VDD}
+C {lab_pin.sym} 1300 190 0 1 {name=l52 lab=FR}
+C {lab_pin.sym} 1260 220 0 0 {name=l53 lab=VBPC}
+C {lab_pin.sym} 1300 250 0 1 {name=l54 lab=OUT}
+C {lab_pin.sym} 1300 220 0 1 {name=l55 lab=VDD}
 T {wide cascode for swing} 1220 265 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 660 0 0 {name=M7 W=8 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 630 0 1 {name=l57 lab=NL}
-C {lab_pin.sym} 940 660 0 0 {name=l58 lab=VCM}
-C {lab_pin.sym} 980 690 0 1 {name=l59 lab=SL}
-C {lab_pin.sym} 980 660 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 980 630 0 1 {name=l56 lab=NL}
+C {lab_pin.sym} 940 660 0 0 {name=l57 lab=VCM}
+C {lab_pin.sym} 980 690 0 1 {name=l58 lab=SL}
+C {lab_pin.sym} 980 660 0 1 {name=l59 lab=VSS}
 T {cascode at vcm} 900 705 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 660 0 0 {name=M8 W=8 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 630 0 1 {name=l61 lab=OUT}
-C {lab_pin.sym} 1260 660 0 0 {name=l62 lab=VCM}
-C {lab_pin.sym} 1300 690 0 1 {name=l63 lab=SR}
-C {lab_pin.sym} 1300 660 0 1 {name=l64 lab=VSS}
+C {lab_pin.sym} 1300 630 0 1 {name=l60 lab=OUT}
+C {lab_pin.sym} 1260 660 0 0 {name=l61 lab=VCM}
+C {lab_pin.sym} 1300 690 0 1 {name=l62 lab=SR}
+C {lab_pin.sym} 1300 660 0 1 {name=l63 lab=VSS}
 T {cascode at vcm} 1220 705 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 880 0 0 {name=M9 W=8 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 850 0 1 {name=l65 lab=SL}
-C {lab_pin.sym} 940 880 0 0 {name=l66 lab=NL}
-C {lab_pin.sym} 980 910 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 980 880 0 1 {name=l68 lab=VSS}
+C {lab_pin.sym} 980 850 0 1 {name=l64 lab=SL}
+C {lab_pin.sym} 940 880 0 0 {name=l65 lab=NL}
+C {lab_pin.sym} 980 910 0 1 {name=l66 lab=VSS}
+C {lab_pin.sym} 980 880 0 1 {name=l67 lab=VSS}
 T {long l, low gm for offset} 900 925 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 880 0 0 {name=M10 W=8 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 850 0 1 {name=l69 lab=SR}
-C {lab_pin.sym} 1260 880 0 0 {name=l70 lab=NL}
-C {lab_pin.sym} 1300 910 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 1300 880 0 1 {name=l72 lab=VSS}
+C {lab_pin.sym} 1300 850 0 1 {name=l68 lab=SR}
+C {lab_pin.sym} 1260 880 0 0 {name=l69 lab=NL}
+C {lab_pin.sym} 1300 910 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 1300 880 0 1 {name=l71 lab=VSS}
 T {long l, low gm for offset} 1220 925 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 440 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 410 0 1 {name=l73 lab=OUT}
-C {lab_pin.sym} 1580 440 0 0 {name=l74 lab=ENB}
-C {lab_pin.sym} 1620 470 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 1620 440 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 1620 410 0 1 {name=l72 lab=OUT}
+C {lab_pin.sym} 1580 440 0 0 {name=l73 lab=ENB}
+C {lab_pin.sym} 1620 470 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 1620 440 0 1 {name=l75 lab=VSS}
 T {output low when disabled} 1540 485 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 660 0 0 {name=R1 W=0.69 L=50 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 630 0 1 {name=l77 lab=OUT}
-C {lab_pin.sym} 1600 690 0 1 {name=l78 lab=CZ}
-C {lab_pin.sym} 1580 660 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 1600 630 0 1 {name=l76 lab=OUT}
+C {lab_pin.sym} 1600 690 0 1 {name=l77 lab=CZ}
+C {lab_pin.sym} 1580 660 0 0 {name=l78 lab=VSS}
 T {zero near 300 khz for phase lead} 1540 705 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 880 0 0 {name=C1 W=60 L=60 MF=3 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1600 850 0 1 {name=l80 lab=CZ}
-C {lab_pin.sym} 1600 910 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 1600 850 0 1 {name=l79 lab=CZ}
+C {lab_pin.sym} 1600 910 0 1 {name=l80 lab=VSS}
 T {dominant pole, bottom plate on vss} 1540 925 0 0 0.15 0.15 {}
