@@ -81,17 +81,17 @@ C {lab_pin.sym} 1020 990 0 1 {name=l118 sig_type=std_logic lab=RX}
 C {lab_pin.sym} 980 960 0 0 {name=l119 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 1020 960 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {eight ptat units, ln 8} 1060 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 1120 0 0 {name=RX1 W=0.69 L=130 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 1120 0 0 {name=RX1 W=0.69 L=141 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1090 0 1 {name=l121 sig_type=std_logic lab=RX}
 C {lab_pin.sym} 1000 1150 0 1 {name=l122 sig_type=std_logic lab=RXA}
 C {lab_pin.sym} 980 1120 0 0 {name=l123 sig_type=std_logic lab=VSS}
 T {ptat resistor, poly part of a load copy} 1060 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 1280 0 0 {name=RX2 W=0.69 L=130 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 1280 0 0 {name=RX2 W=0.69 L=141 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1250 0 1 {name=l124 sig_type=std_logic lab=RXA}
 C {lab_pin.sym} 1000 1310 0 1 {name=l125 sig_type=std_logic lab=RXB}
 C {lab_pin.sym} 980 1280 0 0 {name=l126 sig_type=std_logic lab=VSS}
 T {ptat resistor, poly part} 1060 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1440 0 0 {name=MRX W=0.5 L=6.6 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1440 0 0 {name=MRX W=1.75 L=6.6 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1410 0 1 {name=l127 sig_type=std_logic lab=RXB}
 C {lab_pin.sym} 1020 1470 0 1 {name=l128 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1440 0 0 {name=l129 sig_type=std_logic lab=VG}
@@ -147,13 +147,30 @@ C {lab_pin.sym} 1520 800 0 1 {name=l162 sig_type=std_logic lab=VDD}
 T {takes v_g to the rail while the ptat cell is dead} 1560 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 960 0 0 {name=MGP W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 930 0 1 {name=l163 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 990 0 1 {name=l164 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1520 990 0 1 {name=l164 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1480 960 0 0 {name=l165 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 1520 960 0 1 {name=l166 sig_type=std_logic lab=VDD}
-T {holds v_g at the rail during precharge, so the loop settles from above} 1560 950 0 0 0.2 0.2 {}
+T {precharge current into v_g} 1560 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1120 0 0 {name=MST W=0.42 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1090 0 1 {name=l167 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 1150 0 1 {name=l168 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 1480 1120 0 0 {name=l169 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 1520 1120 0 1 {name=l170 sig_type=std_logic lab=VDD}
 T {starts the ptat cell} 1560 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 1120 0 0 {name=RGP W=0.69 L=220 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 1090 0 1 {name=l171 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 2000 1150 0 1 {name=l172 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1980 1120 0 0 {name=l173 sig_type=std_logic lab=VSS}
+T {about 8 uA at 1.8 v} 2060 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1280 0 0 {name=MGD W=1 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1250 0 1 {name=l174 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1980 1280 0 0 {name=l175 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2020 1310 0 1 {name=l176 sig_type=std_logic lab=GD}
+C {lab_pin.sym} 2020 1280 0 1 {name=l177 sig_type=std_logic lab=VSS}
+T {precharge level, a diode near the v_g that the loads need} 2060 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1440 0 0 {name=MGE W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1410 0 1 {name=l178 sig_type=std_logic lab=GD}
+C {lab_pin.sym} 1980 1440 0 0 {name=l179 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 2020 1470 0 1 {name=l180 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 1440 0 1 {name=l181 sig_type=std_logic lab=VSS}
+T {diode on during precharge only} 2060 1430 0 0 0.2 0.2 {}
