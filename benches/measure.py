@@ -299,10 +299,15 @@ def bench_duty(folder, vdd):
     frequency_change(folder, "duty40", "duty60", "duty_shift_pct")
 
 
-def bench_window(folder, vdd):
-    time, waves = wave(folder, names=TRIANGLE + ["a", "b"])
+WINDOW_NAMES = TRIANGLE + ["a", "b", "vg", "sb", "sc", "fold_left", "fold_right", "cascode_source", "tail",
+                             "vdsat_input", "vdsat_tail", "vdsat_cascode_p", "vdsat_cascode_n",
+                             "vsd_x", "vdsat_x", "vsd_y", "vdsat_y"]
+WINDOW_SUPPLIES = {"low": 1.62, "high": 1.98}
+
+
+def node_window(time, waves, supply):
+    """Ramp top, V_SD of the on device, ramp bottom and half the swing across the capacitor after settling."""
     settled = time >= SETTLE
-    supply = 1.62
     top = max(np.percentile(waves["tri_p"][settled], 99.5), np.percentile(waves["tri_n"][settled], 99.5))
     bottom = min(np.percentile(waves["tri_p"][settled], 0.5), np.percentile(waves["tri_n"][settled], 0.5))
     on_drop = []
@@ -316,10 +321,63 @@ def bench_window(folder, vdd):
     if len(on_drop) < 4:
         raise MeasureError("fewer than 4 ramps for the node window")
     diff = differential(waves)[settled]
-    figure("top_margin_v", supply - top)
-    figure("vsd_on_v", min(on_drop))
+    return top, min(on_drop), bottom, (np.percentile(diff, 99.5) - np.percentile(diff, 0.5)) / 2
+
+
+def loop_point(time, waves):
+    """Mean operating point of the swing loop after settling, and the range of its amplifier there.
+
+    The output reaches from the n cascode's source plus its saturation voltage to the p cascode's
+    source less its own. The input common mode may rise until the input pair's V_DS falls to its
+    saturation voltage, and fall until the tail's does."""
+    settled = time >= SETTLE
+    mean = {name: float(np.mean(waves[name][settled])) for name in WINDOW_NAMES[3:]}
+    common = (mean["sb"] + mean["sc"]) / 2
+    fold = min(mean["fold_left"], mean["fold_right"])
+    return {
+        "vg": mean["vg"], "sb": mean["sb"], "sc": mean["sc"], "in_cm": common,
+        "in_min": common - mean["tail"] + abs(mean["vdsat_tail"]),
+        "in_max": common + fold - mean["tail"] - abs(mean["vdsat_input"]),
+        "out_min": mean["cascode_source"] + abs(mean["vdsat_cascode_n"]),
+        "out_max": mean["fold_right"] - abs(mean["vdsat_cascode_p"]),
+    }
+
+
+def source_headroom(time, waves, node, vsd, vdsat):
+    """V_SD and saturation voltage of a charge source while its timing node is within 1% of the swing of its top."""
+    settled = time >= SETTLE
+    level = waves[node][settled]
+    near = level >= np.percentile(level, 99.5) - 0.01 * (level.max() - level.min())
+    return float(np.median(np.abs(waves[vsd][settled][near]))), float(np.median(np.abs(waves[vdsat][settled][near])))
+
+
+def bench_window(folder, vdd):
+    runs = {tag: wave(folder, f"wave_{tag}.txt", WINDOW_NAMES) for tag in WINDOW_SUPPLIES}
+    time, waves = runs["low"]
+    top, vsd_on, bottom, swing = node_window(time, waves, WINDOW_SUPPLIES["low"])
+    figure("top_margin_v", WINDOW_SUPPLIES["low"] - top)
+    figure("vsd_on_v", vsd_on)
     figure("bottom_v", bottom)
-    figure("swing_v", (np.percentile(diff, 99.5) - np.percentile(diff, 0.5)) / 2)
+    figure("swing_v", swing)
+    figure("swing_high_v", node_window(*runs["high"], WINDOW_SUPPLIES["high"])[3])
+
+    output_room, input_room = [], []
+    for tag, supply in WINDOW_SUPPLIES.items():
+        point = loop_point(*runs[tag])
+        for name, value in point.items():
+            figure(f"{name}_{tag}_v", value)
+        output_room += [point["vg"] - point["out_min"], point["out_max"] - point["vg"]]
+        input_room += [point["in_cm"] - point["in_min"], point["in_max"] - point["in_cm"]]
+    figure("vg_room_v", min(output_room))
+    figure("input_room_v", min(input_room))
+
+    source_room = []
+    for side, node in (("x", "tri_p"), ("y", "tri_n")):
+        vsd, vdsat = source_headroom(time, waves, node, f"vsd_{side}", f"vdsat_{side}")
+        figure(f"vsd_top_{side}_v", vsd)
+        figure(f"vdsat_{side}_v", vdsat)
+        source_room.append(vsd - vdsat)
+    figure("source_room_v", min(source_room))
 
 
 MODE_EVENTS = {"code_step_us": (16e-6, 24e-6), "code_back_us": (24e-6, 28.3e-6), "en_toggle_us": (29.3e-6, 37e-6), "clk_restart_us": (42e-6, 52e-6)}

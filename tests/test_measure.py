@@ -179,18 +179,62 @@ def test_phase_margin_without_crossing_fails():
         measure.phase_margin(frequency, gain_db, np.zeros_like(frequency))
 
 
-def window_case(folder, drop_a, drop_b):
-    time, waves = triangle(2.0e6, 0.3, 24e-6, step=2e-9)
-    waves["sq"] = np.where(waves["sq"] > 0, 1.62, 0.0)
-    write_wave(folder / "wave.txt", time, [waves["tri_p"], waves["tri_n"], waves["sq"], waves["tri_p"] - drop_a, waves["tri_n"] - drop_b])
+def window_case(folder, drop_a, drop_b, right_low=1.45, right_high=1.75, vdsat_x=0.12, vdsat_y=0.15):
+    for tag, supply, fold_right in (("low", 1.62, right_low), ("high", 1.98, right_high)):
+        time, waves = triangle(2.0e6, 0.3, 24e-6, step=2e-9)
+        waves["sq"] = np.where(waves["sq"] > 0, supply, 0.0)
+        flat = np.ones_like(time)
+        loop = [0.9, 1.27, 1.26, 1.40, fold_right, 0.30, 0.70, 0.05, 0.10, 0.10, 0.05]
+        sources = [supply - waves["tri_p"], vdsat_x * flat, supply - waves["tri_n"], vdsat_y * flat]
+        write_wave(folder / f"wave_{tag}.txt", time, [waves["tri_p"], waves["tri_n"], waves["sq"], waves["tri_p"] - drop_a,
+                                                      waves["tri_n"] - drop_b] + [value * flat for value in loop] + sources)
+
+
+def window_figures(folder, capsys):
+    assert measure.main(["window", str(folder)]) == 0
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
 
 
 def test_window_figures_both_orders(tmp_path, capsys):
     for drop_a, drop_b in ((0.4, 0.3), (0.3, 0.4)):
         window_case(tmp_path, drop_a, drop_b)
-        assert measure.main(["window", str(tmp_path)]) == 0
-        printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-        assert float(printed["vsd_on_v"]) == pytest.approx(0.3, abs=1e-3)
-        assert float(printed["swing_v"]) == pytest.approx(0.3, abs=0.01)
-        assert float(printed["top_margin_v"]) == pytest.approx(1.62 - 1.15, abs=0.01)
-        assert float(printed["bottom_v"]) == pytest.approx(0.85, abs=0.01)
+        printed = window_figures(tmp_path, capsys)
+        assert printed["vsd_on_v"] == pytest.approx(0.3, abs=1e-3)
+        assert printed["swing_v"] == pytest.approx(0.3, abs=0.01)
+        assert printed["swing_high_v"] == pytest.approx(0.3, abs=0.01)
+        assert printed["top_margin_v"] == pytest.approx(1.62 - 1.15, abs=0.01)
+        assert printed["bottom_v"] == pytest.approx(0.85, abs=0.01)
+
+
+def test_window_loop_point(tmp_path, capsys):
+    window_case(tmp_path, 0.3, 0.3)
+    printed = window_figures(tmp_path, capsys)
+    assert printed["vg_low_v"] == pytest.approx(0.9)
+    assert printed["in_cm_low_v"] == pytest.approx(1.265)
+    assert printed["in_min_low_v"] == pytest.approx(1.265 - 0.70 + 0.10)
+    assert printed["in_max_low_v"] == pytest.approx(1.265 + 1.40 - 0.70 - 0.05)
+    assert printed["out_min_low_v"] == pytest.approx(0.35)
+    assert printed["out_max_low_v"] == pytest.approx(1.35)
+    assert printed["out_max_high_v"] == pytest.approx(1.65)
+    assert printed["input_room_v"] == pytest.approx(0.6)
+
+
+def test_window_picks_the_worst_room(tmp_path, capsys):
+    for right_low, right_high, room in ((1.45, 1.75, 0.45), (1.75, 1.45, 0.45), (1.25, 1.30, 0.25)):
+        window_case(tmp_path, 0.3, 0.3, right_low, right_high)
+        assert window_figures(tmp_path, capsys)["vg_room_v"] == pytest.approx(room)
+    for vdsat_x, vdsat_y in ((0.12, 0.15), (0.15, 0.12)):
+        window_case(tmp_path, 0.3, 0.3, vdsat_x=vdsat_x, vdsat_y=vdsat_y)
+        printed = window_figures(tmp_path, capsys)
+        assert printed["source_room_v"] == pytest.approx(1.62 - 1.15 - 0.15, abs=0.01)
+        assert printed["vsd_top_x_v"] == pytest.approx(0.47, abs=0.01)
+
+
+def test_window_missing_or_garbled_run_fails(tmp_path, capsys):
+    window_case(tmp_path, 0.3, 0.3)
+    os.remove(tmp_path / "wave_high.txt")
+    assert measure.main(["window", str(tmp_path)]) == 1
+    window_case(tmp_path, 0.3, 0.3)
+    data = np.loadtxt(tmp_path / "wave_low.txt")
+    np.savetxt(tmp_path / "wave_low.txt", data[:, :10])
+    assert measure.main(["window", str(tmp_path)]) == 1
