@@ -81,18 +81,18 @@ C {lab_pin.sym} 1020 990 0 1 {name=l118 sig_type=std_logic lab=RX}
 C {lab_pin.sym} 980 960 0 0 {name=l119 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 1020 960 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {eight ptat units, ln 8} 1060 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 1120 0 0 {name=RX1 W=0.69 L=141 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 1120 0 0 {name=RX1 W=0.69 L=254 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1090 0 1 {name=l121 sig_type=std_logic lab=RX}
 C {lab_pin.sym} 1000 1150 0 1 {name=l122 sig_type=std_logic lab=RXA}
 C {lab_pin.sym} 980 1120 0 0 {name=l123 sig_type=std_logic lab=VSS}
-T {ptat resistor, poly part of a load copy} 1060 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 1280 0 0 {name=RX2 W=0.69 L=141 model=res_high_po spiceprefix=X mult=1}
+T {ptat resistor, series poly part of a load copy} 1060 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 1280 0 0 {name=RX2 W=0.69 L=452 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1250 0 1 {name=l124 sig_type=std_logic lab=RXA}
-C {lab_pin.sym} 1000 1310 0 1 {name=l125 sig_type=std_logic lab=RXB}
+C {lab_pin.sym} 1000 1310 0 1 {name=l125 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1280 0 0 {name=l126 sig_type=std_logic lab=VSS}
-T {ptat resistor, poly part} 1060 1270 0 0 0.2 0.2 {}
+T {ptat resistor, poly across mrx} 1060 1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1440 0 0 {name=MRX W=1.75 L=6.6 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1410 0 1 {name=l127 sig_type=std_logic lab=RXB}
+C {lab_pin.sym} 1020 1410 0 1 {name=l127 sig_type=std_logic lab=RXA}
 C {lab_pin.sym} 1020 1470 0 1 {name=l128 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1440 0 0 {name=l129 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1020 1440 0 1 {name=l130 sig_type=std_logic lab=VSS}

@@ -78,7 +78,7 @@ C {lab_pin.sym} 20 1790 0 1 {name=l45 sig_type=std_logic lab=Y}
 C {lab_pin.sym} -20 1760 0 0 {name=l46 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 1760 0 1 {name=l47 sig_type=std_logic lab=VDD}
 T {forty units, i = 10 i_ref} 60 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MSD W=116 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MSD W=115 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 30 0 1 {name=l49 sig_type=std_logic lab=SD}
 C {lab_pin.sym} 480 0 0 0 {name=l50 sig_type=std_logic lab=PG}
@@ -102,45 +102,45 @@ C {lab_pin.sym} 520 510 0 1 {name=l61 sig_type=std_logic lab=B}
 C {lab_pin.sym} 480 480 0 0 {name=l62 sig_type=std_logic lab=A}
 C {lab_pin.sym} 520 480 0 1 {name=l63 sig_type=std_logic lab=Y}
 T {0.2 uA per square at 2i; own well on y} 560 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 640 0 0 {name=RA W=0.69 L=100 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_high_po.sym} 500 640 0 0 {name=RA W=0.69 L=90 model=res_high_po spiceprefix=X mult=4}
 C {lab_pin.sym} 500 610 0 1 {name=l64 sig_type=std_logic lab=A}
 C {lab_pin.sym} 500 670 0 1 {name=l65 sig_type=std_logic lab=AM}
 C {lab_pin.sym} 480 640 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {four load units, 11.9k fixed part} 560 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=M4 W=3 L=4 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four load units, series poly part} 560 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=M4 W=1.5 L=2 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 770 0 1 {name=l67 sig_type=std_logic lab=AM}
 C {lab_pin.sym} 520 830 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 800 0 0 {name=l69 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 520 800 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {four load units, triode part on v_g} 560 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 960 0 0 {name=RB W=0.69 L=100 model=res_high_po spiceprefix=X mult=4}
+T {four load units, triode part on v_g, across rz} 560 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 960 0 0 {name=RB W=0.69 L=90 model=res_high_po spiceprefix=X mult=4}
 C {lab_pin.sym} 500 930 0 1 {name=l71 sig_type=std_logic lab=B}
 C {lab_pin.sym} 500 990 0 1 {name=l72 sig_type=std_logic lab=BM}
 C {lab_pin.sym} 480 960 0 0 {name=l73 sig_type=std_logic lab=VSS}
-T {four load units, 11.9k fixed part} 560 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1120 0 0 {name=M5 W=3 L=4 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four load units, series poly part} 560 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1120 0 0 {name=M5 W=1.5 L=2 nf=1 mult=4 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1090 0 1 {name=l74 sig_type=std_logic lab=BM}
 C {lab_pin.sym} 520 1150 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 1120 0 0 {name=l76 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 520 1120 0 1 {name=l77 sig_type=std_logic lab=VSS}
-T {four load units, triode part on v_g} 560 1110 0 0 0.2 0.2 {}
+T {four load units, triode part on v_g, across rz} 560 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1280 0 0 {name=M3D W=13 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1250 0 1 {name=l78 sig_type=std_logic lab=SD}
 C {lab_pin.sym} 520 1310 0 1 {name=l79 sig_type=std_logic lab=AR}
 C {lab_pin.sym} 480 1280 0 0 {name=l80 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 1280 0 1 {name=l81 sig_type=std_logic lab=SD}
 T {one finger of m1 at 2i/4, copies the on device} 560 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 1440 0 0 {name=RR W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 1440 0 0 {name=RR W=0.69 L=90 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 1410 0 1 {name=l82 sig_type=std_logic lab=AR}
 C {lab_pin.sym} 500 1470 0 1 {name=l83 sig_type=std_logic lab=ARM}
 C {lab_pin.sym} 480 1440 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {one load unit at 2i/4} 560 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1600 0 0 {name=M6 W=3 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {one load unit at 2i/4, as the cell loads} 560 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1600 0 0 {name=M6 W=1.5 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1570 0 1 {name=l85 sig_type=std_logic lab=ARM}
 C {lab_pin.sym} 520 1630 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 1600 0 0 {name=l87 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 520 1600 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {one load unit at 2i/4} 560 1590 0 0 0.2 0.2 {}
+T {one load unit at 2i/4, as the cell loads} 560 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1760 0 0 {name=M3C W=13 L=0.35 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1730 0 1 {name=l89 sig_type=std_logic lab=SC}
 C {lab_pin.sym} 520 1790 0 1 {name=l90 sig_type=std_logic lab=VSS}
@@ -411,3 +411,18 @@ C {lab_pin.sym} 3520 1310 0 1 {name=l328 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 3480 1280 0 0 {name=l329 sig_type=std_logic lab=DB6}
 C {lab_pin.sym} 3520 1280 0 1 {name=l330 sig_type=std_logic lab=VDD}
 T {switch, 64 units of 0.6 um} 3560 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 160 0 0 {name=RA2 W=0.69 L=160 model=res_high_po spiceprefix=X mult=4}
+C {lab_pin.sym} 1000 130 0 1 {name=l331 sig_type=std_logic lab=AM}
+C {lab_pin.sym} 1000 190 0 1 {name=l332 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 160 0 0 {name=l333 sig_type=std_logic lab=VSS}
+T {four load units, poly across m4 keeps the load linear when m4 saturates} 1060 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 320 0 0 {name=RB2 W=0.69 L=160 model=res_high_po spiceprefix=X mult=4}
+C {lab_pin.sym} 1000 290 0 1 {name=l334 sig_type=std_logic lab=BM}
+C {lab_pin.sym} 1000 350 0 1 {name=l335 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 320 0 0 {name=l336 sig_type=std_logic lab=VSS}
+T {four load units, poly across m5 keeps the load linear when m5 saturates} 1060 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 480 0 0 {name=RR2 W=0.69 L=160 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 450 0 1 {name=l337 sig_type=std_logic lab=ARM}
+C {lab_pin.sym} 1000 510 0 1 {name=l338 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 480 0 0 {name=l339 sig_type=std_logic lab=VSS}
+T {one load unit, as ra2} 1060 470 0 0 0.2 0.2 {}
