@@ -128,12 +128,16 @@ C {lab_pin.sym} 1580 440 0 0 {name=l73 lab=ENB}
 C {lab_pin.sym} 1620 470 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} 1620 440 0 1 {name=l75 lab=VSS}
 T {output low when disabled} 1540 485 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 660 0 0 {name=R1 W=0.69 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 660 0 0 {name=R1 W=0.69 L=12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 630 0 1 {name=l76 lab=OUT}
 C {lab_pin.sym} 1600 690 0 1 {name=l77 lab=CZ}
 C {lab_pin.sym} 1580 660 0 0 {name=l78 lab=VSS}
-T {zero near 300 khz for phase lead} 1540 705 0 0 0.15 0.15 {}
+T {zero near 1.2 mhz for phase lead} 1540 705 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 880 0 0 {name=C1 W=60 L=60 MF=3 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 850 0 1 {name=l79 lab=CZ}
 C {lab_pin.sym} 1600 910 0 1 {name=l80 lab=VSS}
 T {dominant pole, bottom plate on vss} 1540 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1100 0 0 {name=C4 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1600 1070 0 1 {name=l81 lab=OUT}
+C {lab_pin.sym} 1600 1130 0 1 {name=l82 lab=VSS}
+T {holds v_g against the kick of the load drains} 1540 1145 0 0 0.15 0.15 {}
