@@ -41,15 +41,126 @@ The first ota_n carried 0.5 uA in its tail and slewed V_G at about 0.02 V/us, so
 raised four times. An eight-fold increase made the loop ring, because node SB, fed by the small
 switching current, sets a second pole near 1 MHz.
 
-Replica amplifier out of range at ss and -40 C (open)
------------------------------------------------------
-At ss, -40 C and 1.62 V the sources of M3b and M3c sit near 1.42 V, above the input range of
-ota_n, and the V_G that the loads would need is above the 1.26 V that ota_n's output stack reaches
-there. The loop stops regulating and the swing grows to 0.38 V, so the frequency at code 32 falls
-to 1.60 MHz. Two trials did not close it: NMOS followers in front of ota_n brought the inputs into
-range but left V_G pinned at the output limit (1.52 MHz), and wider load devices lowered the V_G
-that ss needs but left V_G slewing for more than 14 us from the rail at ff. The fix needs an
-amplifier output that reaches about 1.5 V at 1.62 V together with input level shifting.
+Replica amplifier out of range at ss and -40 C
+-----------------------------------------------
+At ss, -40 C and 1.62 V the sources of M3b and M3c sit near 1.42 V and the swing grew to 0.36 V
+(window bench, ss_cold). Two trials did not close it: NMOS followers in front of ota_n brought
+the inputs into range but left V_G pinned at the output limit (1.52 MHz), and wider load devices
+lowered the V_G that ss needs but left V_G slewing for more than 14 us from the rail at ff.
+
+A DC probe of the replica with the loop opened at V_G showed two causes. The loads of 12 kOhm and
+a W = 2.5 um, L = 3 um triode device needed V_G of 1.33 V at ss_cold, 1.35 V at tt and 1.46 V at
+ff_hot, above the 1.26 V that ota_n reached at 1.62 V. In ota_n the tail (2.9 uA) carried more
+than one fold source (1.7 uA), so a fold node collapsed whenever the pair was unbalanced, and the
+two stacked tops were held in triode by the cascode bias. The input range itself was never short:
+the fold nodes sit about 0.2 V under VDD, so the pair stays saturated far above 1.42 V.
+
+ota_n now has one top device per side at three bias units, above the whole tail of two units, and
+the cascode bias copies a cascode at its own current under a 0.2 V drop in a res_high_po, which
+sets the tops' V_SD. The input pair sits in its own p-well (deep n-well) tied to the tail, and the
+tail has 1 pF of MIM to VSS. The loads were redesigned, and V_G is precharged to a level in its
+window (see the entries below). The window bench now prints the loop's operating point at 1.62 V
+and 1.98 V, with the amplifier's range read from its own nodes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (window bench, 1.62 V)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - V_G
+     - 0.79 V
+     - 0.92 V
+     - 0.63 V
+   * - SB, SC
+     - 1.277, 1.276 V
+     - 1.428, 1.429 V
+     - 1.055, 1.057 V
+   * - ota_n output range
+     - 0.33 to 1.31 V
+     - 0.28 to 1.36 V
+     - 0.41 to 1.22 V
+   * - ota_n input range
+     - 0.64 to 1.87 V
+     - 0.67 to 1.97 V
+     - 0.62 to 1.73 V
+   * - smallest room of V_G, 1.62 V and 1.98 V
+     - 0.45 V
+     - 0.44 V
+     - 0.23 V
+
+Loads with too little trim range
+--------------------------------
+With the replica in range, the product of charge current and poly resistance still moves by about
++-22% over the corners: the current follows the MIM corner (about +15% at ss_cold in the whole
+circuit) and the poly its corner and temperature. A load of poly in series with a triode device
+must absorb all of it in the triode part. With the series poly cut far enough for ss_cold (V_G
+of 1.0 V), the triode device at ff_hot carried 0.26 V and was close to saturation: a DC probe of
+one load unit sank only 7% more current with its drain 0.3 V above the operating point. After
+each turn the on-side drain then rose to 0.91 V and took about 90 ns to settle, and the V_SD of
+the on device fell to 0.035 V (window bench, ff_hot). With more series poly, V_G at ss_cold rose
+to 1.21 V, 0.15 V under the amplifier's limit, and the loop kept a 5 mV error there.
+
+Each load is now four units, each a res_high_po of L = 90 um in series with a triode nfet_01v8
+(W = 1.5 um, L = 2 um) that has a res_high_po of L = 160 um across it. The poly across the triode
+device keeps the unit's incremental resistance bounded when the device saturates. The replica load
+is one unit, so the quarter-current copy matches by construction. V_G needs 0.92 V at ss_cold
+and 0.63 V at ff_hot, and a unit sinks 36 to 46% more current 0.3 V above its operating point
+at every corner (DC probe). The PTAT cell's resistor copies the unit at 2.8 times its resistance.
+
+Replica load copy off by the narrow-width effect
+------------------------------------------------
+The first quarter-current replica used a load device of a quarter of the cell's width (W = 1.5 um
+against 6 um). Its narrow-width threshold shift made it 11% weaker than a quarter of the cell's
+device (DC probe, tt), so the loop set V_G too high for the cell, B settled 39 mV below A' and
+the swing was 0.272 V (window bench, tt). The loads are now built from one unit (previous entry).
+
+Swing below V_SW from the on-side current
+-----------------------------------------
+The replica's load carries exactly 2I/4, but the cell's on-side load carries I plus the part of
+the capacitor current that the timing nodes' grounded parasitics leave to the capacitor, about 4%
+less at code 32. A probe at ff_hot showed B settled 38 mV below A' in the middle of each ramp, and
+the swing was 0.289 V at tt and 0.266 V at ff_hot (window bench). The replica's charge source MSD is therefore 4% under
+a quarter of the cell's pair (W = 115 um against 120 um), which centres the swing at code 32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt (capacitor_swing, window bench)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1. quarter-current replica, units matched by construction
+     - 0.289 V
+     - 0.297 V
+     - 0.266 V
+   * - 2. replica current 3% low, series poly cut for ss_cold
+     - 0.300 V
+     - 0.304 V
+     - 0.274 V
+   * - 3. parallel poly in each unit, replica current 4% low
+     - 0.302 V
+     - 0.305 V
+     - 0.293 V
+
+V_G precharged to the rail
+--------------------------
+V_G was held at VDD during the enable precharge, so the loop settled from far above its window.
+During the precharge V_G is now taken to the V_GS of an nfet_01v8 diode (W = 1 um, L = 2 um) fed
+with about 8 uA through a res_high_po from VDD. The diode's threshold follows the load devices',
+so the level sits near the V_G that the loads need at every corner. The start-up pull-up of V_G,
+which acts only while the PTAT cell carries no current, stays.
+
+Swing and references at 0.30 V
+------------------------------
+V_SW and V_REF stay at 0.30 V. With the swing regulated, the window bench at ss_cold and 1.62 V
+gives 0.156 V from the ramp top to VDD, and the charge sources keep a V_SD of 0.156 V at the ramp
+top against a saturation voltage of 0.064 V. The need of saturation voltage, 3 U_T (0.060 V at
+-40 C) and the 15 mV that the filtered rail VDDC may drop is 0.139 V, so 17 mV are left, and the
+larger share of every offset at 0.25 V (0.6% for 1.5 mV instead of 0.5%) is not spent. The margin
+is small. If VDDC drops more than 15 mV, or the swing sits at its upper limit with mismatch, 0.25 V
+is the next step, with the replica's operating point measured again.
 
 Supply ripple locks the oscillator (open)
 -----------------------------------------
