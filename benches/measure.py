@@ -362,7 +362,7 @@ def bench_window(folder, vdd):
     figure("swing_high_v", node_window(*runs["high"], WINDOW_SUPPLIES["high"])[3])
 
     output_room, input_room = [], []
-    for tag, supply in WINDOW_SUPPLIES.items():
+    for tag in WINDOW_SUPPLIES:
         point = loop_point(*runs[tag])
         for name, value in point.items():
             figure(f"{name}_{tag}_v", value)
