@@ -157,18 +157,18 @@ C {lab_pin.sym} 1520 1150 0 1 {name=l168 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 1480 1120 0 0 {name=l169 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 1520 1120 0 1 {name=l170 sig_type=std_logic lab=VDD}
 T {starts the ptat cell} 1560 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1120 0 0 {name=RGP W=0.69 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 1120 0 0 {name=RGP W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 1090 0 1 {name=l171 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 2000 1150 0 1 {name=l172 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1980 1120 0 0 {name=l173 sig_type=std_logic lab=VSS}
-T {about 8 uA at 1.8 v} 2060 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1280 0 0 {name=MGD W=1 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {about 45 uA at 1.8 v, fills the amplifier's 24 pF within the one-shot} 2060 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1280 0 0 {name=MGD W=8 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1250 0 1 {name=l174 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1980 1280 0 0 {name=l175 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 2020 1310 0 1 {name=l176 sig_type=std_logic lab=GD}
 C {lab_pin.sym} 2020 1280 0 1 {name=l177 sig_type=std_logic lab=VSS}
 T {precharge level, a diode near the v_g that the loads need} 2060 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1440 0 0 {name=MGE W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1440 0 0 {name=MGE W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1410 0 1 {name=l178 sig_type=std_logic lab=GD}
 C {lab_pin.sym} 1980 1440 0 0 {name=l179 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 2020 1470 0 1 {name=l180 sig_type=std_logic lab=VSS}
