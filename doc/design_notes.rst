@@ -147,10 +147,15 @@ a quarter of the cell's pair (W = 115 um against 120 um), which centres the swin
 V_G precharged to the rail
 --------------------------
 V_G was held at VDD during the enable precharge, so the loop settled from far above its window.
-During the precharge V_G is now taken to the V_GS of an nfet_01v8 diode (W = 1 um, L = 2 um) fed
-with about 8 uA through a res_high_po from VDD. The diode's threshold follows the load devices',
-so the level sits near the V_G that the loads need at every corner. The start-up pull-up of V_G,
-which acts only while the PTAT cell carries no current, stays.
+During the precharge V_G is now taken to the V_GS of an nfet_01v8 diode (W = 8 um, L = 2 um) fed
+through a res_high_po from VDD. The diode's threshold follows the load devices', so the level sits
+near the V_G that the loads need at every corner. A first version fed the diode with 8 uA, which
+charged the 24 pF on ota_n's output to only 0.53 V at tt and 0.69 V at ss_cold within the one-shot
+(startup bench, probed). At about 45 uA V_G reaches 0.83 V at ss_cold against the 0.92 V that the
+loads need there. The start-up pull-up of V_G, which acts only while the PTAT cell carries no
+current, stays. First full cycle at code 64 (startup bench): 8.0 us at tt, 11.5 us at ss_cold and
+9.1 us at ff_hot. At ss_cold V_G overshoots to 0.99 V when the charge current appears at 3.5 us
+and settles with a time constant of a few microseconds.
 
 Swing and references at 0.30 V
 ------------------------------
