@@ -167,6 +167,16 @@ larger share of every offset at 0.25 V (0.6% for 1.5 mV instead of 0.5%) is not 
 is small. If VDDC drops more than 15 mV, or the swing sits at its upper limit with mismatch, 0.25 V
 is the next step, with the replica's operating point measured again.
 
+Frequency at code 32 low at ss_cold (open)
+------------------------------------------
+With the swing loop in range the supply step at ss_cold fell from 8.7% to 0.40% (supply bench,
+1.912 MHz at 1.62 V and 1.904 MHz at 1.98 V). Two mismatch samples of the freq bench at ss_cold
+read 1.915 and 1.820 MHz against the lower limit of 1.90 MHz. A probe of the second sample gave a
+swing of 0.311 V (2% above V_SW) and a 2.3 mV difference between SB and SC, so the swing loop
+explains about 2% of its 5% shortfall, and the nominal 4.5% shortfall at ss_cold lies in the charge
+current and the fixed error. The replica's share is the offset of ota_n and the matching of the
+quarter-current replica, which mismatch samples of the window bench have not yet measured.
+
 Supply ripple locks the oscillator (open)
 -----------------------------------------
 With 100 mVpp of 20 MHz ripple the period locks to eight or ten ripple periods (400 or 500 ns
