@@ -109,6 +109,34 @@ is one unit, so the quarter-current copy matches by construction. V_G needs 0.92
 and 0.63 V at ff_hot, and a unit sinks 36 to 46% more current 0.3 V above its operating point
 at every corner (DC probe). The PTAT cell's resistor copies the unit at 2.8 times its resistance.
 
+The crossed corners were checked once with a DC probe of the replica (loop opened at V_G, charge
+current scaled by the MIM corner, 1.62 V) against ota_n's output range there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner (1.62 V)
+     - V_G needed
+     - ota_n output range
+   * - ss, 125 C, res and cap high
+     - 0.94 V
+     - 0.39 to 1.22 V
+   * - ff, -40 C, res and cap low
+     - 0.70 V
+     - 0.30 to 1.36 V
+   * - sf, -40 C
+     - 0.77 V
+     - 0.31 to 1.37 V
+   * - sf, 125 C, res and cap low
+     - 0.60 V
+     - 0.42 to 1.21 V
+   * - fs, -40 C, res and cap high
+     - 0.91 V
+     - 0.27 to 1.36 V
+   * - fs, 125 C
+     - 0.77 V
+     - 0.38 to 1.21 V
+
 Replica load copy off by the narrow-width effect
 ------------------------------------------------
 The first quarter-current replica used a load device of a quarter of the cell's width (W = 1.5 um
