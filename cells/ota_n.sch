@@ -48,13 +48,13 @@ C {lab_pin.sym} -20 1100 0 0 {name=l21 lab=VBN}
 C {lab_pin.sym} 20 1130 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 20 1100 0 1 {name=l23 lab=VSS}
 T {two bias units, as a cascode} -60 1145 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 880 0 0 {name=M1 W=20 L=5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 880 0 0 {name=M1 W=40 L=6 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 850 0 1 {name=l24 lab=FL}
 C {lab_pin.sym} 300 880 0 0 {name=l25 lab=INP}
 C {lab_pin.sym} 340 910 0 1 {name=l26 lab=TAIL}
 C {lab_pin.sym} 340 880 0 1 {name=l27 lab=TAIL}
 T {own p-well in deep n-well, tied to the tail} 260 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 880 0 0 {name=M2 W=20 L=5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 880 0 0 {name=M2 W=40 L=6 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 850 0 1 {name=l28 lab=FR}
 C {lab_pin.sym} 620 880 0 0 {name=l29 lab=INN}
 C {lab_pin.sym} 660 910 0 1 {name=l30 lab=TAIL}
@@ -74,18 +74,18 @@ C {capa.sym} 640 1320 0 0 {name=C3 m=1 value=40f footprint=1206 device="ceramic 
 C {lab_pin.sym} 640 1290 0 1 {name=l38 lab=TAIL}
 C {lab_pin.sym} 640 1350 0 1 {name=l39 lab=VDD}
 T {p-well to deep n-well estimate} 580 1365 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M3 W=12 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M3 W=40 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 940 0 0 0 {name=l41 lab=VBP}
 C {lab_pin.sym} 980 30 0 1 {name=l42 lab=FL}
 C {lab_pin.sym} 980 0 0 1 {name=l43 lab=VDD}
-T {three units, above the whole tail} 900 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M4 W=12 L=2 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {three units of current above the whole tail, long for offset} 900 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M4 W=40 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l44 lab=VDD}
 C {lab_pin.sym} 1260 0 0 0 {name=l45 lab=VBP}
 C {lab_pin.sym} 1300 30 0 1 {name=l46 lab=FR}
 C {lab_pin.sym} 1300 0 0 1 {name=l47 lab=VDD}
-T {three units, above the whole tail} 1220 45 0 0 0.15 0.15 {}
+T {three units of current above the whole tail, long for offset} 1220 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 220 0 0 {name=M5 W=8 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 190 0 1 {name=l48 lab=FL}
 C {lab_pin.sym} 940 220 0 0 {name=l49 lab=VBPC}
@@ -110,13 +110,13 @@ C {lab_pin.sym} 1260 660 0 0 {name=l61 lab=VCM}
 C {lab_pin.sym} 1300 690 0 1 {name=l62 lab=SR}
 C {lab_pin.sym} 1300 660 0 1 {name=l63 lab=VSS}
 T {cascode at vcm} 1220 705 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 880 0 0 {name=M9 W=8 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 880 0 0 {name=M9 W=16 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 850 0 1 {name=l64 lab=SL}
 C {lab_pin.sym} 940 880 0 0 {name=l65 lab=NL}
 C {lab_pin.sym} 980 910 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 980 880 0 1 {name=l67 lab=VSS}
 T {long l, low gm for offset} 900 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 880 0 0 {name=M10 W=8 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 880 0 0 {name=M10 W=16 L=10 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 850 0 1 {name=l68 lab=SR}
 C {lab_pin.sym} 1260 880 0 0 {name=l69 lab=NL}
 C {lab_pin.sym} 1300 910 0 1 {name=l70 lab=VSS}

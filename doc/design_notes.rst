@@ -195,6 +195,17 @@ larger share of every offset at 0.25 V (0.6% for 1.5 mV instead of 0.5%) is not 
 is small. If VDDC drops more than 15 mV, or the swing sits at its upper limit with mismatch, 0.25 V
 is the next step, with the replica's operating point measured again.
 
+Random offset of ota_n (open)
+-----------------------------
+The first re-biased ota_n (tops W = 12 um, L = 2 um, pair W = 20 um, L = 5 um, mirror W = 8 um,
+L = 10 um) had a random offset of 7.1 mV at 3 sigma (block bench ``benches/blocks/ota_n_tb.sp``,
+tt, 30 samples), 2.4% of V_SW, because the short tops carry about as much transconductance as
+the pair. Tops of W = 40 um, L = 4 um, a pair of W = 40 um, L = 6 um and a mirror of W = 16 um,
+L = 10 um give 4.2 mV, with 79 dB of gain and 90 degrees in the replica loop (stability bench at
+tt, ss_cold and ff_hot). Tops of L = 8 um gave 1.8 mV but carried less current than the tail at
+W = 48 um. They need W = 80 um, which puts about 11 pF more on VBP, so the budget's 1.5 mV is
+still open.
+
 Frequency at code 32 low at ss_cold (open)
 ------------------------------------------
 With the swing loop in range the supply step at ss_cold fell from 8.7% to 0.40% (supply bench,
