@@ -346,7 +346,7 @@ def bench_duty(folder, vdd):
 
 WINDOW_NAMES = TRIANGLE + ["a", "b", "vg", "sb", "sc", "fold_left", "fold_right", "cascode_source", "tail",
                              "vdsat_input", "vdsat_tail", "vdsat_cascode_p", "vdsat_cascode_n",
-                             "vsd_x", "vdsat_x", "vsd_y", "vdsat_y"]
+                             "vddc"]
 WINDOW_SUPPLIES = {"low": 1.62, "high": 1.98}
 
 
@@ -388,12 +388,16 @@ def loop_point(time, waves):
     }
 
 
-def source_headroom(time, waves, node, vsd, vdsat):
-    """V_SD and saturation voltage of a charge source while its timing node is within 1% of the swing of its top."""
+def source_headroom(time, waves, node):
+    """Room from the filtered rail VDDC to a timing node while that node is within 1% of the swing of its top.
+
+    The room holds a charge-source unit's resistor drop and its V_SD; the units are drawn, so their
+    own operating points are not readable from the extracted core.
+    """
     settled = time >= SETTLE
     level = waves[node][settled]
     near = level >= np.percentile(level, 99.5) - 0.01 * (level.max() - level.min())
-    return float(np.median(np.abs(waves[vsd][settled][near]))), float(np.median(np.abs(waves[vdsat][settled][near])))
+    return float(np.median(waves["vddc"][settled][near] - level[near]))
 
 
 def bench_window(folder, vdd):
@@ -418,10 +422,8 @@ def bench_window(folder, vdd):
 
     source_room = []
     for side, node in (("x", "tri_p"), ("y", "tri_n")):
-        vsd, vdsat = source_headroom(time, waves, node, f"vsd_{side}", f"vdsat_{side}")
-        figure(f"vsd_top_{side}_v", vsd)
-        figure(f"vdsat_{side}_v", vdsat)
-        source_room.append(vsd - vdsat)
+        source_room.append(source_headroom(time, waves, node))
+        figure(f"vddc_top_{side}_v", source_room[-1])
     figure("source_room_v", min(source_room))
 
 
