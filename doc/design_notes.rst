@@ -217,7 +217,16 @@ nonlinearity.
 
 Frequency depends on the clock's duty (open)
 --------------------------------------------
-Between CLK_REF duty 40% and 60% the frequency at typical moves by 0.99%. The block bench
+Between CLK_REF duty 40% and 60% the frequency at typical moved by 0.99%, and by 0.44% after
+the gate line got its second section and the references their hold capacitors (``duty``, tt). The block bench
 ``benches/blocks/vi_loop_tb.sp``, with a stand-in mirror load, showed under 20 ppm, so the dependence comes
 from the whole circuit: the mirror gate line and the bias lines see the clock edges. It has not
 been traced further.
+
+
+Supply step after the rework (open)
+-----------------------------------
+The supply step at tt grew from 0.63% to 4.9% (``supply``, tt: 2.053 MHz at 1.62 V and
+2.153 MHz at 1.98 V). Both frequencies are read at 16 us, while V_G still slews from the rail
+and the gate line's precharge error decays differently at the two supplies, so the figure
+holds the settling tail as much as the supply dependence. Not yet probed.
