@@ -74,21 +74,24 @@ and 1.98 V, with the amplifier's range read from its own nodes:
      - 0.92 V
      - 0.63 V
    * - SB, SC
-     - 1.277, 1.276 V
+     - 1.276, 1.276 V
      - 1.428, 1.429 V
      - 1.055, 1.057 V
    * - ota_n output range
-     - 0.33 to 1.31 V
-     - 0.28 to 1.36 V
-     - 0.41 to 1.22 V
+     - 0.32 to 1.32 V
+     - 0.27 to 1.37 V
+     - 0.39 to 1.23 V
    * - ota_n input range
-     - 0.64 to 1.87 V
-     - 0.67 to 1.97 V
-     - 0.62 to 1.73 V
+     - 0.61 to 1.88 V
+     - 0.65 to 1.98 V
+     - 0.58 to 1.74 V
    * - smallest room of V_G, 1.62 V and 1.98 V
-     - 0.45 V
-     - 0.44 V
-     - 0.23 V
+     - 0.47 V
+     - 0.46 V
+     - 0.24 V
+
+At ff_hot SC sits 2.7 mV above SB at 1.62 V and 4.9 mV at 1.98 V, the systematic offset of ota_n
+there, which lowers the swing by about 1%.
 
 Loads with too little trim range
 --------------------------------
@@ -168,9 +171,9 @@ a quarter of the cell's pair (W = 115 um against 120 um), which centres the swin
      - 0.304 V
      - 0.274 V
    * - 3. parallel poly in each unit, replica current 4% low
-     - 0.302 V
+     - 0.303 V
      - 0.305 V
-     - 0.293 V
+     - 0.294 V
 
 V_G precharged to the rail
 --------------------------
@@ -188,11 +191,11 @@ and settles with a time constant of a few microseconds.
 Swing and references at 0.30 V
 ------------------------------
 V_SW and V_REF stay at 0.30 V. With the swing regulated, the window bench at ss_cold and 1.62 V
-gives 0.156 V from the ramp top to VDD, and the charge sources keep a V_SD of 0.156 V at the ramp
+gives 0.162 V from the ramp top to VDD, and the charge sources keep a V_SD of 0.16 V at the ramp
 top against a saturation voltage of 0.064 V. The need of saturation voltage, 3 U_T (0.060 V at
--40 C) and the 15 mV that the filtered rail VDDC may drop is 0.139 V, so 17 mV are left, and the
-larger share of every offset at 0.25 V (0.6% for 1.5 mV instead of 0.5%) is not spent. The margin
-is small. If VDDC drops more than 15 mV, or the swing sits at its upper limit with mismatch, 0.25 V
+-40 C) and the 15 mV that the filtered rail VDDC may drop is 0.139 V, so about 20 mV are left,
+and the larger share of every offset at 0.25 V (0.6% for 1.5 mV instead of 0.5%) is not spent.
+The margin is small. If VDDC drops more than 15 mV, or the swing sits at its upper limit with mismatch, 0.25 V
 is the next step, with the replica's operating point measured again.
 
 Random offset of ota_n (open)
