@@ -184,8 +184,8 @@ near the V_G that the loads need at every corner. A first version fed the diode 
 charged the 24 pF on ota_n's output to only 0.53 V at tt and 0.69 V at ss_cold within the one-shot
 (startup bench, probed). At about 45 uA V_G reaches 0.83 V at ss_cold against the 0.92 V that the
 loads need there. The start-up pull-up of V_G, which acts only while the PTAT cell carries no
-current, stays. First full cycle at code 64 (startup bench): 8.0 us at tt, 11.5 us at ss_cold and
-9.1 us at ff_hot. At ss_cold V_G overshoots to 0.99 V when the charge current appears at 3.5 us
+current, stays. First full cycle at code 64 (startup bench): 9.8 us at tt, 12.3 us at ss_cold and
+9.2 us at ff_hot. At ss_cold V_G overshoots to 0.99 V when the charge current appears at 3.5 us
 and settles with a time constant of a few microseconds.
 
 Swing and references at 0.30 V
