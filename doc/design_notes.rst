@@ -74,21 +74,24 @@ and 1.98 V, with the amplifier's range read from its own nodes:
      - 0.92 V
      - 0.63 V
    * - SB, SC
-     - 1.277, 1.276 V
+     - 1.276, 1.276 V
      - 1.428, 1.429 V
      - 1.055, 1.057 V
    * - ota_n output range
-     - 0.33 to 1.31 V
-     - 0.28 to 1.36 V
-     - 0.41 to 1.22 V
+     - 0.32 to 1.32 V
+     - 0.27 to 1.37 V
+     - 0.39 to 1.23 V
    * - ota_n input range
-     - 0.64 to 1.87 V
-     - 0.67 to 1.97 V
-     - 0.62 to 1.73 V
+     - 0.61 to 1.88 V
+     - 0.65 to 1.98 V
+     - 0.58 to 1.74 V
    * - smallest room of V_G, 1.62 V and 1.98 V
-     - 0.45 V
-     - 0.44 V
-     - 0.23 V
+     - 0.47 V
+     - 0.46 V
+     - 0.24 V
+
+At ff_hot SC sits 2.7 mV above SB at 1.62 V and 4.9 mV at 1.98 V, the systematic offset of ota_n
+there, which lowers the swing by about 1%.
 
 Loads with too little trim range
 --------------------------------
@@ -168,9 +171,9 @@ a quarter of the cell's pair (W = 115 um against 120 um), which centres the swin
      - 0.304 V
      - 0.274 V
    * - 3. parallel poly in each unit, replica current 4% low
-     - 0.302 V
+     - 0.303 V
      - 0.305 V
-     - 0.293 V
+     - 0.294 V
 
 V_G precharged to the rail
 --------------------------
@@ -181,18 +184,18 @@ near the V_G that the loads need at every corner. A first version fed the diode 
 charged the 24 pF on ota_n's output to only 0.53 V at tt and 0.69 V at ss_cold within the one-shot
 (startup bench, probed). At about 45 uA V_G reaches 0.83 V at ss_cold against the 0.92 V that the
 loads need there. The start-up pull-up of V_G, which acts only while the PTAT cell carries no
-current, stays. First full cycle at code 64 (startup bench): 8.0 us at tt, 11.5 us at ss_cold and
-9.1 us at ff_hot. At ss_cold V_G overshoots to 0.99 V when the charge current appears at 3.5 us
+current, stays. First full cycle at code 64 (startup bench): 9.8 us at tt, 12.3 us at ss_cold and
+9.2 us at ff_hot. At ss_cold V_G overshoots to 0.99 V when the charge current appears at 3.5 us
 and settles with a time constant of a few microseconds.
 
 Swing and references at 0.30 V
 ------------------------------
 V_SW and V_REF stay at 0.30 V. With the swing regulated, the window bench at ss_cold and 1.62 V
-gives 0.156 V from the ramp top to VDD, and the charge sources keep a V_SD of 0.156 V at the ramp
+gives 0.162 V from the ramp top to VDD, and the charge sources keep a V_SD of 0.16 V at the ramp
 top against a saturation voltage of 0.064 V. The need of saturation voltage, 3 U_T (0.060 V at
--40 C) and the 15 mV that the filtered rail VDDC may drop is 0.139 V, so 17 mV are left, and the
-larger share of every offset at 0.25 V (0.6% for 1.5 mV instead of 0.5%) is not spent. The margin
-is small. If VDDC drops more than 15 mV, or the swing sits at its upper limit with mismatch, 0.25 V
+-40 C) and the 15 mV that the filtered rail VDDC may drop is 0.139 V, so about 20 mV are left,
+and the larger share of every offset at 0.25 V (0.6% for 1.5 mV instead of 0.5%) is not spent.
+The margin is small. If VDDC drops more than 15 mV, or the swing sits at its upper limit with mismatch, 0.25 V
 is the next step, with the replica's operating point measured again.
 
 Random offset of ota_n (open)
@@ -208,11 +211,11 @@ still open.
 
 Frequency at code 32 low at ss_cold (open)
 ------------------------------------------
-With the swing loop in range the supply step at ss_cold fell from 8.7% to 0.40% (supply bench,
-1.912 MHz at 1.62 V and 1.904 MHz at 1.98 V). Two mismatch samples of the freq bench at ss_cold
+With the swing loop in range the supply step at ss_cold fell from 8.7% to 0.07% (supply bench,
+1.909 MHz at 1.62 V and 1.908 MHz at 1.98 V). Two mismatch samples of the freq bench at ss_cold
 read 1.915 and 1.820 MHz against the lower limit of 1.90 MHz. A probe of the second sample gave a
 swing of 0.311 V (2% above V_SW) and a 2.3 mV difference between SB and SC, so the swing loop
-explains about 2% of its 5% shortfall. Of the nominal shortfall at ss_cold (4.4%), the swing of
+explains about 2% of its 5% shortfall. Of the nominal shortfall at ss_cold (4.5%), the swing of
 0.305 V takes 1.7%, and the rest lies in the charge current and the fixed error. The replica's
 share under mismatch comes from the offset of ota_n and the matching of the quarter-current
 replica, which mismatch samples of the window bench have not yet measured.
@@ -403,7 +406,16 @@ faster common-mode discharge at the turn, or less capacitance on X and Y, is the
 
 Frequency depends on the clock's duty (open)
 --------------------------------------------
-Between CLK_REF duty 40% and 60% the frequency at typical moves by 0.99%. The block bench
+Between CLK_REF duty 40% and 60% the frequency at typical moved by 0.99%, and by 0.44% after
+the gate line got its second section and the references their hold capacitors (``duty``, tt). The block bench
 ``benches/blocks/vi_loop_tb.sp``, with a stand-in mirror load, showed under 20 ppm, so the dependence comes
 from the whole circuit: the mirror gate line and the bias lines see the clock edges. It has not
 been traced further.
+
+
+Supply step after the rework (open)
+-----------------------------------
+The supply step at tt grew from 0.63% to 4.9% (``supply``, tt: 2.053 MHz at 1.62 V and
+2.153 MHz at 1.98 V). Both frequencies are read at 16 us, while V_G still slews from the rail
+and the gate line's precharge error decays differently at the two supplies, so the figure
+holds the settling tail as much as the supply dependence. Not yet probed.
