@@ -153,7 +153,7 @@ The replica's load carries exactly 2I/4, but the cell's on-side load carries I p
 the capacitor current that the timing nodes' grounded parasitics leave to the capacitor, about 4%
 less at code 32. A probe at ff_hot showed B settled 38 mV below A' in the middle of each ramp, and
 the swing was 0.289 V at tt and 0.266 V at ff_hot (window bench). The replica's charge source MSD is therefore 4% under
-a quarter of the cell's pair (W = 115 um against 120 um), which centres the swing at code 32.
+a quarter of the cell's pair (9.6 mirror units against ten for MSC), which centres the swing at code 32.
 
 .. list-table::
    :header-rows: 1
@@ -419,3 +419,19 @@ The supply step at tt grew from 0.63% to 4.9% (``supply``, tt: 2.053 MHz at 1.62
 2.153 MHz at 1.98 V). Both frequencies are read at 16 us, while V_G still slews from the rail
 and the gate line's precharge error decays differently at the two supplies, so the figure
 holds the settling tail as much as the supply dependence. Not yet probed.
+
+Replica sources on the degenerated mirror
+-----------------------------------------
+The replica's charge sources were sized as L = 2 um devices on VDD in the swing loop and as forty
+degenerated units on VDDC in the V-to-I path. On the units, MSD and MSC are 9.6 and ten units of
+W = 20 um, L = 10 um, each with one source resistor. With a short resistor (W = 0.69 um,
+L = 17.7 um) the on-side drain settled 41 mV above A' and the swing was 0.326 V at tt (function deck
+probed). The resistor's end resistance does not scale with its length, so the replica sources
+carried less than their share. Resistors as wide as the units are long (W = 5.73 um, L = 147 um and
+141 um) took the swing to 0.305 V and the drain to 17 mV above A'.
+
+At ss_cold the window bench then read 0.260 V at 1.62 V and 0.307 V at 1.98 V. Both loops were
+still settling at 16 us, because the core's precharge one-shot lasts until about 14 us at ss_cold,
+and SB and SC only met (within 1.5 mV) from about 18 us. The ramp top sat at 1.406 V and VDDC at
+1.604 V, so the replica's sources at SB and SC near 1.43 V have less room than the cell's. This is
+open and stands in ``signoff/pending``.
