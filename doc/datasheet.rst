@@ -13,28 +13,36 @@ Y, so TRI_P - TRI_N is a triangle of +-V_SW, and the frequency is
     f = I / (4 C V_SW) = K M V_REF F_REF / (4 V_SW N)
 
 with I = K I_REF and I_REF = M C_u V_REF F_REF. With K = 10, M = 8 and V_REF = V_SW the
-product f N is 64 MHz. The drains A and B of the pair go to loads made of a 12 kOhm
-res_high_po in series with an nfet_01v8 in triode, whose common gate V_G trims the load. The fixed part keeps the load
-far from saturation, so the pair recovers within about 20 ns after each switching event.
+product f N is 64 MHz.
 
-The replica loop (ota_n) sets V_G. Device M3d copies the on device and its load copies the
-on-state drain level A'. Device M3b, with its gate on A' and fed with I_sw / e from a PTAT cell,
-copies the switching point of the off device. Device M3c, with its gate on V_SW, copies the on
-node shifted by V_SW. The amplifier holds the sources of M3b and M3c equal, so the capacitor
-voltage turns at +-V_SW. The PTAT cell's resistor is a copy of the load, so I_sw tracks
-n U_T / (R_A + R_B). M3c drains to VSS, so its source never follows V_G, and V_G is held at the
-rail during enable precharge and while the PTAT cell carries no current. The loop therefore
-settles from above.
+The drains A and B of the pair go to loads of four units each. A unit is a res_high_po in series
+with an nfet_01v8 in triode, with a second res_high_po across the triode device so that the unit
+stays nearly linear when the device saturates after a turn. The common gate V_G of the triode
+devices trims the loads.
+
+The replica loop (ota_n) sets V_G. Device M3d copies the on device and a single load unit copies
+the on-state drain level A'. Device M3b, with its gate on A' and fed with I_sw / e from a PTAT
+cell, copies the switching point of the off device. Device M3c, with its gate on V_SW, copies the
+on node shifted by V_SW. The amplifier holds the sources of M3b and M3c equal, so the capacitor
+voltage turns at +-V_SW. The replica runs at a quarter of the cell's current, and its charge
+source is 4% under a quarter to allow for the current that the timing nodes' parasitics take at
+code 32. The PTAT cell's resistor copies a load unit, so I_sw tracks n U_T / R_L. At enable V_G
+is precharged to the V_GS of a diode that tracks the load devices, inside the loop's window.
 
 The V-to-I converter (ota_p and sc_network) holds node N at V_REF through follower M7. Two
 halves of C_REF (four units each) discharge N on alternate phases of the non-overlapping clock,
-and a 49 pF C_F3 smooths N. M7's drain current is the reference of the charge mirror M8, whose
-gate line is filtered by a 116 kOhm res_high_po. At enable, a one-shot of about 1.3 us
-precharges M7's gate, the mirror gate line and V_G.
+and a 49 pF C_F3 smooths N. M7's drain current, through a level-shift follower, is the reference
+of the charge mirror. The mirror is built from equal units of W = 20 um, L = 10 um, each with a
+res_high_po of about 81 kOhm in its source: two units for M8, twenty for each charge source. The
+gate line has two RC sections. The charge sources, M8 and the replica's sources sit on VDDC, a
+rail filtered from VDD by 260 Ohm and about 200 pF (52 ns). The input pair of ota_p sits in its own
+well tied to its tail, and V_REF, V_SW and V_CM are each held by 10 pF behind their pins. At
+enable one one-shot precharges M7's gate and a longer one the mirror gate line, through a diode of
+53 mirror units with the filter resistors bypassed.
 
 A two-stage comparator on A and B gives SQ, which is high while TRI_P - TRI_N rises.
-code_logic makes codes below 16 act as 16 and drives the transmission gates of the array, which
-switch both plates of each bit, so deselected units float.
+code_logic makes codes below 16 act as 16 and drives the transmission gates of the array (2 um a
+unit), which switch both plates of each bit, so deselected units float.
 
 Ports
 -----
@@ -73,39 +81,45 @@ Ports
 Blocks
 ------
 
-The supply currents below come from the block benches in ``benches/blocks``, run by hand at tt
-while the blocks were designed, and for ramp_core from the whole-circuit runs.
+Only the total supply power is measured (power bench); the blocks' own currents are not.
 
 .. list-table::
    :header-rows: 1
 
    * - block
+     - kind
      - contents
-     - supply current at tt
    * - bias_gen
+     - schematic
      - beta multiplier on res_high_po, start-up device, enable; VBN and VBP for 1 uA units
-     - 6 uA
    * - clock_gen
-     - non-overlapping PH1 and PH2 with complements, gap 5.3 ns at tt
-     - 3.6 uA at 3.2 MHz
+     - schematic
+     - non-overlapping PH1 and PH2 with complements
    * - code_logic
+     - schematic
      - clamp below 16 and array drivers
-     - leakage only
    * - ota_p
-     - folded cascode, pfet_01v8_lvt pair
-     - 7 uA
+     - schematic
+     - folded cascode, pfet_01v8_lvt pair in its own well, PMOS on a local filtered rail
    * - sc_network
-     - C_REF switches, C_F3, M7, enable one-shot and precharge
-     - I_REF
+     - schematic
+     - C_REF switches, C_F3, M7, one-shots and precharge of M7's gate
    * - ota_n
-     - folded cascode, nfet_01v8 pair, 21.6 pF output capacitor with a series zero
-     - 1.2 uA in its block bench before its currents were raised four times; not measured since
+     - schematic
+     - folded cascode, nfet_01v8 pair in its own p-well on the tail, 2 pF on the output
+   * - ref_hold
+     - schematic
+     - 10 pF MIM behind V_REF, V_SW and V_CM
+   * - core_ctl
+     - schematic
+     - enable, precharge and start-up switches of the core, PTAT cell, V_G precharge diode
    * - ramp_core
-     - mirror, timing pair, loads, replica, PTAT cell, start-up, C_REF units, 7-bit array
-     - the rest of the 117 uA that the power bench measures for the whole circuit at tt
+     - drawn
+     - timing pair, loads, replica devices, degenerated mirror, VDDC filter, gate-line filter,
+       C_REF units, 7-bit array with its switches and a ring of dummy units
    * - comparator
+     - schematic
      - pfet_01v8_lvt pair, push-pull second stage, two inverters
-     - 7 uA
 
 Results
 -------
