@@ -435,3 +435,23 @@ still settling at 16 us, because the core's precharge one-shot lasts until about
 and SB and SC only met (within 1.5 mV) from about 18 us. The ramp top sat at 1.406 V and VDDC at
 1.604 V, so the replica's sources at SB and SC near 1.43 V have less room than the cell's. This is
 open and stands in ``signoff/pending``.
+
+Crossed corners
+---------------
+``make crossings`` ran every block bench once at six crossings beyond the locked corners: ss at
+-40 C and 1.98 V, ff at 125 C and 1.62 V, ss at -40 C with res and cap low, ff at 125 C with
+res and cap high, ss at 125 C and 1.62 V, and ff at -40 C and 1.98 V. No block stopped working.
+bias_gen, clock_gen and code_logic reported no failed check. The comparator's delay stayed within
+3.3 to 4.3 ns and its duty error within 0.16%. ota_n kept 54 to 84 dB of gain, an output range of
+at least 0.31 to 1.30 V (against a V_G of 0.63 to 0.94 V) and a random offset of 3.8 to 4.8 mV at
+3 sigma. The V-to-I loop kept 55.9 to 73.5 degrees in its block bench. The block bench of the
+replica loop, ``replica_stb``, still loads the amplifier with the first circuit's stand-in loads
+(V_G near 1.5 V at tt), so it reads no crossing at ff, 125 C, 1.62 V and at ss, 125 C, 1.62 V. Its
+figures there say nothing about the present loop, and the whole-circuit runs below stand in.
+
+The whole circuit was run once outside CI at four crossings with ``signoff sim --at``. The stability
+bench gave 54.0 and 90.0 degrees (V-to-I and replica) at ff_hot with 1.62 V, 69.1 and 91.6 at
+ss_cold with 1.98 V, 60.1 and 92.2 at ss and 125 C, and 64.1 and 86.7 at ff and -40 C. The window
+bench (which runs 1.62 V and 1.98 V itself) met all four window rows at ss and 125 C (swing 0.309 V)
+and at ff and -40 C (swing 0.287 V). The passives crossed against the transistors were run on the
+blocks only.
