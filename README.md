@@ -92,16 +92,25 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 
 | command | what it does |
 |---|---|
-| `make main` | netlists the schematics, runs the whole ramp generator at typical and code 32, prints its frequency and writes `build/cicada_ramp_tt.png` |
+| `make main` | netlists the schematics, draws and extracts the timing core, runs the whole ramp generator at typical and code 32, prints its frequency and writes `build/cicada_ramp_tt.png` |
 | `make test` | netlists the schematics and runs the tests of the project's own measurement code |
 
-CI (`.ci/run`) runs `make test` and then `signoff run signoff/cicada_ramp.toml`, whole, and
-prints `signoff/pending`.
+Other targets:
+
+| command | what it does |
+|---|---|
+| `make layout` | draws ramp_core in Magic into `build/layout/` and writes its merged flat extraction |
+| `make decompose` | the frequency error decomposition at every corner and at -40 and 125 C at typical (`make -j5` runs them side by side) |
+| `make mirror-mc` | DC Monte Carlo of M8 and the charge sources, 200 samples at tt and ss_cold |
+| `make crossings` | every block bench once at the crossed corners |
+
+CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` whole on every configuration
+in `signoff/` (`cicada_ramp.toml` and `ramp_core.toml`), and prints `signoff/pending`.
 
 The project needs these tools, which it does not install itself: `signoff` (the sign-off
-command), ngspice, xschem and the sky130A kit under `$PDK_ROOT`. Python packages come from
-`requirements.txt`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+command), ngspice, xschem, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. Python
+packages come from `requirements.txt`. Only a `signoff run` whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Files
 
@@ -109,8 +118,9 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 |---|---|
 | `cells/` | leaf cells as xschem schematics and symbols |
 | `spice/` | the levels above the leaves: `vi_conv`, `replica`, `cicada_ramp` |
+| `layout/` | Magic Tcl scripts that draw and extract ramp_core |
 | `benches/` | ngspice decks of every row, `harness.sp` around the whole circuit, `measure.py` for the figures |
-| `benches/blocks/` | block benches used while designing the leaves, run by hand |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of `benches/measure.py` |
-| `doc/` | datasheet, design review table, design notes |
+| `benches/blocks/` | block benches used while designing the leaves, and `crossings.sh` |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | tests of `benches/measure.py`, and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review table, design notes, plots |
