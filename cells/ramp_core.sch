@@ -207,42 +207,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1120 0 0 {name=CU6 W=10 L=10 MF=64 model=
 C {lab_pin.sym} 2000 1090 0 1 {name=l199 sig_type=std_logic lab=T6}
 C {lab_pin.sym} 2000 1150 0 1 {name=l200 sig_type=std_logic lab=B6}
 T {bit 6, 64 units} 2060 1110 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1280 0 0 {name=CB0 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 1250 0 1 {name=l201 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 2000 1310 0 1 {name=l202 sig_type=std_logic lab=VSS}
-T {bottom-plate estimate, 3 fF a unit} 2060 1270 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1440 0 0 {name=CB1 m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 1410 0 1 {name=l203 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 2000 1470 0 1 {name=l204 sig_type=std_logic lab=VSS}
-T {bottom-plate estimate} 2060 1430 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1600 0 0 {name=CB2 m=1 value=12f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 1570 0 1 {name=l205 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 2000 1630 0 1 {name=l206 sig_type=std_logic lab=VSS}
-T {bottom-plate estimate} 2060 1590 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1760 0 0 {name=CB3 m=1 value=24f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 1730 0 1 {name=l207 sig_type=std_logic lab=B3}
-C {lab_pin.sym} 2000 1790 0 1 {name=l208 sig_type=std_logic lab=VSS}
-T {bottom-plate estimate} 2060 1750 0 0 0.2 0.2 {}
-C {capa.sym} 2500 0 0 0 {name=CB4 m=1 value=48f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2500 -30 0 1 {name=l209 sig_type=std_logic lab=B4}
-C {lab_pin.sym} 2500 30 0 1 {name=l210 sig_type=std_logic lab=VSS}
-T {bottom-plate estimate} 2560 -10 0 0 0.2 0.2 {}
-C {capa.sym} 2500 160 0 0 {name=CB5 m=1 value=96f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2500 130 0 1 {name=l211 sig_type=std_logic lab=B5}
-C {lab_pin.sym} 2500 190 0 1 {name=l212 sig_type=std_logic lab=VSS}
-T {bottom-plate estimate} 2560 150 0 0 0.2 0.2 {}
-C {capa.sym} 2500 320 0 0 {name=CB6 m=1 value=192f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2500 290 0 1 {name=l213 sig_type=std_logic lab=B6}
-C {lab_pin.sym} 2500 350 0 1 {name=l214 sig_type=std_logic lab=VSS}
-T {bottom-plate estimate} 2560 310 0 0 0.2 0.2 {}
-C {capa.sym} 2500 480 0 0 {name=CWX m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2500 450 0 1 {name=l215 sig_type=std_logic lab=X}
-C {lab_pin.sym} 2500 510 0 1 {name=l216 sig_type=std_logic lab=VSS}
-T {wire estimate on x} 2560 470 0 0 0.2 0.2 {}
-C {capa.sym} 2500 640 0 0 {name=CWY m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2500 610 0 1 {name=l217 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 2500 670 0 1 {name=l218 sig_type=std_logic lab=VSS}
-T {wire estimate on y} 2560 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 800 0 0 {name=MSNT0 W=0.6 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 770 0 1 {name=l219 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2520 830 0 1 {name=l220 sig_type=std_logic lab=T0}

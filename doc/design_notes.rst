@@ -93,3 +93,30 @@ Between CLK_REF duty 40% and 60% the frequency at typical moves by 0.99%. The bl
 ``benches/blocks/vi_loop_tb.sp``, with a stand-in mirror load, showed under 20 ppm, so the dependence comes
 from the whole circuit: the mirror gate line and the bias lines see the clock edges. It has not
 been traced further.
+
+Floating dummy units of the drawn array
+---------------------------------------
+The first extraction of the drawn core left each dummy MIM unit of the ring with its plates tied
+to each other and to nothing else. ngspice found a singular matrix at those nodes, gmin and source
+stepping failed, and the block bench ran for 1 min 42 s without oscillating. The ring's top and
+bottom rows now carry a metal 2 line beside each capm that joins every dummy to VSS.
+
+Timing-node wiring of the drawn mirror
+--------------------------------------
+With the charge-mirror units interleaved over all ten rows, each row carried six drain lines
+side by side over its whole length, and the extraction gave X 432 fF and Y 504 fF, 172 fF of it
+between X and Y, against the 50 fF that the schematic had assumed. M8, MSX and MSY now share the
+middle rows, the replica's and the precharge diode's units fill the rows above and below, the X
+and Y lines run only as far as their last unit and lie four tracks apart, and X and Y sit at the
+two ends of the spine. X and Y came to 231 and 235 fF, 17 fF of it between them.
+
+Block bench of the drawn core
+-----------------------------
+A first block figure, the timing capacitance in units from the ramp slope and the charge current,
+read 34.3 units at tt and 68.5 at ss_cold with I_REF at 3 uA: with V_G fixed on the supply the on
+node sat so high at 1.62 V that the charge sources left saturation. At 1.5 uA it read 33.8 and
+48.8, and taken as a ratio of the slopes at codes 32 and 48 still 47.3 at ss_cold, because there
+the ramp bends over most of its length after each switching event (the slope nonlinearity that
+``slope_linearity`` records). A slope cannot resolve one unit without the replica loop, so the
+block row is the frequency at code 32 in a window that a bit's units wired to the next bit
+leave, and the extraction's match (lvs) holds each unit to its bit.

@@ -1,0 +1,808 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ramp_core.tcl
+# writes build/layout/ramp_core.gds; all places in um
+
+set out build/layout
+file mkdir $out/cells
+addpath $out/cells
+
+# sizes from cells/ramp_core.sch
+set cap_w 10.0
+set cap_l 10.0
+set bits 7
+set cref_units 4
+set sw_w 0.6
+set sw_l 0.15
+set sw_nf_max 8
+set mir_wu 6.0
+set mir_l 2.0
+set mir_units {M8 4 MPD 16 MSX 40 MSY 40 MSD 80 MSC 80}
+set mir_drain {M8 IREF MPD PD MSX X MSY Y MSD SD MSC SC}
+set mir_per_row 28
+set mir_timing {M8 MSX MSY}
+set pair_w 52.0
+set pair_l 0.35
+set pair_nf 4
+set load_w 2.5
+set load_l 3.0
+set res_w 0.69
+set res_l 23.0
+set rf_l 80.0
+set clr_w 1.0
+set inv_wn 0.42
+set inv_wp 0.84
+set lg 0.15
+
+# array plan: columns of the inner array, bottom segment first; D is a dummy filler
+set col_h 16
+set cap_px 17.0
+set cap_gy 1.2
+set columns {
+    {{6 16}}
+    {{5 16}}
+    {{6 16}}
+    {{3 8} {CA 4} {CB 4}}
+    {{4 16}}
+    {{2 4} {1 2} {0 1} {D 9}}
+    {{6 16}}
+    {{5 16}}
+    {{6 16}}
+}
+
+# ------------------------------------------------------------ helpers
+proc f {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+proc r {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+    paint $layer
+}
+proc sq {layer x y h} { r $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+# lines: horizontal and vertical, width w centred on the track
+proc hl {layer y x1 x2 w} { set h [expr {$w/2.0}]; r $layer $x1 [expr {$y-$h}] $x2 [expr {$y+$h}] }
+proc vl {layer x y1 y2 w} { set h [expr {$w/2.0}]; r $layer [expr {$x-$h}] $y1 [expr {$x+$h}] $y2 }
+proc v1 {x y} {
+    r m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    r m2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    sq via1 $x $y 0.13
+}
+proc v2 {x y} { sq m2 $x $y 0.185; sq m3 $x $y 0.2; sq via2 $x $y 0.14 }
+proc v3 {x y} { sq m3 $x $y 0.2; sq m4 $x $y 0.2; sq via3 $x $y 0.16 }
+proc v12 {x y} { v1 $x $y; v2 $x $y }
+proc v23 {x y} { v2 $x $y; v3 $x $y; sq m3 $x $y 0.25 }
+proc v123 {x y} { v1 $x $y; v2 $x $y; v3 $x $y; sq m3 $x $y 0.25 }
+proc lab {name layer x y} {
+    box values [f $x]um [f $y]um [f $x]um [f $y]um
+    label $name FreeSans 0.3um 0 0 0 c $layer
+    port make
+}
+
+# generated cells, and their shapes read back from the saved cell
+set gcache [dict create]
+proc gen {dev args} {
+    global gcache out
+    set key [list $dev {*}$args]
+    if {[dict exists $gcache $key]} { return [dict get $gcache $key] }
+    set g [magic::gencell_makecell sky130::$dev {*}$args]
+    load $g
+    save $out/cells/$g
+    load ramp_core
+    set shapes [dict create]
+    set fh [open $out/cells/$g.mag]
+    set layer ""
+    while {[gets $fh line] >= 0} {
+        if {[string match "<< *" $line]} { set layer [lindex $line 1]; continue }
+        if {[lindex $line 0] eq "rect"} {
+            set v {}
+            foreach n [lrange $line 1 4] { lappend v [expr {$n / 200.0}] }
+            dict lappend shapes $layer $v
+        }
+    }
+    close $fh
+    dict set shapes name $g
+    dict set gcache $key $shapes
+    return $shapes
+}
+proc shp {g layer} { if {[dict exists $g $layer]} { return [dict get $g $layer] }; return {} }
+proc place {g x y} {
+    box values 0 0 0 0
+    getcell [dict get $g name] child 0 0 parent [f $x]um [f $y]um
+}
+proc bbox {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach q $rects {
+        lassign $q a b c d
+        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+proc bycx {rects} { lsort -real -index 0 $rects }
+
+# a MOS cell with its shapes: stripes (diffusion contacts), pads (poly contacts)
+# sorted by x, the ring's lower metal bar and the outline
+proc mos {type w l nf args} {
+    set dev [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    set g [gen $dev w $w l $l nf $nf guard 1 viagb 100 {*}$args]
+    set dc [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
+    set info [dict create name [dict get $g name]]
+    dict set info stripes [bycx [shp $g $dc]]
+    dict set info pads [bycx [shp $g polycont]]
+    set m1 [shp $g metal1]
+    set ylo [lindex [bbox $m1] 1]
+    set bar {}
+    foreach q $m1 { if {[lindex $q 1] < $ylo + 0.25} { lappend bar $q } }
+    dict set info bar [bbox $bar]
+    set all {}
+    foreach {k v} $g { if {$k ni {name checkpaint}} { lappend all {*}$v } }
+    dict set info box [bbox $all]
+    return $info
+}
+proc at {rect x y} {
+    lassign $rect a b c d
+    list [expr {$a+$x}] [expr {$b+$y}] [expr {$c+$x}] [expr {$d+$y}]
+}
+
+cellname create ramp_core
+load ramp_core
+snap internal
+
+# spine: one metal 4 line per net between the array and the core
+set spine_nets {X SD SC SB IREF PD PG A B AR AM BM ARM VG VSW EN ENB PRE PREB VBN Y VSS VDD}
+set spine_x0 192.0
+set spine_ext {}
+proc spx {net} {
+    global spine_nets spine_x0
+    set i [lsearch $spine_nets $net]
+    if {$i < 0} { error "no spine line for $net" }
+    expr {$spine_x0 + $i * 0.8 + ($i >= [llength $spine_nets] - 2 ? ($i - [llength $spine_nets] + 3) * 1.0 : 0)}
+}
+proc spine {net y} {
+    global spine_ext
+    if {![dict exists $spine_ext $net]} { dict set spine_ext $net [list $y $y]; return }
+    lassign [dict get $spine_ext $net] a b
+    dict set spine_ext $net [list [expr {min($a,$y)}] [expr {max($b,$y)}]]
+}
+# a metal 3 shape at (x, y) joined to its spine line
+proc att {net x y} {
+    set sx [spx $net]
+    hl m3 $y $x $sx 0.4
+    v3 $sx $y
+    spine $net $y
+}
+
+# ------------------------------------------------------------ capacitor array
+set cu [gen sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l nx 1 ny 1]
+set u_capm [lindex [shp $cu mimcap] 0]
+set u_capm [bbox [shp $cu mimcap]]
+set u_top [bbox [shp $cu mimcapcontact]]
+set u_m3 [bbox [shp $cu metal3]]
+set u_strip [bbox [shp $cu via3]]
+set cap_py [expr {[lindex $u_m3 3] - [lindex $u_m3 1] + $cap_gy}]
+set ncol [llength $columns]
+set ring_cols [expr {$ncol + 2}]
+set ring_rows [expr {$col_h + 2}]
+# array origin: centre of the lower left ring unit
+set ax0 10.0
+set ay0 60.0
+proc ucx {c} { global ax0 cap_px; expr {$ax0 + $c * $cap_px} }
+proc ucy {r} { global ay0 cap_py; expr {$ay0 + $r * $cap_py} }
+# a unit's shapes at ring place (c, r)
+proc ushape {which c r} { global u_$which; at [set u_$which] [ucx $c] [ucy $r] }
+
+# top and bottom chains between vertical neighbours of one segment
+proc chain {c r} {
+    lassign [ushape m3 $c $r] x1 y1 x2 y2
+    lassign [ushape m3 $c [expr {$r+1}]] - yb - -
+    r m3 $x1 $y2 $x2 $yb
+    lassign [ushape top $c $r] x1 y1 x2 y2
+    lassign [ushape top $c [expr {$r+1}]] - yb - -
+    set xm [expr {($x1+$x2)/2.0}]
+    r m4 [expr {$xm-2.0}] $y2 [expr {$xm+2.0}] $yb
+}
+# a dummy: top plate tied to its own bottom plate
+proc short {c r} {
+    lassign [ushape top $c $r] x1 y1 x2 y2
+    lassign [ushape strip $c $r] sx1 - sx2 -
+    set ym [expr {($y1+$y2)/2.0}]
+    r m4 [expr {$x2-1.0}] [expr {$ym-1.0}] [expr {$sx2+0.01}] [expr {$ym+1.0}]
+}
+
+for {set c 0} {$c < $ring_cols} {incr c} {
+    for {set r 0} {$r < $ring_rows} {incr r} {
+        place $cu [ucx $c] [ucy $r]
+    }
+}
+# dummy ring
+foreach c [list 0 [expr {$ring_cols-1}]] {
+    for {set r 0} {$r < $ring_rows} {incr r} {
+        short $c $r
+        if {$r < $ring_rows-1} { chain $c $r }
+    }
+}
+for {set c 1} {$c < $ring_cols-1} {incr c} {
+    short $c 0
+    short $c [expr {$ring_rows-1}]
+}
+
+# dummies on VSS: metal 2 along the top and bottom rows of the ring, beside each capm
+set dvx [expr {[lindex $u_capm 2] + 0.55}]
+foreach r [list 0 [expr {$ring_rows-1}]] {
+    for {set c 0} {$c < $ring_cols} {incr c} { v2 [expr {[ucx $c] + $dvx}] [ucy $r] }
+    hl m2 [ucy $r] [expr {[ucx 0] + $dvx}] [expr {[ucx [expr {$ring_cols-1}]] + $dvx}] 0.4
+}
+# the ring's columns join both rows; the lower row goes on to the spine
+hl m2 [ucy 0] [expr {[ucx 0] + $dvx}] [spx VSS] 0.4
+v23 [spx VSS] [ucy 0]
+spine VSS [ucy 0]
+
+# segments: chains, then one line per net in the gap to the right of the column;
+# a higher segment takes a farther slot, so no connection crosses another line
+set gap_x0 [expr {[lindex $u_m3 2] + 0.45 + 0.2}]
+set slot_p 0.8
+set line_w 0.4
+set arr_bot [expr {[ucy 0] + [lindex $u_m3 1]}]
+set band_top [expr {$arr_bot - 2.0}]
+set lines {}
+for {set c 0} {$c < $ncol} {incr c} {
+    set rc [expr {$c + 1}]
+    set r 1
+    set nb 0
+    set tnets {}
+    set bnets {}
+    foreach seg [lindex $columns $c] {
+        lassign $seg what n
+        set r0 $r
+        for {set i 0} {$i < $n} {incr i} {
+            if {$i < $n-1} { chain $rc $r }
+            if {$what eq "D"} { short $rc $r }
+            incr r
+        }
+        if {$what eq "D"} {
+            # a filler at the top of its column joins the ring's row
+            set x [expr {[ucx $rc] + $dvx}]
+            v2 $x [ucy [expr {$r-1}]]
+            vl m2 $x [ucy [expr {$r-1}]] [ucy $r] 0.4
+        }
+        if {$what eq "D"} continue
+        if {$what eq "CA" || $what eq "CB"} {
+            set tn $what
+            set bn VSS
+        } else {
+            set tn T$what
+            set bn B$what
+        }
+        lappend tnets [list $tn $r0]
+        if {[lsearch -index 0 $bnets $bn] < 0} {
+            lappend bnets [list $bn $r0]
+        } else {
+            # shares the bottom net with the segment below
+            chain $rc [expr {$r0-1}]
+            lassign [ushape top $rc [expr {$r0-1}]] x1 y1 x2 y2
+            lassign [ushape top $rc $r0] - yb - -
+            set xm [expr {($x1+$x2)/2.0}]
+            # undo the top chain: only the plates are shared
+            box values [f [expr {$xm-2.0}]]um [f $y2]um [f [expr {$xm+2.0}]]um [f $yb]um
+            erase m4
+        }
+    }
+    set s 0
+    foreach b $bnets {
+        lassign $b net r0
+        set x [expr {[ucx $rc] + $gap_x0 + $s * $slot_p}]
+        lassign [ushape m3 $rc $r0] - y1 x2 y2
+        set ym [expr {[ucy $r0]}]
+        r m3 $x2 [expr {$ym-0.4}] $x [expr {$ym+0.4}]
+        vl m3 $x $band_top [expr {$ym+0.4}] $line_w
+        lappend lines [list $net m3 $x]
+        incr s
+    }
+    foreach t $tnets {
+        lassign $t net r0
+        set x [expr {[ucx $rc] + $gap_x0 + $s * $slot_p}]
+        lassign [ushape top $rc $r0] x1 y1 x2 y2
+        set xm [expr {($x1+$x2)/2.0}]
+        set yg [expr {[ucy $r0] - $cap_py/2.0}]
+        r m4 [expr {$xm-1.0}] [expr {$yg-0.25}] [expr {$xm+1.0}] $y1
+        hl m4 $yg $xm [expr {$x+0.2}] 0.5
+        vl m4 $x $band_top [expr {$yg+0.25}] $line_w
+        lappend lines [list $net m4 $x]
+        incr s
+    }
+}
+
+# ------------------------------------------------------------ switches
+# per bit: NT (X to T), NB (Y to B) on D; PT, PB on DB; rows from the top
+set rows {NT n X T D NB n Y B D PT p X T DB PB p Y B DB}
+set sw_dev {}
+for {set k 0} {$k < $bits} {incr k} {
+    set nu [expr {1 << $k}]
+    set nf [expr {min($nu, $sw_nf_max)}]
+    set wf [expr {$sw_w * $nu / $nf}]
+    dict set sw_dev n$k [mos n $wf $sw_l $nf]
+    dict set sw_dev p$k [mos p $wf $sw_l $nf]
+}
+# column places: gate lines on the left, the device, then room
+set sw_cx {}
+set x [expr {$ax0 + 95.0}]
+for {set k 0} {$k < $bits} {incr k} {
+    lappend sw_cx $x
+    lassign [dict get [dict get $sw_dev p$k] box] a - b -
+    set x [expr {$x + 3.0 + ($b - $a) + 3.0}]
+}
+set sw_right $x
+set xn_g 1.3
+set xp_g 0.5
+set dev_dx 3.0
+# rows: net1 bar above, ring bar, net2 bar below
+set y [expr {$band_top - 16 * 0.8 - 3.0}]
+set sw_rows {}
+foreach {rn type n1 n2 gn} $rows {
+    set hmax 0
+    set barrel 0
+    for {set k 0} {$k < $bits} {incr k} {
+        set d [dict get $sw_dev $type$k]
+        set h [expr {[lindex [dict get $d box] 3] - [lindex [dict get $d bar] 1]}]
+        set hmax [expr {max($hmax, $h)}]
+    }
+    set ytop [expr {$y - 0.8}]
+    set ybar [expr {$ytop - $hmax - 0.3}]
+    lappend sw_rows [list $rn $type $n1 $n2 $gn $ytop $ybar]
+    set y [expr {$ybar - 1.6}]
+}
+set sw_bot $y
+set xsw {}
+set gtop {}
+foreach row $sw_rows {
+    lassign $row rn type n1 n2 gn ytop ybar
+    set xl [expr {[lindex $sw_cx 0] - 1.0}]
+    hl m2 $ytop $xl [spx $n1] 0.4
+    v23 [spx $n1] $ytop
+    spine $n1 $ytop
+    set y2 [expr {$ybar - 0.75}]
+    for {set k 0} {$k < $bits} {incr k} {
+        set d [dict get $sw_dev $type$k]
+        set cx [lindex $sw_cx $k]
+        set st [dict get $d stripes]
+        set s0 [lindex $st 0]
+        set ox [expr {$cx + $dev_dx - [lindex $s0 0]}]
+        set oy [expr {$ybar - ([lindex [dict get $d bar] 1] + [lindex [dict get $d bar] 3]) / 2.0}]
+        place $d $ox $oy
+        set xt [expr {$cx + $dev_dx + 0.085}]
+        set xb [expr {$xt + 0.8}]
+        set xn [expr {$n2 eq "T" ? $xt : $xb}]
+        dict set xsw $n2$k $xn
+        dict set xsw $gn$k [expr {$cx + ($type eq "n" ? $xn_g : $xp_g)}]
+        # drains and sources
+        set i 0
+        set xmax $xn
+        foreach s $st {
+            lassign [at $s $ox $oy] a b c e
+            set sx [expr {($a+$c)/2.0}]
+            set sy [expr {($b+$e)/2.0}]
+            v1 $sx $sy
+            if {$i % 2} {
+                vl m2 $sx $sy $ytop 0.26
+            } else {
+                vl m2 $sx $sy $y2 0.26
+                set xmax [expr {max($xmax, $sx)}]
+            }
+            incr i
+        }
+        hl m2 $y2 [expr {$xt - 0.2}] [expr {$xmax + 0.13}] 0.4
+        v2 $xn $y2
+        # gate: bars over the upper and lower poly contacts, joined on the left
+        set top {}
+        set bot {}
+        foreach p [dict get $d pads] {
+            set p [at $p $ox $oy]
+            if {[lindex $p 1] > $oy} { lappend top $p } else { lappend bot $p }
+        }
+        lassign [at $s0 $ox $oy] sx1 sy1 - sy2
+        set gx2 [expr {$sx1 - 0.225}]
+        set gx1 [expr {$gx2 - 0.3}]
+        set gy1 $sy1
+        set gy2 $sy2
+        foreach grp [list $top $bot] {
+            if {![llength $grp]} continue
+            lassign [bbox $grp] a b c e
+            r m1 $gx1 [expr {$b-0.03}] [expr {$c+0.06}] [expr {$e+0.03}]
+            set gy1 [expr {min($gy1, $b)}]
+            set gy2 [expr {max($gy2, $e)}]
+        }
+        r m1 $gx1 $gy1 $gx2 $gy2
+        set xg [dict get $xsw $gn$k]
+        set ym [expr {($sy1 + $sy2) / 2.0}]
+        hl m1 $ym $xg $gx2 0.3
+        v12 $xg $ym
+        if {![dict exists $gtop $gn$k] || [dict get $gtop $gn$k] < $ym} { dict set gtop $gn$k $ym }
+    }
+    # ring bars joined along the row
+    set sn [expr {$type eq "n" ? "VSS" : "VDD"}]
+    hl m1 $ybar $xl [spx $sn] 0.23
+    v123 [spx $sn] $ybar
+    spine $sn $ybar
+}
+
+# ------------------------------------------------------------ bus band between array and switches
+set bus_nets {VSS}
+for {set k [expr {$bits-1}]} {$k >= 0} {incr k -1} { lappend bus_nets T$k B$k }
+set bus_y {}
+set i 0
+foreach n $bus_nets {
+    dict set bus_y $n [expr {$band_top - 0.6 - $i * 0.8}]
+    incr i
+}
+set band_bot [expr {$band_top - 0.6 - $i * 0.8}]
+set bus_x {}
+proc busx {n x} {
+    global bus_x
+    if {![dict exists $bus_x $n]} { dict set bus_x $n [list $x $x]; return }
+    lassign [dict get $bus_x $n] a b
+    dict set bus_x $n [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+}
+foreach l $lines {
+    lassign $l net layer x
+    if {$net eq "CA" || $net eq "CB"} {
+        vl m4 $x [expr {$band_bot - 1.0}] $band_top $line_w
+        lab $net m4 $x [expr {$band_bot - 0.5}]
+        continue
+    }
+    set yb [dict get $bus_y $net]
+    if {$layer eq "m4"} {
+        vl m4 $x [expr {$yb - 0.2}] $band_top $line_w
+        v23 $x $yb
+    } else {
+        vl m3 $x [expr {$yb - 0.2}] $band_top $line_w
+        v2 $x $yb
+    }
+    busx $net $x
+}
+# switch side: metal 1 down through the band, metal 3 over the switches
+set low [dict create]
+foreach row $sw_rows {
+    lassign $row rn type n1 n2 gn ytop ybar
+    for {set k 0} {$k < $bits} {incr k} {
+        dict set low $n2$k [expr {$ybar - 0.75}]
+        if {![dict exists $low hi$gn$k]} { dict set low hi$gn$k $ybar }
+    }
+}
+for {set k 0} {$k < $bits} {incr k} {
+    foreach n [list T$k B$k] {
+        set x [dict get $xsw $n]
+        set yb [dict get $bus_y $n]
+        vl m1 $x [expr {$band_bot - 0.6}] [expr {$yb + 0.16}] 0.3
+        v1 $x $yb
+        v12 $x [expr {$band_bot - 0.6}]
+        vl m3 $x [expr {[dict get $low $n] - 0.2}] [expr {$band_bot - 0.6}] $line_w
+        busx $n $x
+    }
+    foreach n [list D$k DB$k] {
+        set x [dict get $xsw $n]
+        vl m3 $x [expr {$sw_bot - 1.0}] [expr {[dict get $gtop $n] + 0.2}] $line_w
+        lab $n m3 $x [expr {$sw_bot - 0.8}]
+    }
+}
+busx VSS [spx VSS]
+v23 [spx VSS] [dict get $bus_y VSS]
+spine VSS [dict get $bus_y VSS]
+foreach n $bus_nets {
+    if {![dict exists $bus_x $n]} continue
+    lassign [dict get $bus_x $n] a b
+    hl m2 [dict get $bus_y $n] [expr {$a - 0.3}] [expr {$b + 0.3}] 0.4
+}
+
+# ------------------------------------------------------------ MOS rows with channels
+# devs: {type wf l nf S D G}; sources and body on the ring, the ring bar joins the
+# bus of S below the row; drains and gates rise to the buses above the row.
+# Returns the buses: net -> {y x1 x2}
+proc mrow {x0 ybar devs above below {gap 1.6}} {
+    set x $x0
+    set placed {}
+    set ytop -1e9
+    foreach dv $devs {
+        lassign $dv type wf l nf S D G
+        set d [mos $type $wf $l $nf topc 1 botc 0]
+        lassign [dict get $d box] bx1 by1 bx2 by2
+        lassign [dict get $d bar] - ry1 - ry2
+        set ox [expr {$x - $bx1}]
+        set oy [expr {$ybar - ($ry1 + $ry2) / 2.0}]
+        place $d $ox $oy
+        lappend placed [list $d $ox $oy $S $D $G]
+        set ytop [expr {max($ytop, $oy + $by2)}]
+        set x [expr {$ox + $bx2 + $gap}]
+    }
+    set xend $x
+    set buses {}
+    set i 0
+    foreach n $above { dict set buses $n [list [expr {$ytop + 0.6 + $i * 0.8}] 1e9 -1e9]; incr i }
+    set i 0
+    foreach n $below { dict set buses $n [list [expr {$ybar - 0.9 - $i * 0.8}] 1e9 -1e9]; incr i }
+    foreach p $placed {
+        lassign $p d ox oy S D G
+        set st [dict get $d stripes]
+        set i 0
+        foreach s $st {
+            lassign [at $s $ox $oy] a b c e
+            set sx [expr {($a+$c)/2.0}]
+            if {$i % 2} {
+                set sy [expr {($b+$e)/2.0}]
+                v1 $sx $sy
+                set yb [lindex [dict get $buses $D] 0]
+                vl m2 $sx $sy $yb 0.26
+                v2 $sx $yb
+                set buses [busext $buses $D $sx]
+            } else {
+                r m1 [expr {$sx-0.115}] [expr {$b-0.06}] [expr {$sx+0.115}] [expr {$ybar}]
+            }
+            incr i
+        }
+        # gate bar over the poly contacts, up on metal 1 past the ring and left
+        set pads {}
+        foreach q [dict get $d pads] { lappend pads [at $q $ox $oy] }
+        lassign [bbox $pads] a b c e
+        r m1 [expr {$a-0.06}] [expr {$b-0.03}] [expr {$c+0.06}] [expr {$e+0.03}]
+        lassign [lindex [bycx $pads] 0] pa - pc -
+        set px [expr {($pa+$pc)/2.0}]
+        set gy [expr {$oy + [lindex [dict get $d box] 3] + 0.35}]
+        set gx [expr {$px - 0.6}]
+        vl m1 $px $e $gy 0.23
+        hl m1 $gy $gx $px 0.3
+        v1 $gx $gy
+        set yb [lindex [dict get $buses $G] 0]
+        vl m2 $gx $gy $yb 0.26
+        v2 $gx $yb
+        set buses [busext $buses $G $gx]
+        # source and body
+        lassign [dict get $d bar] - ry1 - ry2
+        set sx [expr {$ox + ([lindex $st 1 0] + [lindex $st 1 2]) / 2.0}]
+        set sy [expr {$ybar}]
+        v1 $sx $sy
+        set yb [lindex [dict get $buses $S] 0]
+        vl m2 $sx $sy $yb 0.26
+        v2 $sx $yb
+        set buses [busext $buses $S $sx]
+    }
+    dict for {n v} $buses {
+        lassign $v y a b
+        if {$a < 1e8} { hl m3 $y [expr {$a - 0.3}] [expr {$b + 0.3}] 0.4 }
+    }
+    dict set buses _xend $xend
+    dict set buses _ytop $ytop
+    return $buses
+}
+proc busext {buses n x} {
+    lassign [dict get $buses $n] y a b
+    dict set buses $n [list $y [expr {min($a,$x)}] [expr {max($b,$x)}]]
+    return $buses
+}
+# join a row's bus to the spine from its left end
+proc rowatt {buses n} {
+    lassign [dict get $buses $n] y a b
+    att $n [expr {$a - 0.3}] $y
+}
+
+# ------------------------------------------------------------ charge mirror
+# equal units of two fingers around one drain, interleaved by error diffusion;
+# M8 among the charge sources of X and Y in the middle rows, the replica's and
+# the precharge diode's units in the rows above and below
+proc interleave {units} {
+    set total 0
+    set got [dict create]
+    foreach {n c} $units { incr total $c; dict set got $n 0 }
+    set order {}
+    for {set p 0} {$p < $total} {incr p} {
+        set best ""
+        set bd -1e9
+        foreach {n c} $units {
+            set dft [expr {double($c) * ($p + 1) / $total - [dict get $got $n]}]
+            if {$dft > $bd + 1e-9} { set bd $dft; set best $n }
+        }
+        lappend order $best
+        dict incr got $best
+    }
+    return $order
+}
+set ga {}
+set gb {}
+foreach {n c} $mir_units {
+    if {$n in $mir_timing} { lappend ga $n $c } else { lappend gb $n $c }
+}
+set ob [interleave $gb]
+set half [expr {[llength $ob] / 2}]
+set order [concat [lrange $ob 0 [expr {$half-1}]] [interleave $ga] [lrange $ob $half end]]
+set mtotal [llength $order]
+set mrows [expr {($mtotal + $mir_per_row - 1) / $mir_per_row}]
+set md [mos p [expr {$mir_wu / 2.0}] $mir_l [expr {2 * $mir_per_row}] topc 1 botc 0]
+lassign [dict get $md box] mbx1 mby1 mbx2 mby2
+lassign [dict get $md bar] - mry1 - mry2
+set mbar [expr {($mry1 + $mry2) / 2.0}]
+set mir_dnets {X SD PD IREF SC Y}
+set mir_pitch [expr {($mby2 - $mby1) + 1.0 + [llength $mir_dnets] * 0.8 + 1.0}]
+set mx0 [expr {[spx VDD] + 6.0 - $mbx1}]
+set mtop 262.0
+set mir_pg_x [expr {$mx0 + $mbx2 + 1.5}]
+set mir_vdd_x [expr {$mir_pg_x + 1.2}]
+for {set row 0} {$row < $mrows} {incr row} {
+    set oy [expr {$mtop - $mby2 - $row * $mir_pitch}]
+    place $md $mx0 $oy
+    set st [dict get $md stripes]
+    set pads {}
+    foreach q [dict get $md pads] { lappend pads [at $q $mx0 $oy] }
+    set ybar [expr {$oy + $mbar}]
+    lassign [lindex $pads 0] - py1 - py2
+    set ypg [expr {$oy + $mby2 + 0.5}]
+    hl m1 $ypg [expr {$mx0 + $mbx1}] $mir_pg_x 0.3
+    v1 $mir_pg_x $ypg
+    hl m1 $ybar [expr {[spx VDD]}] $mir_vdd_x 0.23
+    v123 [spx VDD] $ybar
+    spine VDD $ybar
+    v1 $mir_vdd_x $ybar
+    set ybus {}
+    set i 0
+    foreach n $mir_dnets {
+        dict set ybus $n [expr {$ybar - 0.9 - $i * 0.8}]
+        incr i
+    }
+    set used {}
+    for {set u 0} {$u < $mir_per_row} {incr u} {
+        set p [expr {$row * $mir_per_row + $u}]
+        if {$p >= $mtotal} {
+            # spare unit: gate and drain on VDD
+            lassign [at [lindex $st [expr {2*$u+1}]] $mx0 $oy] a b c e
+            set dx [expr {($a+$c)/2.0}]
+            set pa [lindex $pads [expr {2*$u}]]
+            set pb [lindex $pads [expr {2*$u+1}]]
+            r m1 [expr {[lindex $pa 0]-0.06}] [expr {$py1-0.03}] [expr {[lindex $pb 2]+0.06}] [expr {$py2+0.03}]
+            r m1 [expr {$dx-0.115}] [expr {$b-0.06}] [expr {$dx+0.115}] $py1
+            r m1 [expr {$dx-0.115}] $ybar [expr {$dx+0.115}] $b
+            continue
+        }
+        set dev [lindex $order $p]
+        set dn [dict get $mir_drain $dev]
+        set sd [at [lindex $st [expr {2*$u+1}]] $mx0 $oy]
+        lassign $sd a b c e
+        set dx [expr {($a+$c)/2.0}]
+        set pa [lindex $pads [expr {2*$u}]]
+        set pb [lindex $pads [expr {2*$u+1}]]
+        r m1 [expr {[lindex $pa 0]-0.06}] [expr {$py1-0.03}] [expr {[lindex $pb 2]+0.06}] [expr {$py2+0.03}]
+        if {$dn eq "IREF" || $dn eq "PD"} {
+            # diode unit: gate to its own drain
+            r m1 [expr {$dx-0.115}] $e [expr {$dx+0.115}] $py1
+        } else {
+            vl m1 $dx $py2 $ypg 0.3
+            # bridge to the next unit's gate if it is on the line too
+            if {$u + 1 < $mir_per_row && $p + 1 < $mtotal} {
+                set nx [dict get $mir_drain [lindex $order [expr {$p+1}]]]
+                if {$nx ne "IREF" && $nx ne "PD"} {
+                    set pc [lindex $pads [expr {2*$u+2}]]
+                    r m1 [lindex $pb 2] [expr {$py1-0.03}] [lindex $pc 0] [expr {$py2+0.03}]
+                }
+            }
+        }
+        set sy [expr {($b+$e)/2.0}]
+        v1 $dx $sy
+        set yb [dict get $ybus $dn]
+        vl m2 $dx $sy $yb 0.26
+        v2 $dx $yb
+        dict set used $dn $dx
+    }
+    # sources down to the ring bar
+    for {set i 0} {$i < [llength $st]} {incr i 2} {
+        lassign [at [lindex $st $i] $mx0 $oy] a b c e
+        set sx [expr {($a+$c)/2.0}]
+        r m1 [expr {$sx-0.115}] [expr {$b-0.06}] [expr {$sx+0.115}] $ybar
+    }
+    foreach n $mir_dnets {
+        if {![dict exists $used $n]} continue
+        set yb [dict get $ybus $n]
+        hl m3 $yb [expr {$mx0 + $mbx1}] [expr {[dict get $used $n] + 0.2}] 0.3
+        att $n [expr {$mx0 + $mbx1}] $yb
+    }
+}
+set mir_bot [expr {$mtop - $mrows * $mir_pitch}]
+set ypg0 [expr {$mir_bot - 1.0}]
+vl m2 $mir_pg_x $ypg0 [expr {$mtop + 1.0}] 0.4
+vl m2 $mir_vdd_x $mir_bot [expr {$mtop + 1.0}] 0.4
+v2 $mir_pg_x $ypg0
+att PG $mir_pg_x $ypg0
+
+# ------------------------------------------------------------ pair, replica and loads
+set cx0 [expr {[spx VDD] + 6.0}]
+set pwf [expr {$pair_w / $pair_nf}]
+set pnf [expr {$pair_nf / 2}]
+# the pair common-centroid, each half in its own well on its source
+set pr [mrow $cx0 114.0 [list \
+    [list p $pwf $pair_l $pair_nf SD AR VSS] \
+    [list p $pwf $pair_l $pnf X A B] \
+    [list p $pwf $pair_l $pnf Y B A] \
+    [list p $pwf $pair_l $pnf Y B A] \
+    [list p $pwf $pair_l $pnf X A B] \
+    [list p $pwf $pair_l $pair_nf SB VSS AR] \
+    [list p $pwf $pair_l $pair_nf SC VSS VSW]] \
+    {AR VSS A B VSW} {X Y SD SB SC}]
+foreach n {AR VSS A B VSW X Y SD SB SC} { rowatt $pr $n }
+
+set nr [mrow $cx0 88.0 [list \
+    [list n $load_w $load_l 1 VSS AM VG] \
+    [list n $load_w $load_l 1 VSS BM VG] \
+    [list n $load_w $load_l 1 VSS ARM VG] \
+    [list n $clr_w $lg 1 VSS X ENB] \
+    [list n $clr_w $lg 1 VSS Y ENB] \
+    [list n $inv_wn $lg 1 VSS ENB EN] \
+    [list p $inv_wp $lg 1 VDD ENB EN] \
+    [list p $clr_w $lg 1 VDD B EN]] \
+    {AM BM ARM VG X Y ENB EN B} {VSS VDD}]
+foreach n {AM BM ARM VG X Y ENB EN B VSS VDD} { rowatt $nr $n }
+
+# poly resistors: loads in a row, the gate filter turned on its side below them
+proc res {l x y {orient 0}} {
+    global res_w
+    set g [gen sky130_fd_pr__res_high_po_0p69 w $res_w l $l]
+    box values 0 0 0 0
+    if {$orient} {
+        getcell [dict get $g name] 90 child 0 0 parent [f $x]um [f $y]um
+    } else {
+        getcell [dict get $g name] child 0 0 parent [f $x]um [f $y]um
+    }
+    set t {}
+    foreach q [lsort -real -index 1 [shp $g xpolycontact]] {
+        lassign $q a b c d
+        if {$orient} {
+            # magic's 90: (x, y) -> (y, -x)
+            set q [list $b [expr {-$c}] $d [expr {-$a}]]
+        }
+        lappend t [at $q $x $y]
+    }
+    return $t
+}
+set rx [expr {$cx0 + 2.0}]
+set ry 64.0
+set i 0
+foreach {top bot} {A AM B BM AR ARM} {
+    set t [res $res_l [expr {$rx + $i * 4.0}] $ry]
+    lassign [lindex $t 0] a b c d
+    set x [expr {($a+$c)/2.0}]
+    v1 $x [expr {($b+$d)/2.0}]
+    vl m2 $x [expr {($b+$d)/2.0}] [expr {$b - 1.5 - $i * 0.8}] 0.26
+    v2 $x [expr {$b - 1.5 - $i * 0.8}]
+    att $bot $x [expr {$b - 1.5 - $i * 0.8}]
+    lassign [lindex $t 1] a b c d
+    v1 $x [expr {($b+$d)/2.0}]
+    vl m2 $x [expr {($b+$d)/2.0}] [expr {$d + 1.5 + $i * 0.8}] 0.26
+    v2 $x [expr {$d + 1.5 + $i * 0.8}]
+    att $top $x [expr {$d + 1.5 + $i * 0.8}]
+    incr i
+}
+set t [res $rf_l [expr {$cx0 + 2.0 + $rf_l / 2.0 + 4.0}] 42.0 1]
+set i 0
+foreach q $t n {PG IREF} {
+    lassign $q a b c d
+    set x [expr {($a+$c)/2.0}]
+    set y [expr {($b+$d)/2.0}]
+    set yj [expr {$y - 1.0 - $i * 1.0}]
+    v1 $x $y
+    vl m2 $x $y $yj 0.26
+    v2 $x $yj
+    att $n $x $yj
+    incr i
+}
+
+# ------------------------------------------------------------ spine and ports
+set pin_y {}
+dict for {n e} $spine_ext {
+    lassign $e a b
+    set w [expr {$n eq "VSS" || $n eq "VDD" ? 1.2 : 0.4}]
+    vl m4 [spx $n] [expr {$a - 0.3}] [expr {$b + 0.3}] $w
+    lab $n m4 [spx $n] $b
+}
+foreach n {PRE PREB VBN} {
+    vl m4 [spx $n] 140.0 142.0 0.4
+    lab $n m4 [spx $n] 141.0
+}
+
+load ramp_core
+select top cell
+gds write $out/ramp_core.gds
+# layout/check.tcl goes on to Magic's rule check
+if {[info exists check]} return
+quit -noprompt
