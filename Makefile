@@ -24,6 +24,7 @@ layout: build/layout/ramp_core.gds
 
 build/layout/ramp_core.gds: layout/ramp_core.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	$(MAGIC) layout/ramp_core.tcl </dev/null >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -s $@
 
