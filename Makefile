@@ -1,11 +1,11 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-CELLS := bias_gen clock_gen code_logic ota_p ota_n sc_network ramp_core core_ctl comparator
+CELLS := bias_gen clock_gen code_logic ota_p ota_n sc_network ramp_core core_ctl comparator ref_hold
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/cicada_ramp.toml
 
-.PHONY: all setup netlist layout main test signoff clean
+.PHONY: all setup netlist layout main test signoff clean decompose crossings mirror-mc
 
 all: netlist
 
@@ -39,6 +39,30 @@ main: setup netlist
 
 test: setup netlist
 	$(PYTHON) -m pytest -q tests
+
+# frequency error decomposition at every corner and at -40 and 125 C at typical; make -j5 runs them side by side
+DECOMPOSE_tt := --corner tt
+DECOMPOSE_ss_cold := --corner ss_cold
+DECOMPOSE_ff_hot := --corner ff_hot
+DECOMPOSE_tt_cold := --corner tt --at temp=-40
+DECOMPOSE_tt_hot := --corner tt --at temp=125
+DECOMPOSE := tt ss_cold ff_hot tt_cold tt_hot
+
+decompose: $(DECOMPOSE:%=build/decompose/%.txt)
+	@for run in $(DECOMPOSE); do printf '%-8s ' $$run; grep -h '^decompose' build/decompose/$$run.txt | sed 's/^decompose [a-z_]*: //'; done
+
+build/decompose/%.txt: netlist
+	@mkdir -p build/decompose
+	signoff sim $(CONFIG) decompose $(DECOMPOSE_$*) --out build/decompose/$* > $@
+
+# every block bench once at the crossings of process, supply, temperature and passives beyond the locked corners
+crossings: netlist
+	bash benches/blocks/crossings.sh > build/crossings.log 2>&1 || { cat build/crossings.log; exit 1; }
+	@cat build/crossings.log
+
+# dc monte carlo of m8 and the charge sources, 200 samples at tt and ss_cold
+mirror-mc: build/cells/ramp_core.spice
+	$(PYTHON) benches/mirror_mc.py --corner tt --corner ss_cold
 
 signoff: netlist
 	signoff run $(CONFIG)

@@ -10,6 +10,7 @@ WINDOW = 12e-6
 SWING = 0.3
 ENABLE = 0.2e-6
 TRIANGLE = ["tri_p", "tri_n", "sq"]
+SETTLED = TRIANGLE + ["i_vdd", "a", "b"]
 
 
 class MeasureError(Exception):
@@ -135,6 +136,46 @@ def slope_nonlinearity(time, waves, start, count, vdd, guard=20e-9):
     raise MeasureError(f"only {done} whole ramps from {start * 1e6:.2f} us, {count} needed")
 
 
+def turn_steps(time, waves, start, vdd, count, span=10e-9):
+    """Step back of the capacitor voltage at each turn, in volts: the largest excess over the next ramp's own slope within span after the turning point."""
+    diff = differential(waves)
+    halves = ramps(time, waves, start, vdd)
+    steps = []
+    for (begin, end), (_, after) in zip(halves[:-1], halves[1:]):
+        rising = waves["sq"][(time >= end) & (time <= after)].mean() > vdd / 2
+        sign = 1.0 if rising else -1.0
+        near = (time >= end - 0.1 * (end - begin)) & (time <= end + 0.1 * (after - end))
+        if near.sum() < 3:
+            raise MeasureError(f"too few points at the turn near {end * 1e6:.3f} us")
+        turn = time[near][np.argmin(sign * diff[near])]
+        inside = (time >= turn + 0.3 * (after - end)) & (time <= turn + 0.7 * (after - end))
+        if inside.sum() < 4:
+            raise MeasureError(f"too few points on the ramp after {end * 1e6:.3f} us")
+        slope = sign * np.polyfit(time[inside], diff[inside], 1)[0]
+        if slope <= 0:
+            raise MeasureError(f"the ramp after {end * 1e6:.3f} us runs against SQ")
+        window = (time >= turn) & (time <= turn + span)
+        base = diff[time == turn][0]
+        steps.append(np.max(sign * (diff[window] - base) - slope * (time[window] - turn)))
+        if len(steps) == count:
+            return np.array(steps)
+    raise MeasureError(f"only {len(steps)} turns from {start * 1e6:.2f} us, {count} needed")
+
+
+def drain_levels(time, waves, start, vdd):
+    """Peak of A and B, and the median level of the high drain during the middle of each ramp."""
+    settled = time >= start
+    highs = []
+    for begin, end in ramps(time, waves, start, vdd):
+        middle = (time >= begin + 0.3 * (end - begin)) & (time <= end - 0.3 * (end - begin))
+        if middle.sum() < 2:
+            continue
+        highs.append(np.median(np.maximum(waves["a"][middle], waves["b"][middle])))
+    if len(highs) < 4:
+        raise MeasureError("fewer than 4 ramps for the drain levels")
+    return max(waves["a"][settled].max(), waves["b"][settled].max()), float(np.median(highs))
+
+
 def code_spread(codes, frequencies):
     if len(codes) != len(frequencies) or len(codes) < 2:
         raise MeasureError("codes and frequencies do not pair up")
@@ -213,17 +254,21 @@ def bench_function(folder, vdd):
 
 
 def bench_freq(folder, vdd):
-    time, waves = wave(folder, names=TRIANGLE + ["i_vdd"])
+    time, waves = wave(folder, names=SETTLED)
     figure("f_mhz", frequency(time, waves, SETTLE) / 1e6)
 
 
 def bench_linearity(folder, vdd):
-    time, waves = wave(folder, names=TRIANGLE + ["i_vdd"])
+    time, waves = wave(folder, names=SETTLED)
     figure("nonlin_pct", slope_nonlinearity(time, waves, SETTLE, 10, vdd))
+    figure("turn_step_mv", 1e3 * turn_steps(time, waves, SETTLE, vdd, 10).max())
+    peak, high = drain_levels(time, waves, SETTLE, vdd)
+    figure("drain_peak_v", peak)
+    figure("drain_high_v", high)
 
 
 def bench_power(folder, vdd):
-    time, waves = wave(folder, names=TRIANGLE + ["i_vdd"])
+    time, waves = wave(folder, names=SETTLED)
     edges = period_edges(time, waves, SETTLE)
     if edges.size < 6:
         raise MeasureError("fewer than 5 periods for the power window")
@@ -299,10 +344,15 @@ def bench_duty(folder, vdd):
     frequency_change(folder, "duty40", "duty60", "duty_shift_pct")
 
 
-def bench_window(folder, vdd):
-    time, waves = wave(folder, names=TRIANGLE + ["a", "b"])
+WINDOW_NAMES = TRIANGLE + ["a", "b", "vg", "sb", "sc", "fold_left", "fold_right", "cascode_source", "tail",
+                             "vdsat_input", "vdsat_tail", "vdsat_cascode_p", "vdsat_cascode_n",
+                             "vddc"]
+WINDOW_SUPPLIES = {"low": 1.62, "high": 1.98}
+
+
+def node_window(time, waves, supply):
+    """Ramp top, V_SD of the on device, ramp bottom and half the swing across the capacitor after settling."""
     settled = time >= SETTLE
-    supply = 1.62
     top = max(np.percentile(waves["tri_p"][settled], 99.5), np.percentile(waves["tri_n"][settled], 99.5))
     bottom = min(np.percentile(waves["tri_p"][settled], 0.5), np.percentile(waves["tri_n"][settled], 0.5))
     on_drop = []
@@ -316,10 +366,65 @@ def bench_window(folder, vdd):
     if len(on_drop) < 4:
         raise MeasureError("fewer than 4 ramps for the node window")
     diff = differential(waves)[settled]
-    figure("top_margin_v", supply - top)
-    figure("vsd_on_v", min(on_drop))
+    return top, min(on_drop), bottom, (np.percentile(diff, 99.5) - np.percentile(diff, 0.5)) / 2
+
+
+def loop_point(time, waves):
+    """Mean operating point of the swing loop after settling, and the range of its amplifier there.
+
+    The output reaches from the n cascode's source plus its saturation voltage to the p cascode's
+    source less its own. The input common mode may rise until the input pair's V_DS falls to its
+    saturation voltage, and fall until the tail's does."""
+    settled = time >= SETTLE
+    mean = {name: float(np.mean(waves[name][settled])) for name in WINDOW_NAMES[3:]}
+    common = (mean["sb"] + mean["sc"]) / 2
+    fold = min(mean["fold_left"], mean["fold_right"])
+    return {
+        "vg": mean["vg"], "sb": mean["sb"], "sc": mean["sc"], "in_cm": common,
+        "in_min": common - mean["tail"] + abs(mean["vdsat_tail"]),
+        "in_max": common + fold - mean["tail"] - abs(mean["vdsat_input"]),
+        "out_min": mean["cascode_source"] + abs(mean["vdsat_cascode_n"]),
+        "out_max": mean["fold_right"] - abs(mean["vdsat_cascode_p"]),
+    }
+
+
+def source_headroom(time, waves, node):
+    """Room from the filtered rail VDDC to a timing node while that node is within 1% of the swing of its top.
+
+    The room holds a charge-source unit's resistor drop and its V_SD; the units are drawn, so their
+    own operating points are not readable from the extracted core.
+    """
+    settled = time >= SETTLE
+    level = waves[node][settled]
+    near = level >= np.percentile(level, 99.5) - 0.01 * (level.max() - level.min())
+    return float(np.median(waves["vddc"][settled][near] - level[near]))
+
+
+def bench_window(folder, vdd):
+    runs = {tag: wave(folder, f"wave_{tag}.txt", WINDOW_NAMES) for tag in WINDOW_SUPPLIES}
+    time, waves = runs["low"]
+    top, vsd_on, bottom, swing = node_window(time, waves, WINDOW_SUPPLIES["low"])
+    figure("top_margin_v", WINDOW_SUPPLIES["low"] - top)
+    figure("vsd_on_v", vsd_on)
     figure("bottom_v", bottom)
-    figure("swing_v", (np.percentile(diff, 99.5) - np.percentile(diff, 0.5)) / 2)
+    figure("swing_v", swing)
+    figure("swing_high_v", node_window(*runs["high"], WINDOW_SUPPLIES["high"])[3])
+
+    output_room, input_room = [], []
+    for tag in WINDOW_SUPPLIES:
+        point = loop_point(*runs[tag])
+        for name, value in point.items():
+            figure(f"{name}_{tag}_v", value)
+        output_room += [point["vg"] - point["out_min"], point["out_max"] - point["vg"]]
+        input_room += [point["in_cm"] - point["in_min"], point["in_max"] - point["in_cm"]]
+    figure("vg_room_v", min(output_room))
+    figure("input_room_v", min(input_room))
+
+    source_room = []
+    for side, node in (("x", "tri_p"), ("y", "tri_n")):
+        source_room.append(source_headroom(time, waves, node))
+        figure(f"vddc_top_{side}_v", source_room[-1])
+    figure("source_room_v", min(source_room))
 
 
 MODE_EVENTS = {"code_step_us": (16e-6, 24e-6), "code_back_us": (24e-6, 28.3e-6), "en_toggle_us": (29.3e-6, 37e-6), "clk_restart_us": (42e-6, 52e-6)}
@@ -348,6 +453,69 @@ def bench_tempco(folder, vdd):
     for name, value in zip(("cold", "room", "hot"), found):
         figure(f"f_{name}_mhz", value / 1e6)
     figure("tc_ppm", 1e6 * (max(found) - min(found)) / found[1] / 165.0)
+
+
+K_MIRROR = 10
+M_REF = 8
+F_REF = 3.2e6
+DECOMPOSE_SEGMENTS = [(16.0, 19.5, 0, 6), (19.5, 22.5, 2, 8), (22.5, 30.0, 2, 4)]
+
+
+def read_printed(path, names):
+    """Values that a deck printed as "name = value" lines; every name must be there once."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such values file")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            parts = line.split("=")
+            if len(parts) != 2:
+                raise MeasureError(f"{path}: unparsed line {line.strip()!r}")
+            name = parts[0].strip()
+            try:
+                value = float(parts[1])
+            except ValueError:
+                raise MeasureError(f"{path}: {name} is not a number") from None
+            if name in found or not np.isfinite(value):
+                raise MeasureError(f"{path}: {name} repeated or not finite")
+            found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no value for {' '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def decomposition(f32, f16, f64, swing, iref, icharge, cu, vref, vsw, code=32):
+    """The four ratios whose product is f / f_ideal at the code, and what the product leaves."""
+    if min(iref, icharge, cu, vref, vsw, swing) <= 0:
+        raise MeasureError("a current, capacitance or voltage of the decomposition is not positive")
+    ideal = K_MIRROR * M_REF * vref * F_REF / (4 * vsw * code)
+    terms = {
+        "mirror": icharge / (K_MIRROR * iref),
+        "vi": iref / (M_REF * cu * vref * F_REF),
+        "swing": vsw / swing,
+        "fixed": code / (code + e_from_codes(16, f16, 64, f64)),
+    }
+    terms["other"] = f32 / ideal / np.prod(list(terms.values()))
+    return ideal, terms
+
+
+def bench_decompose(folder, vdd):
+    time, waves = wave(folder)
+    iref, cu, vref, vsw, xmid, icharge = read_printed(os.path.join(folder, "values.txt"), ["iref", "unit", "vref", "vsw", "mid_ramp", "icharge"])
+    f32, f16, f64 = segment_frequencies(time, waves, microseconds(DECOMPOSE_SEGMENTS))
+    window = (time >= 16e-6) & (time <= 19.5e-6)
+    diff = differential(waves)[window]
+    swing = (np.percentile(diff, 99.5) - np.percentile(diff, 0.5)) / 2
+    ideal, terms = decomposition(f32, f16, f64, swing, iref, icharge, cu, vref, vsw)
+    figure("f_code32_mhz", f32 / 1e6)
+    figure("f_ideal_mhz", ideal / 1e6)
+    figure("iref_ua", iref * 1e6)
+    figure("unit_ff", cu * 1e15)
+    figure("mid_ramp_v", xmid)
+    for name, value in terms.items():
+        figure(f"{name}_ratio", value)
+    figure("e_units", e_from_codes(16, f16, 64, f64))
 
 
 def phase_margin(frequency, gain_db, phase_deg):
@@ -382,6 +550,130 @@ def bench_stability(folder, vdd):
         print(f"measure: {message}", file=sys.stderr)
 
 
+def read_named(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name without v()."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such waveform file")
+    with open(path) as handle:
+        header = handle.readline().split()
+    if len(header) < 2 or header[0] != "time":
+        raise MeasureError(f"{path}: no vector names on the first line")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable waveform ({error})") from None
+    if data.shape[0] < 4 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[1]} columns under {len(header)} names, or fewer than 4 points")
+    if np.any(np.diff(data[:, 0]) < 0) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: time runs backwards or a value is not finite")
+    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in header]
+    return data[:, 0], {name: data[:, index] for index, name in enumerate(names) if index}
+
+
+def folded_ripple(time, value, start, stop, period=50e-9, bins=200):
+    """Peak to peak of the part of value that repeats with the ripple period, averaged over whole periods from start."""
+    count = int((stop - start) / period)
+    if count < 4:
+        raise MeasureError("fewer than 4 ripple periods to fold")
+    grid = start + np.arange(count * bins) * (period / bins)
+    folded = np.interp(grid, time, value).reshape(count, bins).mean(axis=0)
+    return np.ptp(folded)
+
+
+def window_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"no samples from {start * 1e6:.2f} to {stop * 1e6:.2f} us")
+    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def edge_kick(time, value, edges, turns, before=6e-9, after=6e-9, guard=30e-9):
+    """Largest departure of value from its own line before each edge, within after of the edge.
+
+    Edges within guard of a turn of the cell are skipped, because the turn itself moves the node.
+    """
+    worst, used = 0.0, 0
+    for edge in edges:
+        if turns.size and np.min(np.abs(turns - edge)) < guard:
+            continue
+        early = (time >= edge - before) & (time <= edge - 0.5e-9)
+        late = (time >= edge) & (time <= edge + after)
+        if early.sum() < 3 or late.sum() < 3:
+            continue
+        fit = np.polyfit(time[early], value[early], 1)
+        worst = max(worst, np.max(np.abs(value[late] - np.polyval(fit, time[late]))))
+        used += 1
+    if used < 4:
+        raise MeasureError(f"only {used} supply edges clear of a turn")
+    return worst
+
+
+RIPPLE_NODES = {"v_ref": "v_ref", "v_sw": "v_sw", "v_cm": "v_cm", "n": "xdut.xvi.n", "m7_gate": "xdut.xvi.gate",
+                "iref": "xdut.iref", "gl": "xdut.xcore.gl", "pf": "xdut.xcore.pf", "pg": "xdut.pg", "vg": "xdut.vg", "sb": "xdut.sb",
+                "sc": "xdut.sc", "vddc": "xdut.xcore.vddc"}
+RIPPLE_START = 23e-6
+CLEAN_START = 17e-6
+
+
+def bench_ripple_paths(folder, vdd):
+    time, waves = read_named(os.path.join(folder, "paths.txt"))
+    stop = time[-1]
+    span = stop - (RIPPLE_START + 1e-6)
+    clean = (RIPPLE_START - 0.2e-6 - span, RIPPLE_START - 0.2e-6)
+    for label, node in RIPPLE_NODES.items():
+        if node not in waves:
+            continue
+        figure(f"{label}_ripple_mv", 1e3 * folded_ripple(time, waves[node], RIPPLE_START + 1e-6, stop))
+        figure(f"{label}_shift_mv", 1e3 * (window_mean(time, waves[node], RIPPLE_START + 1e-6, stop)
+                                          - window_mean(time, waves[node], *clean)))
+    if "xdut.xcore.vddc" in waves:
+        drive = waves["xdut.xcore.vddc"] - waves["xdut.pg"]
+        figure("drive_ripple_mv", 1e3 * folded_ripple(time, drive, RIPPLE_START + 1e-6, stop))
+        figure("drive_shift_mv", 1e3 * (window_mean(time, drive, RIPPLE_START + 1e-6, stop) - window_mean(time, drive, *clean)))
+    turns = crossings(time, waves["xdut.a"] - waves["xdut.b"])
+    turns = np.concatenate([turns, crossings(time, waves["xdut.a"] - waves["xdut.b"], rising=False)])
+    rises = np.arange(RIPPLE_START, stop - 50e-9, 50e-9)
+    edges = np.concatenate([rises, rises + 25e-9])
+    figure("kick_x_mv", 1e3 * edge_kick(time, waves["tri_p"], edges, turns))
+    figure("kick_y_mv", 1e3 * edge_kick(time, waves["tri_n"], edges, turns))
+    drain = np.maximum(waves["xdut.a"], waves["xdut.b"])
+    figure("kick_drain_mv", 1e3 * edge_kick(time, drain, edges, turns))
+    spans = np.diff(period_edges(time, waves, CLEAN_START, RIPPLE_START))
+    if spans.size < 6:
+        raise MeasureError(f"only {spans.size} clean periods")
+    figure("clean_spread_pct", 100.0 * np.ptp(spans) / spans.mean())
+
+
+def settled_from(time, waves, enable, tolerance=1e-3, span=5, final=8):
+    """Time from enable to the end of the first run of span periods from which every such run's mean stays within tolerance of the last final periods."""
+    edges = period_edges(time, waves, enable)
+    if edges.size < span + final + 2:
+        raise MeasureError("too few periods after enable to judge settling")
+    spans = np.diff(edges)
+    reference = spans[-final:].mean()
+    means = np.convolve(spans, np.ones(span) / span, mode="valid")
+    end = first_lasting(edges[span - 1:], np.abs(means / reference - 1) <= tolerance)
+    if end is None:
+        raise MeasureError("the frequency never stays within tolerance")
+    return end - enable
+
+
+def bench_precharge(folder, vdd):
+    time, waves = read_named(os.path.join(folder, "precharge.txt"))
+    falls = crossings(time, waves["xdut.pre"], vdd / 2, rising=False)
+    rises = crossings(time, waves["xdut.pre"], vdd / 2)
+    if rises.size == 0 or falls.size == 0 or falls[0] <= rises[0]:
+        raise MeasureError("no one-shot on PRE")
+    end = falls[0]
+    figure("one_shot_us", 1e6 * (end - rises[0]))
+    for label, node in (("pg", "xdut.pg"), ("pf", "xdut.xcore.pf"), ("gl", "xdut.xcore.gl"), ("m7_gate", "xdut.xvi.gate")):
+        if node not in waves:
+            continue
+        settled = window_mean(time, waves[node], time[-1] - 4e-6, time[-1])
+        figure(f"{label}_error_mv", 1e3 * (np.interp(end, time, waves[node]) - settled))
+    figure("settle_01_us", 1e6 * settled_from(time, waves, ENABLE))
+
+
 BENCHES = {
     "function": bench_function,
     "freq": bench_freq,
@@ -390,6 +682,8 @@ BENCHES = {
     "supply": bench_supply,
     "startup": bench_startup,
     "ripple": bench_ripple,
+    "ripple_paths": bench_ripple_paths,
+    "precharge": bench_precharge,
     "codes": bench_codes,
     "e_factor": bench_e_factor,
     "odd_codes": bench_odd_codes,
@@ -398,6 +692,7 @@ BENCHES = {
     "modes": bench_modes,
     "tempco": bench_tempco,
     "stability": bench_stability,
+    "decompose": bench_decompose,
 }
 
 

@@ -41,27 +41,307 @@ The first ota_n carried 0.5 uA in its tail and slewed V_G at about 0.02 V/us, so
 raised four times. An eight-fold increase made the loop ring, because node SB, fed by the small
 switching current, sets a second pole near 1 MHz.
 
-Replica amplifier out of range at ss and -40 C (open)
------------------------------------------------------
-At ss, -40 C and 1.62 V the sources of M3b and M3c sit near 1.42 V, above the input range of
-ota_n, and the V_G that the loads would need is above the 1.26 V that ota_n's output stack reaches
-there. The loop stops regulating and the swing grows to 0.38 V, so the frequency at code 32 falls
-to 1.60 MHz. Two trials did not close it: NMOS followers in front of ota_n brought the inputs into
-range but left V_G pinned at the output limit (1.52 MHz), and wider load devices lowered the V_G
-that ss needs but left V_G slewing for more than 14 us from the rail at ff. The fix needs an
-amplifier output that reaches about 1.5 V at 1.62 V together with input level shifting.
+Replica amplifier out of range at ss and -40 C
+-----------------------------------------------
+At ss, -40 C and 1.62 V the sources of M3b and M3c sit near 1.42 V and the swing grew to 0.36 V
+(window bench, ss_cold). Two trials did not close it: NMOS followers in front of ota_n brought
+the inputs into range but left V_G pinned at the output limit (1.52 MHz), and wider load devices
+lowered the V_G that ss needs but left V_G slewing for more than 14 us from the rail at ff.
 
-Supply ripple locks the oscillator (open)
+A DC probe of the replica with the loop opened at V_G showed two causes. The loads of 12 kOhm and
+a W = 2.5 um, L = 3 um triode device needed V_G of 1.33 V at ss_cold, 1.35 V at tt and 1.46 V at
+ff_hot, above the 1.26 V that ota_n reached at 1.62 V. In ota_n the tail (2.9 uA) carried more
+than one fold source (1.7 uA), so a fold node collapsed whenever the pair was unbalanced, and the
+two stacked tops were held in triode by the cascode bias. The input range itself was never short:
+the fold nodes sit about 0.2 V under VDD, so the pair stays saturated far above 1.42 V.
+
+ota_n now has one top device per side at three bias units, above the whole tail of two units, and
+the cascode bias copies a cascode at its own current under a 0.2 V drop in a res_high_po, which
+sets the tops' V_SD. The input pair sits in its own p-well (deep n-well) tied to the tail, and the
+tail has 1 pF of MIM to VSS. The loads were redesigned, and V_G is precharged to a level in its
+window (see the entries below). The window bench now prints the loop's operating point at 1.62 V
+and 1.98 V, with the amplifier's range read from its own nodes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (window bench, 1.62 V)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - V_G
+     - 0.79 V
+     - 0.92 V
+     - 0.63 V
+   * - SB, SC
+     - 1.276, 1.276 V
+     - 1.428, 1.429 V
+     - 1.055, 1.057 V
+   * - ota_n output range
+     - 0.32 to 1.32 V
+     - 0.27 to 1.37 V
+     - 0.39 to 1.23 V
+   * - ota_n input range
+     - 0.61 to 1.88 V
+     - 0.65 to 1.98 V
+     - 0.58 to 1.74 V
+   * - smallest room of V_G, 1.62 V and 1.98 V
+     - 0.47 V
+     - 0.46 V
+     - 0.24 V
+
+At ff_hot SC sits 2.7 mV above SB at 1.62 V and 4.9 mV at 1.98 V, the systematic offset of ota_n
+there, which lowers the swing by about 1%.
+
+Loads with too little trim range
+--------------------------------
+With the replica in range, the product of charge current and poly resistance still moves by about
++-22% over the corners: the current follows the MIM corner (about +15% at ss_cold in the whole
+circuit) and the poly its corner and temperature. A load of poly in series with a triode device
+must absorb all of it in the triode part. With the series poly cut far enough for ss_cold (V_G
+of 1.0 V), the triode device at ff_hot carried 0.26 V and was close to saturation: a DC probe of
+one load unit sank only 7% more current with its drain 0.3 V above the operating point. After
+each turn the on-side drain then rose to 0.91 V and took about 90 ns to settle, and the V_SD of
+the on device fell to 0.035 V (window bench, ff_hot). With more series poly, V_G at ss_cold rose
+to 1.21 V, 0.15 V under the amplifier's limit, and the loop kept a 5 mV error there.
+
+Each load is now four units, each a res_high_po of L = 90 um in series with a triode nfet_01v8
+(W = 1.5 um, L = 2 um) that has a res_high_po of L = 160 um across it. The poly across the triode
+device keeps the unit's incremental resistance bounded when the device saturates. The replica load
+is one unit, so the quarter-current copy matches by construction. V_G needs 0.92 V at ss_cold
+and 0.63 V at ff_hot, and a unit sinks 36 to 46% more current 0.3 V above its operating point
+at every corner (DC probe). The PTAT cell's resistor copies the unit at 2.8 times its resistance.
+
+The crossed corners were checked once with a DC probe of the replica (loop opened at V_G, charge
+current scaled by the MIM corner, 1.62 V) against ota_n's output range there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner (1.62 V)
+     - V_G needed
+     - ota_n output range
+   * - ss, 125 C, res and cap high
+     - 0.94 V
+     - 0.39 to 1.22 V
+   * - ff, -40 C, res and cap low
+     - 0.70 V
+     - 0.30 to 1.36 V
+   * - sf, -40 C
+     - 0.77 V
+     - 0.31 to 1.37 V
+   * - sf, 125 C, res and cap low
+     - 0.60 V
+     - 0.42 to 1.21 V
+   * - fs, -40 C, res and cap high
+     - 0.91 V
+     - 0.27 to 1.36 V
+   * - fs, 125 C
+     - 0.77 V
+     - 0.38 to 1.21 V
+
+Replica load copy off by the narrow-width effect
+------------------------------------------------
+The first quarter-current replica used a load device of a quarter of the cell's width (W = 1.5 um
+against 6 um). Its narrow-width threshold shift made it 11% weaker than a quarter of the cell's
+device (DC probe, tt), so the loop set V_G too high for the cell, B settled 39 mV below A' and
+the swing was 0.272 V (window bench, tt). The loads are now built from one unit (previous entry).
+
+Swing below V_SW from the on-side current
 -----------------------------------------
-With 100 mVpp of 20 MHz ripple the period locks to eight or ten ripple periods (400 or 500 ns
-against 485 ns clean), an 18% deviation. Each 1 ns supply edge moves both timing nodes by about
-45 mV through the drain capacitance of the charge sources, whose wells and gate line follow VDD.
-The on node then kicks the drain of the on device, which is the gate of the off device, by 50 to
-90 mV for a few nanoseconds, so a ramp within that distance of its threshold switches at the edge.
-A run of the timing core alone, with an ideal amplifier and ideal bias (a design-time deck that
-the project does not keep), locked only from 513 to 500 ns, so most of the effect comes through
-the loop and bias nodes of the whole circuit. Filtering the supply of
-the charge sources and shrinking their drain area are the next trials.
+The replica's load carries exactly 2I/4, but the cell's on-side load carries I plus the part of
+the capacitor current that the timing nodes' grounded parasitics leave to the capacitor, about 4%
+less at code 32. A probe at ff_hot showed B settled 38 mV below A' in the middle of each ramp, and
+the swing was 0.289 V at tt and 0.266 V at ff_hot (window bench). The replica's charge source MSD is therefore 4% under
+a quarter of the cell's pair (W = 115 um against 120 um), which centres the swing at code 32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt (capacitor_swing, window bench)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1. quarter-current replica, units matched by construction
+     - 0.289 V
+     - 0.297 V
+     - 0.266 V
+   * - 2. replica current 3% low, series poly cut for ss_cold
+     - 0.300 V
+     - 0.304 V
+     - 0.274 V
+   * - 3. parallel poly in each unit, replica current 4% low
+     - 0.303 V
+     - 0.305 V
+     - 0.294 V
+
+V_G precharged to the rail
+--------------------------
+V_G was held at VDD during the enable precharge, so the loop settled from far above its window.
+During the precharge V_G is now taken to the V_GS of an nfet_01v8 diode (W = 8 um, L = 2 um) fed
+through a res_high_po from VDD. The diode's threshold follows the load devices', so the level sits
+near the V_G that the loads need at every corner. A first version fed the diode with 8 uA, which
+charged the 24 pF on ota_n's output to only 0.53 V at tt and 0.69 V at ss_cold within the one-shot
+(startup bench, probed). At about 45 uA V_G reaches 0.83 V at ss_cold against the 0.92 V that the
+loads need there. The start-up pull-up of V_G, which acts only while the PTAT cell carries no
+current, stays. First full cycle at code 64 (startup bench): 9.8 us at tt, 12.3 us at ss_cold and
+9.2 us at ff_hot. At ss_cold V_G overshoots to 0.99 V when the charge current appears at 3.5 us
+and settles with a time constant of a few microseconds.
+
+Swing and references at 0.30 V
+------------------------------
+V_SW and V_REF stay at 0.30 V. With the swing regulated, the window bench at ss_cold and 1.62 V
+gives 0.162 V from the ramp top to VDD, and the charge sources keep a V_SD of 0.16 V at the ramp
+top against a saturation voltage of 0.064 V. The need of saturation voltage, 3 U_T (0.060 V at
+-40 C) and the 15 mV that the filtered rail VDDC may drop is 0.139 V, so about 20 mV are left,
+and the larger share of every offset at 0.25 V (0.6% for 1.5 mV instead of 0.5%) is not spent.
+The margin is small. If VDDC drops more than 15 mV, or the swing sits at its upper limit with mismatch, 0.25 V
+is the next step, with the replica's operating point measured again.
+
+Random offset of ota_n (open)
+-----------------------------
+The first re-biased ota_n (tops W = 12 um, L = 2 um, pair W = 20 um, L = 5 um, mirror W = 8 um,
+L = 10 um) had a random offset of 7.1 mV at 3 sigma (block bench ``benches/blocks/ota_n_tb.sp``,
+tt, 30 samples), 2.4% of V_SW, because the short tops carry about as much transconductance as
+the pair. Tops of W = 40 um, L = 4 um, a pair of W = 40 um, L = 6 um and a mirror of W = 16 um,
+L = 10 um give 4.2 mV, with 79 dB of gain and 90 degrees in the replica loop (stability bench at
+tt, ss_cold and ff_hot). Tops of L = 8 um gave 1.8 mV but carried less current than the tail at
+W = 48 um. They need W = 80 um, which puts about 11 pF more on VBP, so the budget's 1.5 mV is
+still open.
+
+Frequency at code 32 low at ss_cold (open)
+------------------------------------------
+With the swing loop in range the supply step at ss_cold fell from 8.7% to 0.07% (supply bench,
+1.909 MHz at 1.62 V and 1.908 MHz at 1.98 V). Two mismatch samples of the freq bench at ss_cold
+read 1.915 and 1.820 MHz against the lower limit of 1.90 MHz. A probe of the second sample gave a
+swing of 0.311 V (2% above V_SW) and a 2.3 mV difference between SB and SC, so the swing loop
+explains about 2% of its 5% shortfall. Of the nominal shortfall at ss_cold (4.5%), the swing of
+0.305 V takes 1.7%, and the rest lies in the charge current and the fixed error. The replica's
+share under mismatch comes from the offset of ota_n and the matching of the quarter-current
+replica, which mismatch samples of the window bench have not yet measured.
+
+Supply ripple locks the oscillator
+----------------------------------
+With 100 mVpp of 20 MHz ripple the period locked to eight or ten ripple periods (400 or 500 ns
+against 485 ns clean), an 18% deviation. The ripple-path bench (``ripple_paths``, tt, first
+circuit) found the paths that the plan's probe table names: 126 mV on the V_REF pin, 214 mV on
+M7's gate with a mean shift of -23 mV, 164 mV on IREF, 100 mV on the gate line, a kick of 49 mV
+on X and Y and 195 mV on the on-side drain at each supply edge, and a clean period spread of
+0.50%. The fixes, each at its source:
+
+- 10 pF MIM hold capacitors behind V_REF, V_SW and V_CM (``ref_hold``).
+- ota_p's input pair in its own well on the tail, the tail held by 2 pF to VSS.
+- ota_p's PMOS side (output stage, cascode bias, tail source) on a local rail VDDA, 10 kOhm and
+  20 pF from VDD, with its PMOS bias made locally from VBN on that rail, so that no bias line
+  crosses between VDD and VDDA.
+- The pfet switches on M7's gate in a well on the gate, and their gate line PREB driven from a
+  quiet rail (50 kOhm, 5 pF), because PREB reached the gate through their overlap.
+- The charge sources, M8, the replica charge sources and the precharge diode on VDDC,
+  260 Ohm and about 200 pF from VDD (52 ns); every capacitor of the mirror gate line sits on VDDC.
+
+The first pass left 3.6 mV on M7's gate, 21 mV on VDDC and a 20 mV kick on X and Y
+(``ripple_paths``, tt). The present design, from ``ripple_paths`` (20 MHz ripple peak to peak,
+mean shift in brackets, mV; the shift of V_G includes its settling drift between the windows):
+
+=========================  ===================  ==============  ==============  ==============
+node                       first circuit, tt    tt              ss_cold         ff_hot
+=========================  ===================  ==============  ==============  ==============
+V_REF pin                  126 (0.0)            0.04 (0.0)      0.04 (0.0)      0.02 (0.0)
+N                          4.7 (+2.3)           0.10 (+0.07)    0.11 (-0.17)    0.10 (+0.08)
+M7's gate                  214 (-23)            2.2 (+0.06)     1.6 (-0.08)     3.8 (+0.04)
+VDDC minus gate line       (no VDDC)            0.34 (-0.66)    1.27 (+0.37)    0.26 (-0.83)
+V_G                        24 (-77)             8.9 (-57)       10 (-18)        9.1 (-20)
+SB                         44 (-24)             3.1 (+9.9)      8.9 (+5.9)      3.5 (+3.5)
+kick on X, one edge        49                   21              17              20
+kick on the on-side drain  195                  91              81              76
+clean period spread (%)    0.50                 4.1             0.42            2.5
+=========================  ===================  ==============  ==============  ==============
+
+Replica sources on the old mirror reference
+-------------------------------------------
+After M8 became two degenerated units of 20/10, MSD and MSC (480/2, no degeneration) drew
+about 90 uA each from the gate line's level, VDDC sagged by 100 mV and the swing loop lost its
+range. They are now each forty units' worth of the same device (800/10, eight fingers) with
+the unit resistor over forty, 2I as before.
+
+PMOS precharge switches cannot pass the gate line
+-------------------------------------------------
+The bypass and precharge switches of the gate line were pfets on PREB. The line settles 1.1
+to 1.2 V below VDD, under a pfet threshold, so the switches opened before the line arrived and
+the precharge diode sat 0.2 V below the line (``precharge``, tt). They are nfets on PRE now.
+
+Mirror gate line settles slowly
+-------------------------------
+With the source degeneration the reference M8 presents about 90 kOhm (1/gm plus its
+resistor), not the 30 kOhm of the plan, and the line holds about 110 pF (the replica sources
+carry 2I each). Its slowest mode is therefore the line capacitance times M8's resistance and
+both filter resistors, about 12 us, and a 10 mV precharge error still shows as a drift of the
+period after 16 us (``precharge``, tt). The filter resistors were cut to 20 kOhm and 5 kOhm,
+which still attenuates 6.4 MHz about a thousandfold. The plan's 1.5 us cannot hold with a
+mirror to the sigma rule: the line must then be smaller (replica sources at a quarter of the
+current) and the precharge accurate.
+
+V-to-I loop overshoots after the one-shot
+-----------------------------------------
+At the end of the enable one-shot M7's gate fell from its precharged 0.94 V to 0.3 V and
+came back only after 5 us, with IREF floating meanwhile, which moved the gate line by 40 mV
+(``precharge``, tt). The precharged gate sat 30 to 70 mV high, so M7 pushed N 80 mV above
+V_REF against the weak clamp of N, and ota_p left the one-shot sinking its full output
+current into a node of 60 fF. The V-to-I loop now has its own one-shot of about 2 us, the
+clamp of N is four times wider, the gate replica sits at the settled level, and the gate line
+stays bypassed and held by the precharge diode for about 5 us, until the loop has settled.
+
+No drain room for M7 at ss_cold
+-------------------------------
+With M8 as two degenerated units of 20/10 on VDDC, its gate-source voltage at ss_cold is about
+1.30 V, so at 1.62 V its diode left M7's drain at 0.29 V against N at 0.28 V. M7 went into
+triode, its gate ran to the rail and the V-to-I loop had no gain (``stability``, ss_cold).
+M8's gate is now a follower (2/1 nfet, 8 uA) below its drain, which moves M7's drain to
+about 1.0 V at ss_cold and 1.34 V at tt, and holds M8's drain near the charge sources' own
+drain level. A 1.5 pF capacitor from M7's drain to VDDC sets the dominant pole of that local
+loop. The V-to-I loop's margin is 71, 63 and 54 degrees at ss_cold, tt and ff_hot
+(``stability``).
+
+Period deviation with supply ripple (open)
+------------------------------------------
+Row ripple_period, bench ``ripple`` at tt; the first circuit read 21.6%.
+
+1. Hold capacitors, ota_p's tail wells and quiet rail, VDDC and the two-section gate line:
+   8.9% (``ripple``, tt). The rippled periods lock to 500 ns, ten ripple periods, and the clean
+   periods still drift from 466 to 498 ns, because V_G was held at the rail for the whole 8 us
+   gate-line one-shot and the replica loop then slewed for 20 us. ``ripple_paths`` at tt shows
+   V_G's mean moving by -70 mV under ripple and SB's by +12 mV (ota_n, whose input wells and
+   PMOS side still sit on VDD), and a 20 mV kick on X and Y at each supply edge from the
+   wells and gates of the array switches, which sit on VDD; the charge-source gate drive
+   (VDDC minus the gate line) carries 0.3 mV.
+2. PREB, which only releases V_G now, follows the short one-shot of the V-to-I loop:
+   6.4% (``ripple``, tt). The clean window still drifts by 4%, and the lock to 500 ns remains.
+3. A wider level-shift follower, so that M8 keeps its drain room at ff_hot: 5.7% at tt, 3.0%
+   at ss_cold and 5.1% at ff_hot (``ripple``). The clean periods at tt still rise from 462 to
+   500 ns between 16 and 26 us, and the rippled ones sit at 500 ns. The row stays open; what
+   remains is the settling tail, the replica loop's rectification and the kick through the
+   array switches, none of them in this converter.
+
+The same design reads 3.0% at tt, 5.4% at ss_cold and 0.75% at ff_hot at code 33
+(``ripple_detuned``), against 23%, 60% and 23% for the first circuit.
+
+Mirror ratio sigma
+------------------
+The first M8 had 48 um2 of gate, about 2% sigma. M8 is now two units and each charge source
+twenty units of pfet_01v8 20/10 (two fingers, shared drain), each unit with a res_high_po of
+0.69/170 (about 81 kOhm) in its source, which drops 62 mV at 0.75 uA. The DC Monte Carlo of
+these devices alone (``make mirror-mc``, 200 samples, fixed seeds) gives a sigma of the charge
+current over M8's current of 0.225% at tt and 0.234% at ss_cold, against the rule of 0.43%.
+Its 200 samples take about six minutes of CPU at each corner, because the kit's models expand
+slowly per instance, so it is a make target and not a bench.
+
+Drop of the filtered rail VDDC (open)
+-------------------------------------
+VDDC is 260 Ohm and about 200 pF from VDD (52 ns). It carries the charge sources, M8, the
+precharge diode and the replica sources, which still run at 2I each, so it draws about 95 uA
+and drops 25 mV at tt, 31 mV at ss_cold and 25 mV at ff_hot (``precharge``), against 15 mV.
+At a quarter of the current in the replica sources, as the plan has it, the rail draws about
+55 uA and drops about 15 mV; the resistor and capacitor were sized for that.
 
 Code 127 decoded as 63 in the benches
 -------------------------------------
@@ -71,28 +351,73 @@ floor((code + 0.5) / 2^k).
 
 Slow settling tail after enable (open)
 --------------------------------------
-At typical the frequency still rose by 2% between 12 us and 18 us after enable. The enable
-precharge of sc_network leaves M7's gate at about 0.34 V against 0.9 V, because its 1.5 uA
-replica cannot charge the 3.2 pF compensation network within the 1.3 us one-shot, and the V-to-I
-loop then settles for about 15 us. The measurement windows now open 16 us after enable, and the
-start-up row (first cycle within 5% of the settled period) is still met. A stronger precharge
-source is the fix.
+At typical the frequency still rose by 2% between 12 us and 18 us after enable, because the
+1.3 us one-shot left M7's gate at 0.34 V against 0.9 V. The V-to-I loop now has a one-shot of
+about 3.5 us at tt with an 8 uA replica of M7 (``precharge``, tt: M7's gate within 23 mV of its
+settled level at the end of the core one-shot, and the loop settled by 8 us). The gate line
+is precharged by a diode of 53 of M8's units at about 40 uA, with both filter resistors
+bypassed, during a core one-shot of 8.0 us at tt, 11.8 us at ss_cold and 5.3 us at ff_hot. Its
+error at the end of that one-shot (``precharge``) is -14 mV at tt, +52 mV at ss_cold and
+-91 mV at ff_hot, because the diode's current comes from VBN and does not track I_REF over
+the corners; the line then settles by about 16 us at every corner. At ff_hot the core one-shot
+ends before the V-to-I loop has recovered from its own release (M7's gate at 0.13 to 0.29 V
+between 4 and 6 us), so IREF rises to the rail and the line moves again. Both one-shots and
+the precharge currents should come from one source that tracks I_REF, not from VBN.
 
-Fixed error follows the charge current (open)
----------------------------------------------
-Lowering the mirror ratio K from 10.5 to 10, to centre code 32 at typical, lowered the
-frequency at code 64 by 4.8% but left code 16 within 0.2%. E went from -0.24 to -1.05 and the
-code spread from 3.6% to 5.5%. At 4 MHz the half period is 125 ns, so the 20 to 40 ns that the
-pair takes to recover after each switching event is a large share of it, and that time does not
-scale with the current. Faster recovery after switching is the fix; it also serves the slope
-nonlinearity.
+The frequency does not stay within 0.1% before the end of the 30 us run at any corner
+(``precharge``: 28.9 us at ss_cold, beyond the run at tt), because V_G, released from the rail
+at the end of the short one-shot, still slews from 1.52 V to 1.45 V between 18 and 28 us at tt.
+The first settled cycle at code 64 comes at 18.8 us at tt, 15.1 us at ss_cold and 16.0 us at
+ff_hot (``startup``), against 10.6, 10.6 and 7.4 us for the first circuit.
+
+At ss_cold the bypass MPRE ties M7's drain to the precharged line, which sits at 0.30 V
+there, next to N, so M7 leaves saturation during the core one-shot and its gate rises to
+1.27 V (``precharge``, ss_cold). With the level-shifted reference MPRE is no longer needed and
+should go; that change was not yet simulated.
+
+Fixed error and turn step came from the array switches
+-------------------------------------------------------
+E was -1.05 at tt and moved by units between corners, the slope nonlinearity was 2.3% at tt,
+and the capacitor voltage appeared to step back by 80 mV at each turn. A probe of one period at
+tt (the function deck with time points forced every 0.25 ns) saved both plates of bit 5 as well as
+X and Y. Before a turn X - Y was -0.2925 V while the plates read -0.2800 V, so 12.5 mV stood
+across the two switch groups at the ramp current of 11 uA (about 1.1 kOhm at code 32, 35 kOhm
+for a unit). During the turn the capacitor current peaked at 52 uA, and X - Y jumped by 91 mV while
+the plates moved by only 10 mV. The step was the switches' drop, not charge lost from the
+capacitor, and 2 I R_sw of it stays for the whole ramp, which is the R_sw term of E.
+
+Three trials were made on the step at tt (code 32, settled deck). NMOS diode clamps of
+4/0.15 um on A, B and the replica node cut the drain peak from 1.14 V to 0.82 V and left the
+step at 92 mV. Dummy pair devices of M1's size that cross-couple the gate swings equally onto X
+and Y cut it to 68 mV. Array switches of 2 um a unit in place of 0.6 um cut it to 32 mV, took E to
+0.065 at tt and 0.075 at ss_cold, and the slope nonlinearity at tt to 1.25%. Wider switches
+(4 and 6 um) left the step near 25 mV and made the slope worse (3.6% and 5.3%), and 1 um gave
+-0.45 for E. The switches are now 2 um a unit.
+
+Slope at ff_hot after the turn (open)
+-------------------------------------
+With 2 um switches the slope nonlinearity at ff_hot rose from 0.76% to 2.9% (1 um: 1.44%,
+1.4 um: 2.17%). A probe at ff_hot showed no step at the turn, but the on-side drain stays near
+0.96 V and the on node falls by 0.29 V over about 40 ns, because the device that turns on is in
+triode (V_SD about 0.09 V) and the common mode of X and Y slews through the load resistance. The
+parasitic capacitance of the ramping node then adds C_pX dY/dt to the ramp current, so the ramp
+runs 40% faster in its first 10 ns. The larger switch junctions slow that common-mode settling. A
+faster common-mode discharge at the turn, or less capacitance on X and Y, is the next trial.
 
 Frequency depends on the clock's duty (open)
 --------------------------------------------
-Between CLK_REF duty 40% and 60% the frequency at typical moves by 0.99%. The block bench
+Between CLK_REF duty 40% and 60% the frequency at typical moved by 0.99%, and by 0.44% after
+the gate line got its second section and the references their hold capacitors (``duty``, tt). The block bench
 ``benches/blocks/vi_loop_tb.sp``, with a stand-in mirror load, showed under 20 ppm, so the dependence comes
 from the whole circuit: the mirror gate line and the bias lines see the clock edges. It has not
 been traced further.
+
+Supply step after the rework (open)
+-----------------------------------
+The supply step at tt grew from 0.63% to 4.9% (``supply``, tt: 2.053 MHz at 1.62 V and
+2.153 MHz at 1.98 V). Both frequencies are read at 16 us, while V_G still slews from the rail
+and the gate line's precharge error decays differently at the two supplies, so the figure
+holds the settling tail as much as the supply dependence. Not yet probed.
 
 Floating dummy units of the drawn array
 ---------------------------------------

@@ -179,10 +179,20 @@ def test_phase_margin_without_crossing_fails():
         measure.phase_margin(frequency, gain_db, np.zeros_like(frequency))
 
 
-def window_case(folder, drop_a, drop_b):
-    time, waves = triangle(2.0e6, 0.3, 24e-6, step=2e-9)
-    waves["sq"] = np.where(waves["sq"] > 0, 1.62, 0.0)
-    write_wave(folder / "wave.txt", time, [waves["tri_p"], waves["tri_n"], waves["sq"], waves["tri_p"] - drop_a, waves["tri_n"] - drop_b])
+def window_case(folder, drop_a, drop_b, right_low=1.45, right_high=1.75, rail_drop=0.02):
+    for tag, supply, fold_right in (("low", 1.62, right_low), ("high", 1.98, right_high)):
+        time, waves = triangle(2.0e6, 0.3, 24e-6, step=2e-9)
+        waves["sq"] = np.where(waves["sq"] > 0, supply, 0.0)
+        flat = np.ones_like(time)
+        loop = [0.9, 1.27, 1.26, 1.40, fold_right, 0.30, 0.70, 0.05, 0.10, 0.10, 0.05]
+        sources = [(supply - rail_drop) * flat]
+        write_wave(folder / f"wave_{tag}.txt", time, [waves["tri_p"], waves["tri_n"], waves["sq"], waves["tri_p"] - drop_a,
+                                                      waves["tri_n"] - drop_b] + [value * flat for value in loop] + sources)
+
+
+def window_figures(folder, capsys):
+    assert measure.main(["window", str(folder)]) == 0
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
 
 
 def test_window_figures_both_orders(tmp_path, capsys):
@@ -194,3 +204,241 @@ def test_window_figures_both_orders(tmp_path, capsys):
         assert float(printed["swing_v"]) == pytest.approx(0.3, abs=0.01)
         assert float(printed["top_margin_v"]) == pytest.approx(1.62 - 1.15, abs=0.01)
         assert float(printed["bottom_v"]) == pytest.approx(0.85, abs=0.01)
+
+
+def test_decomposition_of_known_ratios():
+    iref, unit, vref, vsw = 1.6e-6, 200e-15, 0.3, 0.3
+    ideal = 10 * 8 * vref * 3.2e6 / (4 * vsw * 32)
+    f16, f64 = 64e6 / 16.5, 64e6 / 64.5
+    fixed = 32 / 32.5
+    f32 = ideal * 1.01 * (iref / (8 * unit * vref * 3.2e6)) * (vsw / 0.31) * fixed
+    found, terms = measure.decomposition(f32, f16, f64, 0.31, iref, 1.01 * 10 * iref, unit, vref, vsw)
+    assert found == pytest.approx(2.0e6)
+    assert terms["mirror"] == pytest.approx(1.01)
+    assert terms["vi"] == pytest.approx(1.6e-6 / (8 * 200e-15 * 0.3 * 3.2e6))
+    assert terms["swing"] == pytest.approx(0.3 / 0.31)
+    assert terms["fixed"] == pytest.approx(fixed)
+    assert terms["other"] == pytest.approx(1.0)
+    _, doubled = measure.decomposition(f32, f16, f64, 0.31, iref, 2.02 * 10 * iref, unit, vref, vsw)
+    assert doubled["mirror"] == pytest.approx(2.02)
+    assert doubled["other"] == pytest.approx(0.5)
+
+
+def test_decomposition_refuses_swapped_codes_and_bad_values():
+    with pytest.raises(measure.MeasureError):
+        measure.decomposition(2e6, 64e6 / 64.5, 64e6 / 16.5, 0.3, 1.6e-6, 16e-6, 200e-15, 0.3, 0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.decomposition(2e6, 64e6 / 16.5, 64e6 / 64.5, 0.3, -1.6e-6, 16e-6, 200e-15, 0.3, 0.3)
+
+
+def test_read_named(tmp_path):
+    path = tmp_path / "values.txt"
+    path.write_text("iref = 1.5e-06\nunit = 2.0e-13\n")
+    assert measure.read_printed(str(path), ["unit", "iref"]) == [2.0e-13, 1.5e-06]
+    with pytest.raises(measure.MeasureError):
+        measure.read_printed(str(path), ["iref", "vref"])
+    path.write_text("iref = 1.5e-06\nunit 2.0e-13\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_printed(str(path), ["iref"])
+    path.write_text("iref = 1.5e-06\niref = 1.6e-06\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_printed(str(path), ["iref"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_printed(str(tmp_path / "missing.txt"), ["iref"])
+
+
+def stepped_triangle(low_step, high_step, amplitude=0.3, slope=2.4e6, stop=24e-6, step=0.5e-9):
+    """A triangle between -amplitude and +amplitude whose capacitor voltage steps back by low_step at each minimum and by high_step at each maximum."""
+    time = np.arange(0.0, stop, step)
+    rise = (2 * amplitude - low_step) / slope
+    fall = (2 * amplitude - high_step) / slope
+    phase = time % (rise + fall)
+    rising = phase < rise
+    diff = np.where(rising, -amplitude + low_step + slope * phase, amplitude - high_step - slope * (phase - rise))
+    waves = {"tri_p": 1.0 + diff / 2, "tri_n": 1.0 - diff / 2, "sq": np.where(rising, VDD, 0.0)}
+    return time, waves
+
+
+def test_turn_step_of_known_jumps():
+    time, waves = stepped_triangle(0.02, 0.02)
+    steps = measure.turn_steps(time, waves, 16e-6, VDD, 10)
+    assert np.allclose(steps, 0.02, atol=3e-3)
+    time, waves = stepped_triangle(0.0, 0.0)
+    assert measure.turn_steps(time, waves, 16e-6, VDD, 10).max() < 3e-3
+
+
+def test_turn_step_worst_in_both_orders():
+    for low, high in ((0.01, 0.04), (0.04, 0.01)):
+        time, waves = stepped_triangle(low, high)
+        assert measure.turn_steps(time, waves, 16e-6, VDD, 10).max() == pytest.approx(0.04, abs=3e-3)
+
+
+def test_turn_step_needs_enough_turns():
+    time, waves = stepped_triangle(0.02, 0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.turn_steps(time, waves, 16e-6, VDD, 40)
+
+
+def test_drain_levels_peak_and_high():
+    time, waves = stepped_triangle(0.0, 0.0)
+    rising = waves["sq"] > VDD / 2
+    waves["a"] = np.where(rising, 0.0, 0.5)
+    waves["b"] = np.where(rising, 0.55, 0.0)
+    waves["b"][np.searchsorted(time, 18.0e-6)] = 1.1
+    peak, high = measure.drain_levels(time, waves, 16e-6, VDD)
+    assert peak == pytest.approx(1.1)
+    assert 0.5 <= high <= 0.55
+    waves["a"][np.searchsorted(time, 18.0e-6)] = 1.3
+    assert measure.drain_levels(time, waves, 16e-6, VDD)[0] == pytest.approx(1.3)
+
+def test_folded_ripple_keeps_the_ripple_alone():
+    time = np.arange(0.0, 8e-6, 0.25e-9)
+    value = 5e-3 * np.sin(2 * np.pi * 20e6 * time) + 10e-3 * np.sin(2 * np.pi * 3.2e6 * time) + 20e-3 * np.sin(2 * np.pi * 2e6 * time)
+    assert measure.folded_ripple(time, value, 0.0, 5e-6) == pytest.approx(10e-3, rel=0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.folded_ripple(time, value, 0.0, 0.1e-6)
+
+
+def test_edge_kick_picks_the_largest_both_orders():
+    time = np.arange(0.0, 2e-6, 0.1e-9)
+    edges = 0.1e-6 + 50e-9 * np.arange(30)
+    for first, second in ((3e-3, 7e-3), (7e-3, 3e-3)):
+        value = 1e6 * time * 1e-3
+        for index, edge in enumerate(edges):
+            late = time >= edge
+            value[late] -= (first if index % 2 else second) * np.exp(-(time[late] - edge) / 2e-9)
+        assert measure.edge_kick(time, value, edges, np.array([])) == pytest.approx(7e-3, rel=0.05)
+    assert measure.edge_kick(time, 1e6 * time * 1e-3, edges, np.array([])) < 1e-6
+    with pytest.raises(measure.MeasureError):
+        measure.edge_kick(time, value, edges, edges)
+
+
+NAMED = ["v(vdd)", "v(tri_p)", "v(tri_n)", "v(xdut.a)", "v(xdut.b)", "v(v_ref)", "v(xdut.xvi.gate)"]
+
+
+def paths_case(folder, shift, kick):
+    step = 0.5e-9
+    time, waves = triangle(2.0e6, 0.3, 30e-6, step=step, phase=0.07e-6)
+    edges = measure.RIPPLE_START + 25e-9 * np.arange(int((30e-6 - measure.RIPPLE_START) / 25e-9))
+    bump = np.zeros_like(time)
+    for edge in edges:
+        late = time >= edge
+        bump[late] += kick * np.exp(-(time[late] - edge) / 2e-9)
+    rippled = time >= measure.RIPPLE_START
+    ref = 0.3 + rippled * (shift + 2e-3 * np.sin(2 * np.pi * 20e6 * time))
+    a = np.where(waves["sq"] > VDD / 2, 0.5, 0.1)
+    columns = [np.full_like(time, 1.8), waves["tri_p"] + bump, waves["tri_n"], a, 0.6 - a, ref, np.full_like(time, 0.9)]
+    with open(folder / "paths.txt", "w") as handle:
+        handle.write(" ".join(["time"] + NAMED) + "\n")
+        np.savetxt(handle, np.column_stack([time] + columns))
+
+
+def figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.strip().splitlines())}
+
+
+def test_ripple_paths_known_figures_and_sign(tmp_path, capsys):
+    for shift in (1e-3, -1e-3):
+        paths_case(tmp_path, shift, 4e-3)
+        assert measure.main(["ripple_paths", str(tmp_path)]) == 0
+        found = figures(capsys.readouterr().out)
+        assert found["v_ref_ripple_mv"] == pytest.approx(4.0, rel=0.05)
+        assert found["v_ref_shift_mv"] == pytest.approx(1e3 * shift, rel=0.05)
+        assert found["m7_gate_ripple_mv"] == pytest.approx(0.0, abs=1e-6)
+        assert found["kick_x_mv"] == pytest.approx(4.0, rel=0.1)
+        assert found["kick_y_mv"] < 0.1
+        assert found["clean_spread_pct"] < 0.1
+
+
+def test_ripple_paths_rejects_bad_input(tmp_path):
+    assert measure.main(["ripple_paths", str(tmp_path)]) == 1
+    (tmp_path / "paths.txt").write_text("1 2 3\n4 5 6\n")
+    assert measure.main(["ripple_paths", str(tmp_path)]) == 1
+    (tmp_path / "paths.txt").write_text("time v(tri_p)\n" + "0 1 2\n" * 5)
+    assert measure.main(["ripple_paths", str(tmp_path)]) == 1
+
+
+import mirror_mc  # noqa: E402
+
+
+def test_mirror_sigma_known_answer_and_bad_log():
+    values = 10.0 * (1 + 0.004 * np.tile([-1.0, 1.0], 50))
+    assert mirror_mc.sigma_pct(values) == pytest.approx(0.4 * np.sqrt(100 / 99), rel=1e-6)
+    log = "".join(f"i(vx{k}) = {-1.5e-5 * (1 + 0.01 * (-1) ** k):e}\ni(vy{k}) = {1.5e-5:e}\n" for k in range(20))
+    x, y = mirror_mc.ratios(log, 20)
+    assert x.mean() == pytest.approx(1.5e-5 / mirror_mc.IREF, rel=1e-6)
+    assert mirror_mc.worst_sigma(x, y) == mirror_mc.worst_sigma(y, x) == pytest.approx(mirror_mc.sigma_pct(x))
+    with pytest.raises(mirror_mc.MonteCarloError):
+        mirror_mc.ratios(log, 21)
+    with pytest.raises(mirror_mc.MonteCarloError):
+        mirror_mc.sigma_pct([1.0, 2.0])
+
+
+def chirp(stop, tau, error, step=1e-9):
+    """Triangle whose frequency approaches 2 MHz as 1 - error exp(-t / tau)."""
+    time = np.arange(0.0, stop, step)
+    cycles = 2e6 * (time + error * tau * (np.exp(-time / tau) - 1))
+    cycle = cycles % 1.0
+    shape = np.where(cycle < 0.25, 4 * cycle, np.where(cycle < 0.75, 2 - 4 * cycle, 4 * cycle - 4))
+    return time, {"tri_p": 1.0 + 0.15 * shape, "tri_n": 1.0 - 0.15 * shape, "sq": np.zeros_like(time)}
+
+
+def test_settled_from_known_time_and_sign():
+    for error in (0.02, -0.02):
+        time, waves = chirp(30e-6, 2e-6, error)
+        found = measure.settled_from(time, waves, 0.0)
+        assert 6.8e-6 < found < 8.2e-6
+    time, waves = chirp(30e-6, 2e-6, 0.2)
+    assert 11.5e-6 < measure.settled_from(time, waves, 0.0) < 13.5e-6
+    with pytest.raises(measure.MeasureError):
+        measure.settled_from(time[:4000], {name: value[:4000] for name, value in waves.items()}, 0.0)
+
+        printed = window_figures(tmp_path, capsys)
+        assert printed["vsd_on_v"] == pytest.approx(0.3, abs=1e-3)
+        assert printed["swing_v"] == pytest.approx(0.3, abs=0.01)
+        assert printed["swing_high_v"] == pytest.approx(0.3, abs=0.01)
+        assert printed["top_margin_v"] == pytest.approx(1.62 - 1.15, abs=0.01)
+        assert printed["bottom_v"] == pytest.approx(0.85, abs=0.01)
+
+
+def test_window_loop_point(tmp_path, capsys):
+    window_case(tmp_path, 0.3, 0.3)
+    printed = window_figures(tmp_path, capsys)
+    assert printed["vg_low_v"] == pytest.approx(0.9)
+    assert printed["in_cm_low_v"] == pytest.approx(1.265)
+    assert printed["in_min_low_v"] == pytest.approx(1.265 - 0.70 + 0.10)
+    assert printed["in_max_low_v"] == pytest.approx(1.265 + 1.40 - 0.70 - 0.05)
+    assert printed["out_min_low_v"] == pytest.approx(0.35)
+    assert printed["out_max_low_v"] == pytest.approx(1.35)
+    assert printed["out_max_high_v"] == pytest.approx(1.65)
+    assert printed["input_room_v"] == pytest.approx(0.6)
+
+
+def test_window_picks_the_worst_room(tmp_path, capsys):
+    for right_low, right_high, room in ((1.45, 1.75, 0.45), (1.75, 1.45, 0.45), (1.25, 1.30, 0.25)):
+        window_case(tmp_path, 0.3, 0.3, right_low, right_high)
+        assert window_figures(tmp_path, capsys)["vg_room_v"] == pytest.approx(room)
+    window_case(tmp_path, 0.3, 0.3, rail_drop=0.03)
+    printed = window_figures(tmp_path, capsys)
+    assert printed["source_room_v"] == pytest.approx(1.62 - 0.03 - 1.15, abs=0.01)
+    assert printed["vddc_top_x_v"] == pytest.approx(0.44, abs=0.01)
+
+
+def test_source_headroom_per_side():
+    time, waves = triangle(2.0e6, 0.3, 24e-6, step=2e-9)
+    waves["vddc"] = np.full_like(time, 1.6)
+    for shift_p, shift_n in ((0.05, 0.0), (0.0, 0.05)):
+        shifted = dict(waves, tri_p=waves["tri_p"] + shift_p, tri_n=waves["tri_n"] + shift_n)
+        rooms = [measure.source_headroom(time, shifted, node) for node in ("tri_p", "tri_n")]
+        assert rooms[0] == pytest.approx(1.6 - 1.15 - shift_p, abs=0.01)
+        assert rooms[1] == pytest.approx(1.6 - 1.15 - shift_n, abs=0.01)
+
+
+def test_window_missing_or_garbled_run_fails(tmp_path, capsys):
+    window_case(tmp_path, 0.3, 0.3)
+    os.remove(tmp_path / "wave_high.txt")
+    assert measure.main(["window", str(tmp_path)]) == 1
+    window_case(tmp_path, 0.3, 0.3)
+    data = np.loadtxt(tmp_path / "wave_low.txt")
+    np.savetxt(tmp_path / "wave_low.txt", data[:, :10])
+    assert measure.main(["window", str(tmp_path)]) == 1
