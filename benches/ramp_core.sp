@@ -1,19 +1,22 @@
-Ramp core alone: frequency at code 32 with V_G on the supply
-.param iref=1.5u vsw=0.3
+Ramp core alone: frequency at code 32 with V_G held at a closed-loop level
+.param iref=1.5u vsw=0.3 vg=0.8
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 0.5
 
-* enable, the loads' gate on the supply and the references through their source impedances
+* enable, the loads' gate and the references through their source impedances
 ven en_src 0 pwl(0 0 0.1u 0 0.101u {vdd})
 ren en_src en 1k
-rvg vdd vg 10k
+vvg vg_src 0 {vg}
+rvg vg_src vg 10k
 vsw sw_src 0 {vsw}
 rsw sw_src v_sw 10k
 iiref iref 0 {iref}
 riref iref 0 10meg
 vlow low_src 0 0
 rpre low_src pre 1k
-rvbn low_src vbn 1k
+* VBN as the bias generator makes it: 1 uA into a W = 2 um, L = 2 um diode
+ivbn vdd vbn 1u
+xvbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
 rpreb vdd preb 1k
 rca low_src ca 10k
 rcb low_src cb 10k
@@ -40,7 +43,7 @@ xdut vdd 0 en pre preb vbn v_sw vg sb sc ca cb iref d0 d1 d2 d3 d4 d5 d6 db0 db1
 
 .control
 save v(x) v(y)
-tran 2n 2.4u
+tran 2n 3.6u
 let d = v(y) - v(x)
 * the second full cycle after enable, and the swing across the capacitor in it
 meas tran ta when d=0 rise=2

@@ -445,3 +445,25 @@ the ramp bends over most of its length after each switching event (the slope non
 ``slope_linearity`` records). A slope cannot resolve one unit without the replica loop, so the
 block row is the frequency at code 32 in a window that a bit's units wired to the next bit
 leave, and the extraction's match (lvs) holds each unit to its bit.
+
+Drawing of the degenerated mirror and the filtered rail
+-------------------------------------------------------
+Each mirror unit of the merged schematic has its own 170 um res_high_po in its source, so no two
+units share a source: each unit is a two-finger device under its resistor, drawn as a nine-fold
+snake (Magic extracts it 1.22 um shorter than its segments, which the script adds back), in a
+grid of 16 columns. MSD and MSC (fingers of 96 and 100 um) and the rail capacitor MCDC (40 um)
+broke the latch-up rule (every diffusion within 15 um of a tap) by up to 35 um, so each is drawn
+as parallel devices of fingers no wider than 25 um, which the match merges. RDC is 6 um wide,
+off the kit's steps, and is drawn by the 5.73 um generator held to 6 um. A two-segment snake of
+RF1 extracted 2% long, past the match's 1%, so the other resistors stay straight.
+
+The first drawing shorted PF, and then SSD, to VDDC: a net that is both above and below a row
+took the lower line for both, and a body contact beside the last source stripe touched that
+stripe's via. A row now keeps its upper and lower lines apart, a body that differs from the
+source is reached past the end of the device, and the script stops when two lines to the spine
+meet. Lines to the spine from the right would cross the metal 3 pads by which the switches and
+the band join it from the left, so no row of the core lies at their height.
+
+The extraction of the merged core gives X 478 fF and Y 455 fF (26 fF between them), mostly to
+VSS, against the 50 fF that the schematic had assumed: the units are 26 um apart, so each timing
+line runs about 1.1 mm through the mirror rows, and the 2 um switches widen the switch rows.

@@ -9,24 +9,62 @@ addpath $out/cells
 set cap_w 10.0
 set cap_l 10.0
 set bits 7
-set cref_units 4
-set sw_w 0.6
+set sw_w 2.0
 set sw_l 0.15
 set sw_nf_max 8
-set mir_wu 6.0
-set mir_l 2.0
-set mir_units {M8 4 MPD 16 MSX 40 MSY 40 MSD 80 MSC 80}
-set mir_drain {M8 IREF MPD PD MSX X MSY Y MSD SD MSC SC}
-set mir_per_row 28
-set mir_timing {M8 MSX MSY}
+# charge mirror: equal units (W, L, fingers), each on its own source resistor
+set unit_w 20.0
+set unit_l 10.0
+set unit_nf 2
+set unit_rl 170.0
+set unit_rseg 9
+set units {M8 2 MSX 20 MSY 20 MPD 53}
+set unit_drain {M8 IREF MSX X MSY Y MPD PD}
+set unit_gate {M8 GL MSX PG MSY PG MPD PD}
+set unit_timing {M8 MSX MSY}
+set unit_cols 16
+# replica sources, rail filter, gate line
+# MSD, MSC (W, L, fingers) and their source resistors (W, L)
+set msd {192.0 10.0 2}
+set msc {200.0 10.0 2}
+set rsd {5.73 146.9}
+set rsc {5.73 141.2}
+set rdc_w 6.0
+set rdc_l 3.5
+set cdc_w 40.0
+set cdc_l 8.0
+set cdc_m 76
+set cdc_nf 16
+set cpf_w 40.0
+set cpf_l 10.0
+set cpf_m 6
+set rf1_l 42.0
+set rf2_l 10.0
+set byp_w 4.0
+set mls_w 20.0
+set mls_l 1.0
+set mln_w 16.0
+set mln_l 2.0
+set cir_w 27.0
 set pair_w 52.0
 set pair_l 0.35
 set pair_nf 4
-set load_w 2.5
-set load_l 3.0
+# replica: M3d, M3b, M3c (W, fingers)
+set m3d {13.0 1}
+set m3b {52.0 4}
+set m3c {13.0 1}
+set load_w 1.5
+set load_l 2.0
+set load_m 4
+set rep_load_m 1
 set res_w 0.69
-set res_l 23.0
-set rf_l 80.0
+set res_l 90.0
+set res_m 4
+set rr_m 1
+# the loads' poly unit to VSS
+set res2_l 160.0
+set res2_m 4
+set rr2_m 1
 set clr_w 1.0
 set inv_wn 0.42
 set inv_wp 0.84
@@ -68,6 +106,7 @@ proc v1 {x y} {
 proc v2 {x y} { sq m2 $x $y 0.185; sq m3 $x $y 0.2; sq via2 $x $y 0.14 }
 proc v3 {x y} { sq m3 $x $y 0.2; sq m4 $x $y 0.2; sq via3 $x $y 0.16 }
 proc v12 {x y} { v1 $x $y; v2 $x $y }
+proc mc {x y} { sq li $x $y 0.2; sq m1 $x $y 0.2; sq viali $x $y 0.085 }
 proc v23 {x y} { v2 $x $y; v3 $x $y; sq m3 $x $y 0.25 }
 proc v123 {x y} { v1 $x $y; v2 $x $y; v3 $x $y; sq m3 $x $y 0.25 }
 proc lab {name layer x y} {
@@ -147,7 +186,7 @@ load ramp_core
 snap internal
 
 # spine: one metal 4 line per net between the array and the core
-set spine_nets {X SD SC SB IREF PD PG A B AR AM BM ARM VG VSW EN ENB PRE PREB VBN Y VSS VDD}
+set spine_nets {X SD SC SB IREF PD PG PF GL SSD SSC A B AR AM BM ARM VG VSW EN ENB PRE PREB VBN VDDC Y VSS VDD}
 set spine_x0 192.0
 set spine_ext {}
 proc spx {net} {
@@ -162,9 +201,18 @@ proc spine {net y} {
     lassign [dict get $spine_ext $net] a b
     dict set spine_ext $net [list [expr {min($a,$y)}] [expr {max($b,$y)}]]
 }
-# a metal 3 shape at (x, y) joined to its spine line
+# a metal 3 shape at (x, y) joined to its spine line; two such lines must not meet
+set att_lines {}
 proc att {net x y} {
+    global att_lines
     set sx [spx $net]
+    foreach l $att_lines {
+        lassign $l n2 y2 a b
+        if {$n2 ne $net && abs($y2 - $y) < 0.75 && min($x, $sx) < $b && max($x, $sx) > $a} {
+            error "lines of $net and $n2 meet at y = $y"
+        }
+    }
+    lappend att_lines [list $net $y [expr {min($x, $sx)}] [expr {max($x, $sx)}]]
     hl m3 $y $x $sx 0.4
     v3 $sx $y
     spine $net $y
@@ -172,7 +220,6 @@ proc att {net x y} {
 
 # ------------------------------------------------------------ capacitor array
 set cu [gen sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l nx 1 ny 1]
-set u_capm [lindex [shp $cu mimcap] 0]
 set u_capm [bbox [shp $cu mimcap]]
 set u_top [bbox [shp $cu mimcapcontact]]
 set u_m3 [bbox [shp $cu metal3]]
@@ -492,33 +539,34 @@ foreach n $bus_nets {
 }
 
 # ------------------------------------------------------------ MOS rows with channels
-# devs: {type wf l nf S D G}; sources and body on the ring, the ring bar joins the
-# bus of S below the row; drains and gates rise to the buses above the row.
+# devs: {type wf l nf S D G ?B?}; drains and gates rise to the buses above the row,
+# sources and the ring (the body, S unless B is given) go down to the buses below it.
 # Returns the buses: net -> {y x1 x2}
 proc mrow {x0 ybar devs above below {gap 1.6}} {
     set x $x0
     set placed {}
     set ytop -1e9
     foreach dv $devs {
-        lassign $dv type wf l nf S D G
+        lassign $dv type wf l nf S D G B
         set d [mos $type $wf $l $nf topc 1 botc 0]
         lassign [dict get $d box] bx1 by1 bx2 by2
         lassign [dict get $d bar] - ry1 - ry2
         set ox [expr {$x - $bx1}]
         set oy [expr {$ybar - ($ry1 + $ry2) / 2.0}]
         place $d $ox $oy
-        lappend placed [list $d $ox $oy $S $D $G]
+        if {$B eq ""} { set B $S }
+        lappend placed [list $d $ox $oy $S $D $G $B]
         set ytop [expr {max($ytop, $oy + $by2)}]
         set x [expr {$ox + $bx2 + $gap}]
     }
     set xend $x
     set buses {}
     set i 0
-    foreach n $above { dict set buses $n [list [expr {$ytop + 0.6 + $i * 0.8}] 1e9 -1e9]; incr i }
+    foreach n $above { dict set buses a/$n [list [expr {$ytop + 0.6 + $i * 0.8}] 1e9 -1e9]; incr i }
     set i 0
-    foreach n $below { dict set buses $n [list [expr {$ybar - 0.9 - $i * 0.8}] 1e9 -1e9]; incr i }
+    foreach n $below { dict set buses b/$n [list [expr {$ybar - 0.9 - $i * 0.8}] 1e9 -1e9]; incr i }
     foreach p $placed {
-        lassign $p d ox oy S D G
+        lassign $p d ox oy S D G B
         set st [dict get $d stripes]
         set i 0
         foreach s $st {
@@ -527,12 +575,19 @@ proc mrow {x0 ybar devs above below {gap 1.6}} {
             if {$i % 2} {
                 set sy [expr {($b+$e)/2.0}]
                 v1 $sx $sy
-                set yb [lindex [dict get $buses $D] 0]
+                set yb [lindex [dict get $buses a/$D] 0]
                 vl m2 $sx $sy $yb 0.26
                 v2 $sx $yb
-                set buses [busext $buses $D $sx]
-            } else {
+                set buses [busext $buses a/$D $sx]
+            } elseif {$B eq $S} {
                 r m1 [expr {$sx-0.115}] [expr {$b-0.06}] [expr {$sx+0.115}] [expr {$ybar}]
+            } else {
+                set sy [expr {$b + 0.2}]
+                v1 $sx $sy
+                set yb [lindex [dict get $buses b/$S] 0]
+                vl m2 $sx $sy $yb 0.26
+                v2 $sx $yb
+                set buses [busext $buses b/$S $sx]
             }
             incr i
         }
@@ -548,19 +603,24 @@ proc mrow {x0 ybar devs above below {gap 1.6}} {
         vl m1 $px $e $gy 0.23
         hl m1 $gy $gx $px 0.3
         v1 $gx $gy
-        set yb [lindex [dict get $buses $G] 0]
+        set yb [lindex [dict get $buses a/$G] 0]
         vl m2 $gx $gy $yb 0.26
         v2 $gx $yb
-        set buses [busext $buses $G $gx]
-        # source and body
-        lassign [dict get $d bar] - ry1 - ry2
+        set buses [busext $buses a/$G $gx]
+        # body, with the sources unless B differs
+        lassign [dict get $d bar] rx1 - rx2 -
         set sx [expr {$ox + ([lindex $st 1 0] + [lindex $st 1 2]) / 2.0}]
+        if {$B ne $S} {
+            # the ring bar runs on past the device, clear of the source lines
+            set sx [expr {$ox + $rx2 + 0.45}]
+            hl m1 $ybar [expr {$ox + $rx2 - 0.1}] [expr {$sx + 0.13}] 0.23
+        }
         set sy [expr {$ybar}]
         v1 $sx $sy
-        set yb [lindex [dict get $buses $S] 0]
+        set yb [lindex [dict get $buses b/$B] 0]
         vl m2 $sx $sy $yb 0.26
         v2 $sx $yb
-        set buses [busext $buses $S $sx]
+        set buses [busext $buses b/$B $sx]
     }
     dict for {n v} $buses {
         lassign $v y a b
@@ -575,16 +635,18 @@ proc busext {buses n x} {
     dict set buses $n [list $y [expr {min($a,$x)}] [expr {max($b,$x)}]]
     return $buses
 }
-# join a row's bus to the spine from its left end
+# join a row's buses of a net to the spine from their left ends
 proc rowatt {buses n} {
-    lassign [dict get $buses $n] y a b
-    att $n [expr {$a - 0.3}] $y
+    foreach k [list a/$n b/$n] {
+        if {![dict exists $buses $k]} continue
+        lassign [dict get $buses $k] y a b
+        if {$a < 1e8} { att $n [expr {$a - 0.3}] $y }
+    }
 }
 
-# ------------------------------------------------------------ charge mirror
-# equal units of two fingers around one drain, interleaved by error diffusion;
-# M8 among the charge sources of X and Y in the middle rows, the replica's and
-# the precharge diode's units in the rows above and below
+# ------------------------------------------------------------ charge mirror units
+# each unit: its resistor (a snake, turned) above the device; M8's and the charge
+# sources' units interleaved in the middle rows, the precharge diode's above and below
 proc interleave {units} {
     set total 0
     set got [dict create]
@@ -604,198 +666,340 @@ proc interleave {units} {
 }
 set ga {}
 set gb {}
-foreach {n c} $mir_units {
-    if {$n in $mir_timing} { lappend ga $n $c } else { lappend gb $n $c }
+foreach {n c} $units {
+    if {$n in $unit_timing} { lappend ga $n $c } else { lappend gb $n $c }
 }
 set ob [interleave $gb]
 set half [expr {[llength $ob] / 2}]
 set order [concat [lrange $ob 0 [expr {$half-1}]] [interleave $ga] [lrange $ob $half end]]
-set mtotal [llength $order]
-set mrows [expr {($mtotal + $mir_per_row - 1) / $mir_per_row}]
-set md [mos p [expr {$mir_wu / 2.0}] $mir_l [expr {2 * $mir_per_row}] topc 1 botc 0]
-lassign [dict get $md box] mbx1 mby1 mbx2 mby2
-lassign [dict get $md bar] - mry1 - mry2
-set mbar [expr {($mry1 + $mry2) / 2.0}]
-set mir_dnets {X SD PD IREF SC Y}
-set mir_pitch [expr {($mby2 - $mby1) + 1.0 + [llength $mir_dnets] * 0.8 + 1.0}]
-set mx0 [expr {[spx VDD] + 6.0 - $mbx1}]
-set mtop 262.0
-set mir_pg_x [expr {$mx0 + $mbx2 + 1.5}]
-set mir_vdd_x [expr {$mir_pg_x + 1.2}]
-for {set row 0} {$row < $mrows} {incr row} {
-    set oy [expr {$mtop - $mby2 - $row * $mir_pitch}]
-    place $md $mx0 $oy
-    set st [dict get $md stripes]
-    set pads {}
-    foreach q [dict get $md pads] { lappend pads [at $q $mx0 $oy] }
-    set ybar [expr {$oy + $mbar}]
-    lassign [lindex $pads 0] - py1 - py2
-    set ypg [expr {$oy + $mby2 + 0.5}]
-    hl m1 $ypg [expr {$mx0 + $mbx1}] $mir_pg_x 0.3
-    v1 $mir_pg_x $ypg
-    hl m1 $ybar [expr {[spx VDD]}] $mir_vdd_x 0.23
-    v123 [spx VDD] $ybar
-    spine VDD $ybar
-    v1 $mir_vdd_x $ybar
+set nunits [llength $order]
+set urows [expr {($nunits + $unit_cols - 1) / $unit_cols}]
+
+set ud [mos p [expr {$unit_w / $unit_nf}] $unit_l $unit_nf topc 1 botc 0]
+# Magic extracts the nine-fold snake 1.22 um shorter than its segments
+set useg [expr {($unit_rl + 1.22) / $unit_rseg}]
+set ur [gen sky130_fd_pr__res_high_po_0p69 w $res_w l $useg nx $unit_rseg snake 1]
+lassign [dict get $ud box] ubx1 uby1 ubx2 uby2
+lassign [dict get $ud bar] - ury1 - ury2
+set ubar [expr {($ury1 + $ury2) / 2.0}]
+# the resistor turned by magic's 90: (x, y) -> (y, -x)
+set rb {}
+foreach {k v} $ur { if {$k ni {name checkpaint}} { lappend rb {*}$v } }
+lassign [bbox $rb] rx1 ry1 rx2 ry2
+set rterm {}
+foreach q [lsort -real -index 0 [shp $ur xpolycontact]] {
+    lassign $q a b c d
+    lappend rterm [list $b [expr {-$c}] $d [expr {-$a}]]
+}
+# rotated outline
+set rw [expr {$ry2 - $ry1}]
+set rh [expr {$rx2 - $rx1}]
+set upx [expr {max($ubx2 - $ubx1, $rw) + 1.5}]
+set ubus {X PD IREF Y}
+set upitch [expr {($uby2 - $uby1) + $rh + 2.0 + 1.2 + [llength $ubus] * 0.8 + 1.5}]
+set ux0 [expr {[spx VDD] + 6.0}]
+set utop 262.0
+set u_right [expr {$ux0 + $unit_cols * $upx}]
+set x_pg [expr {$u_right + 1.0}]
+set x_spd [expr {$x_pg + 1.0}]
+set x_vddc [expr {$x_spd + 1.0}]
+set x_gl [expr {$x_vddc + 1.0}]
+for {set row 0} {$row < $urows} {incr row} {
+    set yrt [expr {$utop - $row * $upitch}]
+    # resistor outline top at yrt, device below it
+    set ryc [expr {$yrt - $rh / 2.0}]
+    set yr0 [expr {$yrt - $rh}]
+    set ypg [expr {$yr0 - 1.0}]
+    set oyd [expr {$ypg - 1.2 - $uby2}]
+    set ybar [expr {$oyd + $ubar}]
     set ybus {}
     set i 0
-    foreach n $mir_dnets {
-        dict set ybus $n [expr {$ybar - 0.9 - $i * 0.8}]
-        incr i
-    }
+    foreach n $ubus { dict set ybus $n [expr {$ybar - 0.9 - $i * 0.8}]; incr i }
     set used {}
-    for {set u 0} {$u < $mir_per_row} {incr u} {
-        set p [expr {$row * $mir_per_row + $u}]
-        if {$p >= $mtotal} {
-            # spare unit: gate and drain on VDD
-            lassign [at [lindex $st [expr {2*$u+1}]] $mx0 $oy] a b c e
-            set dx [expr {($a+$c)/2.0}]
-            set pa [lindex $pads [expr {2*$u}]]
-            set pb [lindex $pads [expr {2*$u+1}]]
-            r m1 [expr {[lindex $pa 0]-0.06}] [expr {$py1-0.03}] [expr {[lindex $pb 2]+0.06}] [expr {$py2+0.03}]
-            r m1 [expr {$dx-0.115}] [expr {$b-0.06}] [expr {$dx+0.115}] $py1
-            r m1 [expr {$dx-0.115}] $ybar [expr {$dx+0.115}] $b
-            continue
-        }
+    set spd_x {}
+    set gl_x {}
+    for {set col 0} {$col < $unit_cols} {incr col} {
+        set p [expr {$row * $unit_cols + $col}]
+        if {$p >= $nunits} break
         set dev [lindex $order $p]
-        set dn [dict get $mir_drain $dev]
-        set sd [at [lindex $st [expr {2*$u+1}]] $mx0 $oy]
-        lassign $sd a b c e
-        set dx [expr {($a+$c)/2.0}]
-        set pa [lindex $pads [expr {2*$u}]]
-        set pb [lindex $pads [expr {2*$u+1}]]
-        r m1 [expr {[lindex $pa 0]-0.06}] [expr {$py1-0.03}] [expr {[lindex $pb 2]+0.06}] [expr {$py2+0.03}]
-        if {$dn eq "IREF" || $dn eq "PD"} {
-            # diode unit: gate to its own drain
-            r m1 [expr {$dx-0.115}] $e [expr {$dx+0.115}] $py1
-        } else {
-            vl m1 $dx $py2 $ypg 0.3
-            # bridge to the next unit's gate if it is on the line too
-            if {$u + 1 < $mir_per_row && $p + 1 < $mtotal} {
-                set nx [dict get $mir_drain [lindex $order [expr {$p+1}]]]
-                if {$nx ne "IREF" && $nx ne "PD"} {
-                    set pc [lindex $pads [expr {2*$u+2}]]
-                    r m1 [lindex $pb 2] [expr {$py1-0.03}] [lindex $pc 0] [expr {$py2+0.03}]
-                }
+        set dn [dict get $unit_drain $dev]
+        set gn [dict get $unit_gate $dev]
+        set cx [expr {$ux0 + $col * $upx + $upx / 2.0}]
+        set oxd [expr {$cx - ($ubx1 + $ubx2) / 2.0}]
+        place $ud $oxd $oyd
+        # resistor: centre of its turned outline on (cx, ryc)
+        set orx [expr {$cx - ($ry1 + $ry2) / 2.0}]
+        set ory [expr {$ryc + ($rx1 + $rx2) / 2.0}]
+        box values 0 0 0 0
+        getcell [dict get $ur name] 90 child 0 0 parent [f $orx]um [f $ory]um
+        lassign [lsort -real -decreasing -index 1 $rterm] ta tb
+        lassign [at $ta $orx $ory] a b c e
+        set tax [expr {($a+$c)/2.0}]
+        set tay [expr {($b+$e)/2.0}]
+        lassign [at $tb $orx $ory] a b c e
+        set tbx [expr {($a+$c)/2.0}]
+        set tby [expr {($b+$e)/2.0}]
+        # the snake's ends have no metal of their own; upper end to VDDC above the row
+        mc $tax $tay
+        mc $tbx $tby
+        vl m1 $tax $tay [expr {$yrt + 0.8}] 0.3
+        set st [dict get $ud stripes]
+        set pads {}
+        foreach q [dict get $ud pads] { lappend pads [at $q $oxd $oyd] }
+        lassign [bbox $pads] pa pb pc pe
+        r m1 [expr {$pa-0.06}] [expr {$pb-0.03}] [expr {$pc+0.06}] [expr {$pe+0.03}]
+        set sx {}
+        foreach q $st { lassign [at $q $oxd $oyd] a b c e; lappend sx [expr {($a+$c)/2.0}] }
+        lassign [at [lindex $st 0] $oxd $oyd] - sb - se
+        set ys [expr {$se - 0.5}]
+        set yd [expr {$sb + 0.5}]
+        # sources joined on metal 2, reached from the resistor's lower end on metal 3
+        for {set i 0} {$i < [llength $st]} {incr i 2} { v12 [lindex $sx $i] $ys }
+        hl m2 $ys [lindex $sx 0] [lindex $sx end] 0.3
+        v12 $tbx $tby
+        vl m3 $tbx [expr {$ys - 0.2}] $tby 0.4
+        hl m3 $ys $tbx [lindex $sx 0] 0.4
+        if {$dev eq "MPD"} { v3 $tbx [expr {$ys + 1.0}]; lappend spd_x $tbx }
+        # drains
+        for {set i 1} {$i < [llength $st]} {incr i 2} {
+            set dx [lindex $sx $i]
+            v1 $dx $yd
+            set yb [dict get $ybus $dn]
+            vl m2 $dx $yd $yb 0.26
+            v2 $dx $yb
+            dict set used $dn $dx
+            if {$gn eq $dn} {
+                r m1 [expr {$dx-0.115}] $se [expr {$dx+0.115}] $pb
             }
         }
-        set sy [expr {($b+$e)/2.0}]
-        v1 $dx $sy
-        set yb [dict get $ybus $dn]
-        vl m2 $dx $sy $yb 0.26
-        v2 $dx $yb
-        dict set used $dn $dx
+        set gx [expr {($pa + [lindex [lindex $pads 0] 2]) / 2.0}]
+        if {$gn eq "PG"} {
+            v1 $gx [expr {($pb+$pe)/2.0}]
+            vl m2 $gx [expr {($pb+$pe)/2.0}] $ypg 0.26
+        } elseif {$gn ne $dn} {
+            # a gate of its own: on metal 1 past the PG line, then a metal 4 line
+            vl m1 $gx $pe [expr {$ypg + 0.7}] 0.3
+            v123 $gx [expr {$ypg + 0.7}]
+            dict lappend gl_x $gn $gx
+        }
     }
-    # sources down to the ring bar
-    for {set i 0} {$i < [llength $st]} {incr i 2} {
-        lassign [at [lindex $st $i] $mx0 $oy] a b c e
-        set sx [expr {($a+$c)/2.0}]
-        r m1 [expr {$sx-0.115}] [expr {$b-0.06}] [expr {$sx+0.115}] $ybar
+    # lines along the row and to the trunks on the right
+    set xl [expr {$ux0}]
+    hl m2 $ypg $xl $x_pg 0.3
+    hl m1 [expr {$yrt + 0.8}] $xl $x_vddc 0.3
+    v12 $x_vddc [expr {$yrt + 0.8}]
+    hl m1 $ybar $xl $x_vddc 0.23
+    v12 $x_vddc $ybar
+    dict for {n xs} $gl_x {
+        hl m4 [expr {$ypg + 0.7}] [lindex $xs 0] $x_gl 0.4
+        v3 $x_gl [expr {$ypg + 0.7}]
+        set gl_net $n
     }
-    foreach n $mir_dnets {
+    if {[llength $spd_x]} {
+        set ysp [expr {$ys + 1.0}]
+        hl m4 $ysp [lindex $spd_x 0] $x_spd 0.4
+        v3 $x_spd $ysp
+    }
+    foreach n $ubus {
         if {![dict exists $used $n]} continue
         set yb [dict get $ybus $n]
-        hl m3 $yb [expr {$mx0 + $mbx1}] [expr {[dict get $used $n] + 0.2}] 0.3
-        att $n [expr {$mx0 + $mbx1}] $yb
+        hl m3 $yb $xl [expr {[dict get $used $n] + 0.2}] 0.3
+        att $n $xl $yb
     }
+    set ulow [expr {$ybar - 0.9 - [llength $ubus] * 0.8}]
 }
-set mir_bot [expr {$mtop - $mrows * $mir_pitch}]
-set ypg0 [expr {$mir_bot - 1.0}]
-vl m2 $mir_pg_x $ypg0 [expr {$mtop + 1.0}] 0.4
-vl m2 $mir_vdd_x $mir_bot [expr {$mtop + 1.0}] 0.4
-v2 $mir_pg_x $ypg0
-att PG $mir_pg_x $ypg0
+set yt [expr {$utop + 1.0}]
+vl m2 $x_pg [expr {$ulow - 1.0}] $yt 0.4
+vl m3 $x_spd $ulow $yt 0.4
+vl m3 $x_vddc [expr {$ulow - 2.2}] $yt 0.4
+v2 $x_pg [expr {$ulow - 1.0}]
+att PG $x_pg [expr {$ulow - 1.0}]
+att VDDC $x_vddc [expr {$ulow - 2.0}]
+if {[info exists gl_net]} {
+    vl m3 $x_gl [expr {$ulow - 3.2}] $yt 0.4
+    att $gl_net $x_gl [expr {$ulow - 3.0}]
+}
 
-# ------------------------------------------------------------ pair, replica and loads
+# ------------------------------------------------------------ rows below the units
+# height of a row's devices above their ring bar
+proc above {devs} {
+    set h 0
+    foreach dv $devs {
+        lassign $dv type wf l nf
+        set d [mos $type $wf $l $nf topc 1 botc 0]
+        lassign [dict get $d bar] - a - b
+        set h [expr {max($h, [lindex [dict get $d box] 3] - ($a + $b) / 2.0)}]
+    }
+    return $h
+}
+# next bar below a row whose lowest line is at ylow
+proc nextbar {ylow devs nabove} {
+    expr {$ylow - 2.0 - 0.6 - $nabove * 0.8 - [above $devs]}
+}
+proc rowlow {ybar nbelow} { expr {$ybar - 0.9 - $nbelow * 0.8} }
+
 set cx0 [expr {[spx VDD] + 6.0}]
+set ylow [expr {$ulow - 3.0}]
+# the switches and the band join the spine from the left, on metal 3 pads that a
+# line from the right would cross: rows stay out of their height
+set keep_out [list [expr {$sw_bot - 2.0}] [expr {[ucy 0] + 1.0}]]
+proc addrow {devs above below} {
+    global cx0 ylow keep_out
+    set yb [nextbar $ylow $devs [llength $above]]
+    set top [expr {$yb + [above $devs] + 0.6 + [llength $above] * 0.8}]
+    lassign $keep_out k1 k2
+    if {$top > $k1 && $ylow > $k1} {
+        set ylow $k1
+        set yb [nextbar $ylow $devs [llength $above]]
+    }
+    set r [mrow $cx0 $yb $devs $above $below]
+    foreach n [lsort -unique [concat $above $below]] { rowatt $r $n }
+    set ylow [rowlow $yb [llength $below]]
+}
+# wide devices are split into devices of fingers no wider than this, for the
+# latch-up rule (every diffusion within 15 um of a tap)
+set wf_max 25.0
+proc widesplit {type w l nf S D G B} {
+    global wf_max
+    set wf [expr {$w / $nf}]
+    set k [expr {int(ceil($wf / $wf_max))}]
+    set devs {}
+    for {set i 0} {$i < $k} {incr i} { lappend devs [list $type [expr {$wf / $k}] $l $nf $S $D $G $B] }
+    return $devs
+}
+addrow [widesplit p {*}$msd SSD SD PG VDDC] {SD PG} {SSD VDDC}
+addrow [widesplit p {*}$msc SSC SC PG VDDC] {SC PG} {SSC VDDC}
+addrow [widesplit p [expr {$cpf_w * $cpf_m}] $cpf_l [expr {2 * $cpf_m}] VDDC VDDC PF VDDC] {VDDC PF} {VDDC}
+addrow [list \
+    [list n $byp_w $lg 1 PF GL PRE VSS] \
+    [list n $byp_w $lg 1 PG PF PRE VSS] \
+    [list n $mls_w $mls_l 1 GL VDD IREF VSS] \
+    [list n $mln_w $mln_l 1 VSS GL VBN]] \
+    {GL PF PRE VDD IREF VBN} {PF PG GL VSS}
+
 set pwf [expr {$pair_w / $pair_nf}]
 set pnf [expr {$pair_nf / 2}]
 # the pair common-centroid, each half in its own well on its source
-set pr [mrow $cx0 114.0 [list \
-    [list p $pwf $pair_l $pair_nf SD AR VSS] \
+addrow [list \
+    [list p [expr {[lindex $m3d 0] / [lindex $m3d 1]}] $pair_l [lindex $m3d 1] SD AR VSS] \
     [list p $pwf $pair_l $pnf X A B] \
     [list p $pwf $pair_l $pnf Y B A] \
     [list p $pwf $pair_l $pnf Y B A] \
     [list p $pwf $pair_l $pnf X A B] \
-    [list p $pwf $pair_l $pair_nf SB VSS AR] \
-    [list p $pwf $pair_l $pair_nf SC VSS VSW]] \
-    {AR VSS A B VSW} {X Y SD SB SC}]
-foreach n {AR VSS A B VSW X Y SD SB SC} { rowatt $pr $n }
+    [list p [expr {[lindex $m3b 0] / [lindex $m3b 1]}] $pair_l [lindex $m3b 1] SB VSS AR] \
+    [list p [expr {[lindex $m3c 0] / [lindex $m3c 1]}] $pair_l [lindex $m3c 1] SC VSS VSW]] \
+    {AR VSS A B VSW} {X SD SB SC Y}
 
-set nr [mrow $cx0 88.0 [list \
-    [list n $load_w $load_l 1 VSS AM VG] \
-    [list n $load_w $load_l 1 VSS BM VG] \
-    [list n $load_w $load_l 1 VSS ARM VG] \
+addrow [list \
+    [list n $load_w $load_l $load_m VSS AM VG] \
+    [list n $load_w $load_l $load_m VSS BM VG] \
+    [list n $load_w $load_l $rep_load_m VSS ARM VG] \
     [list n $clr_w $lg 1 VSS X ENB] \
     [list n $clr_w $lg 1 VSS Y ENB] \
     [list n $inv_wn $lg 1 VSS ENB EN] \
     [list p $inv_wp $lg 1 VDD ENB EN] \
     [list p $clr_w $lg 1 VDD B EN]] \
-    {AM BM ARM VG X Y ENB EN B} {VSS VDD}]
-foreach n {AM BM ARM VG X Y ENB EN B VSS VDD} { rowatt $nr $n }
+    {AM BM ARM VG X ENB EN B Y} {VSS VDD}
 
-# poly resistors: loads in a row, the gate filter turned on its side below them
-proc res {l x y {orient 0}} {
-    global res_w
-    set g [gen sky130_fd_pr__res_high_po_0p69 w $res_w l $l]
-    box values 0 0 0 0
-    if {$orient} {
-        getcell [dict get $g name] 90 child 0 0 parent [f $x]um [f $y]um
-    } else {
-        getcell [dict get $g name] child 0 0 parent [f $x]um [f $y]um
-    }
+# the rail capacitor: MOS capacitors of the same total gate, two devices a row
+set cdc_tot [expr {$cdc_w * $cdc_m}]
+set ndev [expr {2 * int(ceil($cdc_tot / ($wf_max * $cdc_nf * 2)))}]
+set cwf [expr {$cdc_tot / ($ndev * $cdc_nf)}]
+for {set i 0} {$i < $ndev} {incr i 2} {
+    addrow [list [list n $cwf $cdc_l $cdc_nf VSS VSS VDDC] [list n $cwf $cdc_l $cdc_nf VSS VSS VDDC]] {VSS VDDC} {VSS}
+}
+
+# poly resistors standing in a row, each end jogged to its own line; a width off
+# the kit's steps is drawn by the nearest generator held to that width. They stay
+# straight: a snake of two segments extracts 2% long, past the match's 1%.
+proc resgen {dev w l} { gen $dev w $w l $l wmin $w wmax $w }
+set rlist {}
+foreach {top bot dev w l m} [list \
+    A AM sky130_fd_pr__res_high_po_0p69 $res_w $res_l $res_m \
+    B BM sky130_fd_pr__res_high_po_0p69 $res_w $res_l $res_m \
+    AR ARM sky130_fd_pr__res_high_po_0p69 $res_w $res_l $rr_m \
+    AM VSS sky130_fd_pr__res_high_po_0p69 $res_w $res2_l $res2_m \
+    BM VSS sky130_fd_pr__res_high_po_0p69 $res_w $res2_l $res2_m \
+    ARM VSS sky130_fd_pr__res_high_po_0p69 $res_w $res2_l $rr2_m \
+    GL PF sky130_fd_pr__res_high_po_0p69 $res_w $rf1_l 1 \
+    PF PG sky130_fd_pr__res_high_po_0p69 $res_w $rf2_l 1 \
+    VDDC SSD sky130_fd_pr__res_high_po_5p73 {*}$rsd 1 \
+    VDDC SSC sky130_fd_pr__res_high_po_5p73 {*}$rsc 1 \
+    VDD VDDC sky130_fd_pr__res_high_po_5p73 $rdc_w $rdc_l 1] {
+    for {set k 0} {$k < $m} {incr k} { lappend rlist [list $dev $w $l $top $bot] }
+}
+set n [llength $rlist]
+if {$ylow > [lindex $keep_out 0]} { set ylow [lindex $keep_out 0] }
+set ytop_r [expr {$ylow - 2.0 - $n * 0.8}]
+set hmax 0
+foreach rr $rlist {
+    lassign $rr dev w l
+    set b {}
+    foreach {k v} [resgen $dev $w $l] { if {$k ni {name checkpaint}} { lappend b {*}$v } }
+    lassign [bbox $b] - by1 - by2
+    set hmax [expr {max($hmax, $by2 - $by1)}]
+}
+set x [expr {$cx0 + 1.0}]
+set i 0
+set rlow $ytop_r
+foreach rr $rlist {
+    lassign $rr dev w l top bot
+    set g [resgen $dev $w $l]
+    set b {}
+    foreach {k v} $g { if {$k ni {name checkpaint}} { lappend b {*}$v } }
+    lassign [bbox $b] bx1 by1 bx2 by2
+    set ox [expr {$x - $bx1}]
+    set oy [expr {$ytop_r - $by2}]
+    place $g $ox $oy
+    # ends by height, then by x where a snake brings both to the bottom
     set t {}
-    foreach q [lsort -real -index 1 [shp $g xpolycontact]] {
+    foreach q [lsort -real -index 0 [lsort -real -index 1 [shp $g xpolycontact]]] { lappend t [at $q $ox $oy] }
+    if {[lindex $t 0 1] > [lindex $t 1 1] + 0.1} { set t [lreverse $t] }
+    foreach q $t net [list $bot $top] up {0 1} {
         lassign $q a b c d
-        if {$orient} {
-            # magic's 90: (x, y) -> (y, -x)
-            set q [list $b [expr {-$c}] $d [expr {-$a}]]
+        set xc [expr {($a+$c)/2.0}]
+        set yc [expr {($b+$d)/2.0}]
+        if {$up} {
+            set yj [expr {$ytop_r + 1.0 + $i * 0.8}]
+        } else {
+            set yj [expr {$ytop_r - $hmax - 1.0 - $i * 0.8}]
+            set rlow [expr {min($rlow, $yj)}]
         }
-        lappend t [at $q $x $y]
+        v1 $xc $yc
+        vl m2 $xc $yc $yj 0.26
+        v2 $xc $yj
+        att $net $xc $yj
     }
-    return $t
-}
-set rx [expr {$cx0 + 2.0}]
-set ry 64.0
-set i 0
-foreach {top bot} {A AM B BM AR ARM} {
-    set t [res $res_l [expr {$rx + $i * 4.0}] $ry]
-    lassign [lindex $t 0] a b c d
-    set x [expr {($a+$c)/2.0}]
-    v1 $x [expr {($b+$d)/2.0}]
-    vl m2 $x [expr {($b+$d)/2.0}] [expr {$b - 1.5 - $i * 0.8}] 0.26
-    v2 $x [expr {$b - 1.5 - $i * 0.8}]
-    att $bot $x [expr {$b - 1.5 - $i * 0.8}]
-    lassign [lindex $t 1] a b c d
-    v1 $x [expr {($b+$d)/2.0}]
-    vl m2 $x [expr {($b+$d)/2.0}] [expr {$d + 1.5 + $i * 0.8}] 0.26
-    v2 $x [expr {$d + 1.5 + $i * 0.8}]
-    att $top $x [expr {$d + 1.5 + $i * 0.8}]
+    set x [expr {$x + ($bx2 - $bx1) + 1.0}]
     incr i
 }
-set t [res $rf_l [expr {$cx0 + 2.0 + $rf_l / 2.0 + 4.0}] 42.0 1]
-set i 0
-foreach q $t n {PG IREF} {
-    lassign $q a b c d
-    set x [expr {($a+$c)/2.0}]
-    set y [expr {($b+$d)/2.0}]
-    set yj [expr {$y - 1.0 - $i * 1.0}]
-    v1 $x $y
-    vl m2 $x $y $yj 0.26
-    v2 $x $yj
-    att $n $x $yj
-    incr i
-}
+
+# the reference's hold capacitor, one MIM below the resistors: its top plate
+# reached above the capm, clear of it by more than capm.11 asks
+set cc [gen sky130_fd_pr__cap_mim_m3_1 w $cir_w l $cir_w nx 1 ny 1]
+lassign [bbox [shp $cc metal3]] px1 py1 px2 py2
+set ocx [expr {$cx0 + 1.0 - $px1}]
+set ocy [expr {$rlow - 4.0 - $py2}]
+place $cc $ocx $ocy
+lassign [at [bbox [shp $cc mimcap]] $ocx $ocy] mx1 my1 mx2 my2
+lassign [at [bbox [shp $cc mimcapcontact]] $ocx $ocy] tx1 ty1 tx2 ty2
+set xc [expr {($tx1 + $tx2) / 2.0}]
+r m4 [expr {$xc - 1.0}] [expr {$ty2 - 0.5}] [expr {$xc + 1.0}] [expr {$my2 + 2.3}]
+v3 $xc [expr {$my2 + 2.0}]
+att VDDC $xc [expr {$my2 + 2.0}]
+att IREF [expr {$ocx + $px1}] [expr {($my1 + $my2) / 2.0}]
 
 # ------------------------------------------------------------ spine and ports
-set pin_y {}
+set ports {VDD VSS EN PRE PREB VBN VSW VG SB SC CA CB IREF X Y A B PG PD}
 dict for {n e} $spine_ext {
     lassign $e a b
     set w [expr {$n eq "VSS" || $n eq "VDD" ? 1.2 : 0.4}]
     vl m4 [spx $n] [expr {$a - 0.3}] [expr {$b + 0.3}] $w
-    lab $n m4 [spx $n] $b
+    if {$n in $ports} { lab $n m4 [spx $n] [expr {$b + 0.1}] }
 }
+# ports that the core leaves unconnected
 foreach n {PRE PREB VBN} {
+    if {[dict exists $spine_ext $n]} continue
     vl m4 [spx $n] 140.0 142.0 0.4
     lab $n m4 [spx $n] 141.0
 }
@@ -803,6 +1007,6 @@ foreach n {PRE PREB VBN} {
 load ramp_core
 select top cell
 gds write $out/ramp_core.gds
-# layout/check.tcl goes on to Magic's rule check
+# a caller that sets check keeps Magic open for its own rule check
 if {[info exists check]} return
 quit -noprompt
