@@ -467,3 +467,19 @@ the band join it from the left, so no row of the core lies at their height.
 The extraction of the merged core gives X 478 fF and Y 455 fF (26 fF between them), mostly to
 VSS, against the 50 fF that the schematic had assumed: the units are 26 um apart, so each timing
 line runs about 1.1 mm through the mirror rows, and the 2 um switches widen the switch rows.
+
+Block row of the merged core (open)
+-----------------------------------
+``core_frequency`` judges the core alone at code 32 with I_REF at 1.5 uA and V_G held by the
+bench, in a window (1.6 to 2.8 MHz) that a bit's units wired to the next bit leave. The merged
+loads made the old operating point useless. Three attempts (``core`` bench):
+
+1. V_G on the supply, as drawn before the merge: 2.48 MHz at tt, 4.57 MHz at ff_hot; the four
+   load units on the full supply leave a swing of 0.19 V at tt.
+2. V_G at 0.75 V: 2.24 MHz at ff_hot (swing 0.27 V); at ss_cold no full cycle came within 2.4 us.
+3. V_G at 0.80 V, the level that gives the 0.30 V swing at tt: 1.75 MHz at tt, 2.61 MHz at
+   ff_hot and 1.29 MHz at ss_cold, where the swing is 0.33 V.
+
+With V_G fixed, the swing follows the load corner, which the replica loop removes in the whole
+circuit. The row stays open at ss_cold with 1.29 MHz; a bench that holds the swing (V_G from a
+copy of the replica loop, or per corner) is the next step.
