@@ -1,4 +1,3 @@
-# klayout -zz -rd gds=build/layout/ramp_core.gds -rd png=doc/ramp_core_layout.png -r layout/plot.py
 import pya
 
 colors = {

@@ -1,6 +1,4 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ramp_core.tcl
-# writes build/layout/ramp_core.gds; all places in um
-
+# all places in um
 set out build/layout
 file mkdir $out/cells
 addpath $out/cells
@@ -86,7 +84,7 @@ set columns {
     {{6 16}}
 }
 
-# ------------------------------------------------------------ helpers
+# helpers
 proc f {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 proc r {layer x1 y1 x2 y2} {
     if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
@@ -218,7 +216,7 @@ proc att {net x y} {
     spine $net $y
 }
 
-# ------------------------------------------------------------ capacitor array
+# capacitor array
 set cu [gen sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l nx 1 ny 1]
 set u_capm [bbox [shp $cu mimcap]]
 set u_top [bbox [shp $cu mimcapcontact]]
@@ -357,7 +355,7 @@ for {set c 0} {$c < $ncol} {incr c} {
     }
 }
 
-# ------------------------------------------------------------ switches
+# switches
 # per bit: NT (X to T), NB (Y to B) on D; PT, PB on DB; rows from the top
 set rows {NT n X T D NB n Y B D PT p X T DB PB p Y B DB}
 set sw_dev {}
@@ -470,7 +468,7 @@ foreach row $sw_rows {
     spine $sn $ybar
 }
 
-# ------------------------------------------------------------ bus band between array and switches
+# bus band between array and switches
 set bus_nets {VSS}
 for {set k [expr {$bits-1}]} {$k >= 0} {incr k -1} { lappend bus_nets T$k B$k }
 set bus_y {}
@@ -538,7 +536,7 @@ foreach n $bus_nets {
     hl m2 [dict get $bus_y $n] [expr {$a - 0.3}] [expr {$b + 0.3}] 0.4
 }
 
-# ------------------------------------------------------------ MOS rows with channels
+# MOS rows with channels
 # devs: {type wf l nf S D G ?B?}; drains and gates rise to the buses above the row,
 # sources and the ring (the body, S unless B is given) go down to the buses below it.
 # Returns the buses: net -> {y x1 x2}
@@ -644,7 +642,7 @@ proc rowatt {buses n} {
     }
 }
 
-# ------------------------------------------------------------ charge mirror units
+# charge mirror units
 # each unit: its resistor (a snake, turned) above the device; M8's and the charge
 # sources' units interleaved in the middle rows, the precharge diode's above and below
 proc interleave {units} {
@@ -820,7 +818,7 @@ if {[info exists gl_net]} {
     att $gl_net $x_gl [expr {$ulow - 3.0}]
 }
 
-# ------------------------------------------------------------ rows below the units
+# rows below the units
 # height of a row's devices above their ring bar
 proc above {devs} {
     set h 0
@@ -989,7 +987,7 @@ v3 $xc [expr {$my2 + 2.0}]
 att VDDC $xc [expr {$my2 + 2.0}]
 att IREF [expr {$ocx + $px1}] [expr {($my1 + $my2) / 2.0}]
 
-# ------------------------------------------------------------ spine and ports
+# spine and ports
 set ports {VDD VSS EN PRE PREB VBN VSW VG SB SC CA CB IREF X Y A B PG PD}
 dict for {n e} $spine_ext {
     lassign $e a b
