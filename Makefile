@@ -5,7 +5,7 @@ CELLS := bias_gen clock_gen code_logic ota_p ota_n sc_network ramp_core core_ctl
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/cicada_ramp.toml
 
-.PHONY: all setup netlist main test signoff clean decompose crossings mirror-mc
+.PHONY: all setup netlist layout main test signoff clean decompose crossings mirror-mc
 
 all: netlist
 
@@ -18,11 +18,28 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 	@sed -i '/^\*\* sch_path:/d' $@
 
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ramp_core.gds build/layout/ramp_core.pex.spice
+
+build/layout/ramp_core.gds: layout/ramp_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) layout/ramp_core.tcl </dev/null >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -s $@
+
+# the ports of the flat extraction are put in the schematic's order, which the decks use
+build/layout/ramp_core.pex.spice: build/layout/ramp_core.gds layout/ramp_core_pex.tcl build/cells/ramp_core.spice
+	@rm -f $@ build/layout/ramp_core_flat.spice
+	$(MAGIC) layout/ramp_core_pex.tcl </dev/null >build/layout_pex.log 2>&1 || { tail -20 build/layout_pex.log; exit 1; }
+	@grep -q '^\.subckt ramp_core_flat$$' build/layout/ramp_core_flat.spice || { echo "flat extraction has no .subckt line"; exit 1; }
+	sed -e "s/^\.subckt ramp_core_flat$$/$$(grep '^\.subckt ramp_core ' build/cells/ramp_core.spice)/" -e 's/^\.ends$$/.ends ramp_core/' build/layout/ramp_core_flat.spice > $@
+
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # the whole ramp generator at typical and code 32, through the function bench
-main: setup netlist
+main: setup netlist layout
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) benches/measure.py function build/signoff/cicada_ramp.sim.function/spec/function/tt --plot build/cicada_ramp_tt.png
 	@echo "plot: build/cicada_ramp_tt.png"

@@ -412,7 +412,6 @@ the gate line got its second section and the references their hold capacitors (`
 from the whole circuit: the mirror gate line and the bias lines see the clock edges. It has not
 been traced further.
 
-
 Supply step after the rework (open)
 -----------------------------------
 The supply step at tt grew from 0.63% to 4.9% (``supply``, tt: 2.053 MHz at 1.62 V and
@@ -455,3 +454,68 @@ ss_cold with 1.98 V, 60.1 and 92.2 at ss and 125 C, and 64.1 and 86.7 at ff and 
 bench (which runs 1.62 V and 1.98 V itself) met all four window rows at ss and 125 C (swing 0.309 V)
 and at ff and -40 C (swing 0.287 V). The passives crossed against the transistors were run on the
 blocks only.
+
+Floating dummy units of the drawn array
+---------------------------------------
+The first extraction of the drawn core left each dummy MIM unit of the ring with its plates tied
+to each other and to nothing else. ngspice found a singular matrix at those nodes, gmin and source
+stepping failed, and the block bench ran for 1 min 42 s without oscillating. The ring's top and
+bottom rows now carry a metal 2 line beside each capm that joins every dummy to VSS.
+
+Timing-node wiring of the drawn mirror
+--------------------------------------
+With the charge-mirror units interleaved over all ten rows, each row carried six drain lines
+side by side over its whole length, and the extraction gave X 432 fF and Y 504 fF, 172 fF of it
+between X and Y, against the 50 fF that the schematic had assumed. M8, MSX and MSY now share the
+middle rows, the replica's and the precharge diode's units fill the rows above and below, the X
+and Y lines run only as far as their last unit and lie four tracks apart, and X and Y sit at the
+two ends of the spine. X and Y came to 231 and 235 fF, 17 fF of it between them.
+
+Block bench of the drawn core
+-----------------------------
+A first block figure, the timing capacitance in units from the ramp slope and the charge current,
+read 34.3 units at tt and 68.5 at ss_cold with I_REF at 3 uA: with V_G fixed on the supply the on
+node sat so high at 1.62 V that the charge sources left saturation. At 1.5 uA it read 33.8 and
+48.8, and taken as a ratio of the slopes at codes 32 and 48 still 47.3 at ss_cold, because there
+the ramp bends over most of its length after each switching event (the slope nonlinearity that
+``slope_linearity`` records). A slope cannot resolve one unit without the replica loop, so the
+block row is the frequency at code 32 in a window that a bit's units wired to the next bit
+leave, and the extraction's match (lvs) holds each unit to its bit.
+
+Drawing of the degenerated mirror and the filtered rail
+-------------------------------------------------------
+Each mirror unit of the merged schematic has its own 170 um res_high_po in its source, so no two
+units share a source: each unit is a two-finger device under its resistor, drawn as a nine-fold
+snake (Magic extracts it 1.22 um shorter than its segments, which the script adds back), in a
+grid of 16 columns. MSD and MSC (fingers of 96 and 100 um) and the rail capacitor MCDC (40 um)
+broke the latch-up rule (every diffusion within 15 um of a tap) by up to 35 um, so each is drawn
+as parallel devices of fingers no wider than 25 um, which the match merges. RDC is 6 um wide,
+off the kit's steps, and is drawn by the 5.73 um generator held to 6 um. A two-segment snake of
+RF1 extracted 2% long, past the match's 1%, so the other resistors stay straight.
+
+The first drawing shorted PF, and then SSD, to VDDC: a net that is both above and below a row
+took the lower line for both, and a body contact beside the last source stripe touched that
+stripe's via. A row now keeps its upper and lower lines apart, a body that differs from the
+source is reached past the end of the device, and the script stops when two lines to the spine
+meet. Lines to the spine from the right would cross the metal 3 pads by which the switches and
+the band join it from the left, so no row of the core lies at their height.
+
+The extraction of the merged core gives X 478 fF and Y 455 fF (26 fF between them), mostly to
+VSS, against the 50 fF that the schematic had assumed: the units are 26 um apart, so each timing
+line runs about 1.1 mm through the mirror rows, and the 2 um switches widen the switch rows.
+
+Block row of the merged core (open)
+-----------------------------------
+``core_frequency`` judges the core alone at code 32 with I_REF at 1.5 uA and V_G held by the
+bench, in a window (1.6 to 2.8 MHz) that a bit's units wired to the next bit leave. The merged
+loads made the old operating point useless. Three attempts (``core`` bench):
+
+1. V_G on the supply, as drawn before the merge: 2.48 MHz at tt, 4.57 MHz at ff_hot; the four
+   load units on the full supply leave a swing of 0.19 V at tt.
+2. V_G at 0.75 V: 2.24 MHz at ff_hot (swing 0.27 V); at ss_cold no full cycle came within 2.4 us.
+3. V_G at 0.80 V, the level that gives the 0.30 V swing at tt: 1.75 MHz at tt, 2.61 MHz at
+   ff_hot and 1.29 MHz at ss_cold, where the swing is 0.33 V.
+
+With V_G fixed, the swing follows the load corner, which the replica loop removes in the whole
+circuit. The row stays open at ss_cold with 1.29 MHz; a bench that holds the swing (V_G from a
+copy of the replica loop, or per corner) is the next step.
