@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first circuit, with its cause and its fix. An
-entry without a fix is still open and stands in ``signoff/pending``.
+Each entry is a failure met while designing the circuit or its layout, with its cause and its fix.
+An entry marked open has no fix yet and stands in ``signoff/pending``.
 
 Swing far below V_SW
 --------------------
