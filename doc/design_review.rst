@@ -163,7 +163,8 @@ and mirror matching answer these findings, and R25 came from the waveforms of ev
        and IREF carried the ripple and moved their means, and each 1 ns edge kicked X and Y.
      - critical
      - Hold capacitors behind V_REF, V_SW and V_CM, amplifier input pairs in wells tied to their
-       tails, the charge sources on the filtered rail VDDC, bias lines decoupled to their own rails.
+       tails, the charge sources on the filtered rail VDDC, two RC sections on the mirror gate
+       line. The period deviation is still open (see the design notes).
      - bench ``ripple_paths`` (ripple and mean shift of each node, kick of one edge), every corner;
        rows ``ripple_period`` and ``ripple_detuned_code``
    * - R14
@@ -227,8 +228,8 @@ and mirror matching answer these findings, and R25 came from the waveforms of ev
      - A VDDC drop, or a cascode, leaves too little saturation margin for the charge sources at
        ss, -40 C and 1.62 V.
      - major
-     - VDDC only, at least 50 ns, the replica sources at a quarter of the current, V_SW = V_REF
-       lowered to 0.25 V where needed.
+     - VDDC only (52 ns), the replica sources at a quarter of the current. V_SW = V_REF stay at
+       0.30 V, with about 17 mV of margin at ss, -40 C and 1.62 V (see the design notes).
      - bench ``window`` (V_SD and saturation voltage of each charge source at the ramp top)
    * - R25
      - The capacitor voltage seemed to step back by 76 to 80 mV at each turn, and E was the
