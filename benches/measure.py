@@ -345,8 +345,7 @@ def bench_duty(folder, vdd):
 
 
 WINDOW_NAMES = TRIANGLE + ["a", "b", "vg", "sb", "sc", "fold_left", "fold_right", "cascode_source", "tail",
-                             "vdsat_input", "vdsat_tail", "vdsat_cascode_p", "vdsat_cascode_n",
-                             "vddc"]
+                             "vdsat_input", "vdsat_tail", "vdsat_cascode_p", "vdsat_cascode_n"]
 WINDOW_SUPPLIES = {"low": 1.62, "high": 1.98}
 
 
@@ -388,18 +387,6 @@ def loop_point(time, waves):
     }
 
 
-def source_headroom(time, waves, node):
-    """Room from the filtered rail VDDC to a timing node while that node is within 1% of the swing of its top.
-
-    The room holds a charge-source unit's resistor drop and its V_SD; the units are drawn, so their
-    own operating points are not readable from the extracted core.
-    """
-    settled = time >= SETTLE
-    level = waves[node][settled]
-    near = level >= np.percentile(level, 99.5) - 0.01 * (level.max() - level.min())
-    return float(np.median(waves["vddc"][settled][near] - level[near]))
-
-
 def bench_window(folder, vdd):
     runs = {tag: wave(folder, f"wave_{tag}.txt", WINDOW_NAMES) for tag in WINDOW_SUPPLIES}
     time, waves = runs["low"]
@@ -419,12 +406,6 @@ def bench_window(folder, vdd):
         input_room += [point["in_cm"] - point["in_min"], point["in_max"] - point["in_cm"]]
     figure("vg_room_v", min(output_room))
     figure("input_room_v", min(input_room))
-
-    source_room = []
-    for side, node in (("x", "tri_p"), ("y", "tri_n")):
-        source_room.append(source_headroom(time, waves, node))
-        figure(f"vddc_top_{side}_v", source_room[-1])
-    figure("source_room_v", min(source_room))
 
 
 MODE_EVENTS = {"code_step_us": (16e-6, 24e-6), "code_back_us": (24e-6, 28.3e-6), "en_toggle_us": (29.3e-6, 37e-6), "clk_restart_us": (42e-6, 52e-6)}

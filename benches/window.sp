@@ -14,17 +14,15 @@ save v(tri_p) v(tri_n) v(sq) v(xdut.a) v(xdut.b) v(xdut.vg) v(xdut.sb) v(xdut.sc
 save v(xdut.xrep.xamp.fl) v(xdut.xrep.xamp.fr) v(xdut.xrep.xamp.sr) v(xdut.xrep.xamp.tail)
 save @m.xdut.xrep.xamp.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xrep.xamp.xm11.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xrep.xamp.xm6.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xrep.xamp.xm8.msky130_fd_pr__nfet_01v8[vdsat]
-save v(xdut.xcore.vddc)
 tran 5n 23.5u
-wrdata wave_low.txt v(tri_p) v(tri_n) v(sq) v(xdut.a) v(xdut.b) v(xdut.vg) v(xdut.sb) v(xdut.sc) v(xdut.xrep.xamp.fl) v(xdut.xrep.xamp.fr) v(xdut.xrep.xamp.sr) v(xdut.xrep.xamp.tail) @m.xdut.xrep.xamp.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xrep.xamp.xm11.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xrep.xamp.xm6.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xrep.xamp.xm8.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xcore.vddc)
+wrdata wave_low.txt v(tri_p) v(tri_n) v(sq) v(xdut.a) v(xdut.b) v(xdut.vg) v(xdut.sb) v(xdut.sc) v(xdut.xrep.xamp.fl) v(xdut.xrep.xamp.fr) v(xdut.xrep.xamp.sr) v(xdut.xrep.xamp.tail) @m.xdut.xrep.xamp.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xrep.xamp.xm11.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xrep.xamp.xm6.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xrep.xamp.xm8.msky130_fd_pr__nfet_01v8[vdsat]
 alterparam vdd=1.98
 reset
 save v(tri_p) v(tri_n) v(sq) v(xdut.a) v(xdut.b) v(xdut.vg) v(xdut.sb) v(xdut.sc)
 save v(xdut.xrep.xamp.fl) v(xdut.xrep.xamp.fr) v(xdut.xrep.xamp.sr) v(xdut.xrep.xamp.tail)
 save @m.xdut.xrep.xamp.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xrep.xamp.xm11.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xrep.xamp.xm6.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xrep.xamp.xm8.msky130_fd_pr__nfet_01v8[vdsat]
-save v(xdut.xcore.vddc)
 tran 5n 23.5u
-wrdata wave_high.txt v(tri_p) v(tri_n) v(sq) v(xdut.a) v(xdut.b) v(xdut.vg) v(xdut.sb) v(xdut.sc) v(xdut.xrep.xamp.fl) v(xdut.xrep.xamp.fr) v(xdut.xrep.xamp.sr) v(xdut.xrep.xamp.tail) @m.xdut.xrep.xamp.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xrep.xamp.xm11.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xrep.xamp.xm6.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xrep.xamp.xm8.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xcore.vddc)
+wrdata wave_high.txt v(tri_p) v(tri_n) v(sq) v(xdut.a) v(xdut.b) v(xdut.vg) v(xdut.sb) v(xdut.sc) v(xdut.xrep.xamp.fl) v(xdut.xrep.xamp.fr) v(xdut.xrep.xamp.sr) v(xdut.xrep.xamp.tail) @m.xdut.xrep.xamp.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xrep.xamp.xm11.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xrep.xamp.xm6.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xrep.xamp.xm8.msky130_fd_pr__nfet_01v8[vdsat]
 .endc
 .end

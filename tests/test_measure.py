@@ -179,15 +179,14 @@ def test_phase_margin_without_crossing_fails():
         measure.phase_margin(frequency, gain_db, np.zeros_like(frequency))
 
 
-def window_case(folder, drop_a, drop_b, right_low=1.45, right_high=1.75, rail_drop=0.02):
+def window_case(folder, drop_a, drop_b, right_low=1.45, right_high=1.75):
     for tag, supply, fold_right in (("low", 1.62, right_low), ("high", 1.98, right_high)):
         time, waves = triangle(2.0e6, 0.3, 24e-6, step=2e-9)
         waves["sq"] = np.where(waves["sq"] > 0, supply, 0.0)
         flat = np.ones_like(time)
         loop = [0.9, 1.27, 1.26, 1.40, fold_right, 0.30, 0.70, 0.05, 0.10, 0.10, 0.05]
-        sources = [(supply - rail_drop) * flat]
         write_wave(folder / f"wave_{tag}.txt", time, [waves["tri_p"], waves["tri_n"], waves["sq"], waves["tri_p"] - drop_a,
-                                                      waves["tri_n"] - drop_b] + [value * flat for value in loop] + sources)
+                                                      waves["tri_n"] - drop_b] + [value * flat for value in loop])
 
 
 def window_figures(folder, capsys):
@@ -418,20 +417,6 @@ def test_window_picks_the_worst_room(tmp_path, capsys):
     for right_low, right_high, room in ((1.45, 1.75, 0.45), (1.75, 1.45, 0.45), (1.25, 1.30, 0.25)):
         window_case(tmp_path, 0.3, 0.3, right_low, right_high)
         assert window_figures(tmp_path, capsys)["vg_room_v"] == pytest.approx(room)
-    window_case(tmp_path, 0.3, 0.3, rail_drop=0.03)
-    printed = window_figures(tmp_path, capsys)
-    assert printed["source_room_v"] == pytest.approx(1.62 - 0.03 - 1.15, abs=0.01)
-    assert printed["vddc_top_x_v"] == pytest.approx(0.44, abs=0.01)
-
-
-def test_source_headroom_per_side():
-    time, waves = triangle(2.0e6, 0.3, 24e-6, step=2e-9)
-    waves["vddc"] = np.full_like(time, 1.6)
-    for shift_p, shift_n in ((0.05, 0.0), (0.0, 0.05)):
-        shifted = dict(waves, tri_p=waves["tri_p"] + shift_p, tri_n=waves["tri_n"] + shift_n)
-        rooms = [measure.source_headroom(time, shifted, node) for node in ("tri_p", "tri_n")]
-        assert rooms[0] == pytest.approx(1.6 - 1.15 - shift_p, abs=0.01)
-        assert rooms[1] == pytest.approx(1.6 - 1.15 - shift_n, abs=0.01)
 
 
 def test_window_missing_or_garbled_run_fails(tmp_path, capsys):
