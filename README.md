@@ -32,34 +32,38 @@ cap_mim_m3_1 units, with I = K I_REF at each timing node. I_REF is drawn from no
 two halves of C_REF on alternate clock phases, so f N = K M V_REF F_REF / (4 V_SW). The replica
 copies the on node, the switching node and the on node shifted by V_SW, and its loop sets the
 gate V_G of the loads so that the swing across the capacitor is V_SW. The switching current of
-the replica comes from a PTAT cell whose resistor copies the load. The design is described in
-`doc/datasheet.rst`.
+the replica comes from a PTAT cell whose resistor copies a load unit. The charge mirror is built
+from degenerated units on a filtered rail VDDC. The timing core (ramp_core) is drawn in Magic, and
+every whole-circuit deck simulates its extraction. The design is described in `doc/datasheet.rst`.
 
 ![TRI_P, TRI_N and SQ at typical](doc/cicada_ramp_tt.png)
 
-The plot is the last 3 us of the function bench at tt (schematic, code 32), made by `make main`.
+The plot is the last 3 us of the function bench at tt (schematic, code 32) from the first
+circuit, made by `make main`; it has not been made again on the extracted core.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads. The layout is not drawn yet, so no
-row is signed off on extracted transistors as the specification asks. The figures were made by
-`signoff run signoff/cicada_ramp.toml`, the run that CI makes, on 2026-12-19. Frequency at code
-32 is the range of its 8 mismatch samples.
+Every row of the specification's transistor table ran on the extracted core (capacitance only)
+with the other blocks as schematics, in `signoff run signoff/cicada_ramp.toml` of 2026-12-20 (the
+CI run of this commit). The window rows come from `signoff sim signoff/cicada_ramp.toml window`
+at each corner on the same day, after the window bench stopped reading the core's inner rail.
+Frequency at code 32 is the range of its 8 mismatch samples. No row is signed off: the run ends
+SIGNOFF OPEN, and `signoff/pending` lists every miss.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical | 19 to 28 cycles in 12 us | 23 | | | met |
-| function_corners | 19 to 28 cycles in 12 us | 23 | 19 | 23 | met |
-| frequency_code32 | 1.90 to 2.10 MHz | 1.95 to 2.03 | 1.59 to 1.64 | 1.96 to 2.04 | pending |
-| supply_step | at most 1.5% | 0.63% | 8.7% | 0.57% | pending |
-| ripple_period | at most 2% | 21.6% | 99% | 21.6% | pending |
-| slope_linearity | at most 1.5% of swing | 2.2% | 16% | 0.76% | pending |
-| code_linearity_transistors | at most 4% | 5.5% | | | pending |
-| startup | at most 20 us | 10.6 us | 10.6 us | 7.4 us | met |
-| power | at most 0.9 mW | 0.21 mW | | | met |
-| tempco (stretch) | at most 300 ppm/C | 1084 ppm/C | | | unmet, gates nothing |
-| vi_loop_stability | at least 45 deg | 57.7 deg | 62.1 deg | 53.0 deg | met |
-| replica_loop_stability | at least 45 deg | 98.3 deg | no crossing | 96.0 deg | pending |
+| function_typical | 19 to 28 cycles in 12 us | 22 | | | met |
+| function_corners | 19 to 28 cycles in 12 us | 22 | 24 | 23 | met |
+| frequency_code32 | 1.90 to 2.10 MHz | 1.84 to 1.92 | 1.78 to 2.09 | 1.94 to 2.03 | pending |
+| supply_step | at most 1.5% | 2.29% | 15.8% | 1.91% | pending |
+| ripple_period | at most 2% | 7.60% | 4.51% | 1.66% | pending |
+| slope_linearity | at most 1.5% of swing | 3.33% | 12.4% | 3.95% | pending |
+| code_linearity_transistors | at most 4% | no value | | | pending |
+| startup | at most 20 us | 13.5 us | 18.3 us | 14.0 us | met |
+| power | at most 0.9 mW | 0.169 mW | | | met |
+| tempco (stretch) | at most 300 ppm/C | 128 ppm/C | | | met, gates nothing |
+| vi_loop_stability | at least 45 deg | 62.2 deg | 70.0 deg | 53.3 deg | met |
+| replica_loop_stability | at least 45 deg | 89.1 deg | 89.1 deg | 88.9 deg | met |
 | bias_startup | at most 5 us | 1.38 us | 1.22 us | 1.12 us | met |
 | model_agreement | at most 2% | | | | pending, model not built |
 | code_linearity_model | at most 4% | | | | pending, model not built |
@@ -70,21 +74,26 @@ The project's own rows answer the design review (`doc/design_review.rst`):
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| node_window_top | at least 0.1 V | 0.32 V | 0.11 V | 0.56 V | met |
-| node_window_on_device | at least 0.1 V | 0.44 V | 0.53 V | 0.21 V | met |
-| node_window_bottom | at least 0.2 V | 0.75 V | 1.00 V | 0.58 V | met |
-| capacitor_swing | 0.285 to 0.315 V | 0.293 V | 0.359 V | 0.275 V | pending |
-| fixed_error | -0.25 to 0.25 | -1.05 | -0.73 | 0.50 | pending |
-| clock_duty | at most 0.1% | 0.99% | 0.04% | 0.37% | pending |
-| codes_below_16 | at most 1% | 1.06% | 1.38% | 0.59% | pending |
-| recovery_code_step | at most 20 us | 1.5 us | 2.5 us | 1.6 us | met |
-| recovery_code_back | at most 20 us | 0.28 us | 0.50 us | 0.40 us | met |
-| recovery_enable | at most 20 us | 6.5 us | 5.8 us | 6.0 us | met |
-| recovery_clock | at most 20 us | 7.9 us | 3.2 us | 8.3 us | met |
-| ripple_detuned_code | at most 2% | 23.1% | 60% | 22.7% | pending |
+| node_window_top | at least 0.1 V | 0.316 V | 0.198 V | 0.524 V | met |
+| node_window_on_device | at least 0.1 V | 0.427 V | 0.482 V | 0.201 V | met |
+| node_window_bottom | at least 0.2 V | 0.824 V | 1.033 V | 0.659 V | met |
+| capacitor_swing | 0.285 to 0.315 V | 0.298 V | 0.281 V | 0.293 V | pending |
+| fixed_error | -0.25 to 0.25 | 0.74 | 3.01 | 1.51 | pending |
+| turn_step | at most 10 mV | 27.5 mV | 31.3 mV | 16.5 mV | pending |
+| clock_duty | at most 0.1% | 0.46% | 0.004% | 0.079% | pending |
+| codes_below_16 | at most 1% | 0.49% | 4.68% | 0.60% | pending |
+| recovery_code_step | at most 20 us | no value | 1.99 us | 1.00 us | pending |
+| recovery_code_back | at most 20 us | no value | 0.43 us | 0.47 us | pending |
+| recovery_enable | at most 20 us | no value | 7.26 us | 7.16 us | pending |
+| recovery_clock | at most 20 us | no value | 6.95 us | 7.85 us | pending |
+| ripple_detuned_code | at most 2% | 9.22% | 7.08% | 4.00% | pending |
 
-What is pending, and why, is listed in `signoff/pending`. `doc/design_notes.rst` gives the cause
-of each miss.
+The drawn core is judged alone by `signoff run signoff/ramp_core.toml` (same run): DRC and LVS
+pass, its extraction is simulated, the planted layout fault fails LVS, and its block row
+core_frequency (1.6 to 2.8 MHz with V_G held by the bench) reads 1.75 MHz at tt, 1.29 MHz at
+ss_cold and 2.61 MHz at ff_hot, so it is pending. "no value" means that the bench's measurement
+stopped with an error at that corner; the reason is in `signoff/pending`. What is pending, and
+why, is in `signoff/pending` and `doc/design_notes.rst`.
 
 ## Use
 
