@@ -124,13 +124,10 @@ Only the total supply power is measured (power bench); the blocks' own currents 
 Results
 -------
 
-Every figure below comes from the schematic with estimated wire loads (50 fF on each timing
-node and 3 fF of bottom plate for each MIM unit). The layout is not drawn yet, so no figure is
-from an extracted netlist. The figures were made by ``signoff run signoff/cicada_ramp.toml``
-and are the same as in the README's table.
-
-The table of rows, with the figure at each corner, is the README's. The main operating points
-from the same run are below.
+The table of rows, with the figure at each corner, is the README's. It comes from
+``signoff run signoff/cicada_ramp.toml`` of 2026-12-20 with ramp_core extracted from its layout
+(capacitance only) and every other block as a schematic. The main operating points from the same
+run are below.
 
 .. list-table::
    :header-rows: 1
@@ -139,19 +136,64 @@ from the same run are below.
      - tt
      - ss_cold
      - ff_hot
-   * - frequency at code 32
-     - 1.99 MHz
-     - 1.60 MHz
-     - 1.99 MHz
-   * - swing across the capacitor
+   * - frequency at code 32 (function bench)
+     - 1.878 MHz
+     - 2.004 MHz
+     - 1.983 MHz
+   * - frequency at code 16 and code 64 (e_factor bench)
+     - 3.685 and 0.953 MHz
+     - 3.719 and 1.055 MHz
+     - 3.808 and 1.018 MHz
+   * - swing across the capacitor at 1.62 V (window bench, same day)
+     - 0.298 V
+     - 0.281 V
      - 0.293 V
-     - 0.359 V
-     - 0.275 V
-   * - frequency at code 16 and code 64
-     - 4.14 and 0.98 MHz
-     - 3.30 and 0.80 MHz
-     - 3.92 and 1.00 MHz
    * - supply power, code 32
-     - 0.21 mW
+     - 0.169 mW
      -
      -
+
+Frequency error decomposition
+-----------------------------
+
+The frequency at code 32 is the product of four measured ratios and what they leave
+(``make decompose``, bench ``decompose``): the mirror's ratio I / (K I_REF), measured at DC with the
+timing nodes held at their mid-ramp level; the V-to-I converter's I_REF / (M C_u V_REF F_REF);
+the swing loop's V_SW / swing; and the fixed error's N / (N + E), with E from codes 16 and 64. The
+figures below come from one run at tt on the schematic of the present circuit before the core was
+drawn. The other corners and temperatures have not been run on the present circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ratio
+     - tt
+   * - f / f_ideal
+     - 0.939 (1.878 MHz)
+   * - mirror
+     - 1.005
+   * - V-to-I converter
+     - 1.009
+   * - swing
+     - 0.976
+   * - fixed error (E = -0.39)
+     - 1.012
+   * - left by the four
+     - 0.937
+
+Most of the error at tt is in no measured ratio. The mirror ratio is taken at DC, so whatever the
+charge sources lose while the timing nodes move is in the last line.
+
+Layout
+------
+
+.. image:: ramp_core_layout.png
+
+ramp_core is drawn by ``layout/ramp_core.tcl`` on the kit's device generators and measures about
+0.56 mm2. The array is nine rows of sixteen 10 um by 10 um units inside a ring of shorted dummy
+units, with the C_REF halves among the array's units. The pair is laid out ABBA with each quarter in
+its own well on its source. Each mirror unit has its own source resistor, and M8's units sit among
+the charge sources' units. The decks simulate the flat extraction of ``layout/ramp_core_pex.tcl``,
+in which parallel fingers and units are merged; with every finger as its own device a whole-circuit
+run took 9.5 minutes against 3.8 minutes. The extracted timing nodes carry about 470 fF each, against
+the 50 fF that the schematics assumed.
