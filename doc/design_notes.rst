@@ -519,3 +519,22 @@ loads made the old operating point useless. Three attempts (``core`` bench):
 With V_G fixed, the swing follows the load corner, which the replica loop removes in the whole
 circuit. The row stays open at ss_cold with 1.29 MHz; a bench that holds the swing (V_G from a
 copy of the replica loop, or per corner) is the next step.
+
+Measurement windows shorter than the settling (open)
+----------------------------------------------------
+The precharge one-shot of the core lasts about 8 us at tt and up to 14 us at ss_cold, and the
+loops settle after it, so the windows that open at 16 us still see the settling at ss_cold (the
+window bench at ss_cold read SB and SC within 1.5 mV only from about 18 us). In the CI run on the
+extracted core the modes bench found no settled period within the 7.7 us that it leaves after EN
+toggles at tt, which voided all four figures of that run, and the codes bench found only five
+periods in the 2 us segment after the step to code 18. Shorter one-shots whose precharge tracks
+I_REF, then windows that open as soon as the loops have settled, are the next trial; the windows
+were not moved in this run.
+
+Timing nodes of the drawn core
+------------------------------
+The extracted X and Y carry about 478 and 455 fF against the 50 fF that the schematic assumed,
+because the units of the array are 26 um apart and each timing line runs through the mirror rows.
+On the extracted core E rose from 0.065 to 0.74 at tt (3.01 at ss_cold, 1.51 at ff_hot) and the
+slope nonlinearity from 1.25% to 3.33% at tt. A floorplan that keeps the array next to the pair is
+the next trial.
