@@ -213,9 +213,9 @@ Frequency at code 32 low at ss_cold (open)
 ------------------------------------------
 With the swing loop in range the supply step at ss_cold fell from 8.7% to 0.07% (supply bench,
 1.909 MHz at 1.62 V and 1.908 MHz at 1.98 V). Two mismatch samples of the freq bench at ss_cold,
-run before the offset of ota_n was cut, read 1.915 and 1.820 MHz against the lower limit of 1.90 MHz. A probe of the second sample gave a
-swing of 0.311 V (2% above V_SW) and a 2.3 mV difference between SB and SC, so the swing loop
-explains about 2% of its 5% shortfall. Of the nominal shortfall at ss_cold (4.5%), the swing of
+run before the offset of ota_n was cut, read 1.915 and 1.820 MHz against the lower limit of
+1.90 MHz. A probe of the second sample gave a swing of 0.311 V (2% above V_SW) and a 2.3 mV
+difference between SB and SC, so the swing loop explains about 2% of its 5% shortfall. Of the nominal shortfall at ss_cold (4.5%), the swing of
 0.305 V takes 1.7%, and the rest lies in the charge current and the fixed error. The replica's
 share under mismatch comes from the offset of ota_n and the matching of the quarter-current
 replica, which mismatch samples of the window bench have not yet measured.
