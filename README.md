@@ -3,8 +3,8 @@
 Cicada-Ramp is the PWM ramp generator of a SKY130 buck controller. It is a relaxation
 oscillator that produces a fully differential triangle of 2.00 MHz at code 32 (4 MHz at code
 16 down to 1 MHz at code 64). Its charge current is set open loop by a switched-capacitor
-V-to-I converter clocked from the 3.2 MHz system reference, and a replica loop holds the
-capacitor swing at V_SW at every corner.
+V-to-I converter clocked from the 3.2 MHz system reference, and a replica loop sets the
+capacitor swing to V_SW.
 
 ```
              CLK_REF                         V_REF             V_SW    V_CM
