@@ -349,6 +349,11 @@ WINDOW_NAMES = TRIANGLE + ["a", "b", "vg", "sb", "sc", "fold_left", "fold_right"
 WINDOW_SUPPLIES = {"low": 1.62, "high": 1.98}
 
 
+def half_swing(diff):
+    """Half the peak-to-peak of TRI_P - TRI_N, with the outer 0.5% of samples at each end left out."""
+    return (np.percentile(diff, 99.5) - np.percentile(diff, 0.5)) / 2
+
+
 def node_window(time, waves, supply):
     """Ramp top, V_SD of the on device, ramp bottom and half the swing across the capacitor after settling."""
     settled = time >= SETTLE
@@ -364,8 +369,7 @@ def node_window(time, waves, supply):
         on_drop.append(np.median(waves[side][middle] - waves[drain][middle]))
     if len(on_drop) < 4:
         raise MeasureError("fewer than 4 ramps for the node window")
-    diff = differential(waves)[settled]
-    return top, min(on_drop), bottom, (np.percentile(diff, 99.5) - np.percentile(diff, 0.5)) / 2
+    return top, min(on_drop), bottom, half_swing(differential(waves)[settled])
 
 
 def loop_point(time, waves):
@@ -485,9 +489,7 @@ def bench_decompose(folder, vdd):
     time, waves = wave(folder)
     iref, cu, vref, vsw, xmid, icharge = read_printed(os.path.join(folder, "values.txt"), ["iref", "unit", "vref", "vsw", "mid_ramp", "icharge"])
     f32, f16, f64 = segment_frequencies(time, waves, microseconds(DECOMPOSE_SEGMENTS))
-    window = (time >= 16e-6) & (time <= 19.5e-6)
-    diff = differential(waves)[window]
-    swing = (np.percentile(diff, 99.5) - np.percentile(diff, 0.5)) / 2
+    swing = half_swing(differential(waves)[(time >= 16e-6) & (time <= 19.5e-6)])
     ideal, terms = decomposition(f32, f16, f64, swing, iref, icharge, cu, vref, vsw)
     figure("f_code32_mhz", f32 / 1e6)
     figure("f_ideal_mhz", ideal / 1e6)
