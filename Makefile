@@ -5,7 +5,7 @@ CELLS := bias_gen clock_gen code_logic ota_p ota_n sc_network ramp_core core_ctl
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/cicada_ramp.toml
 
-.PHONY: all setup netlist layout main test signoff clean decompose crossings mirror-mc
+.PHONY: all setup netlist layout layout-plot main test signoff clean decompose crossings mirror-mc
 
 all: netlist
 
@@ -34,6 +34,10 @@ build/layout/ramp_core.pex.spice: build/layout/ramp_core.gds layout/ramp_core_pe
 	$(MAGIC) layout/ramp_core_pex.tcl </dev/null >build/layout_pex.log 2>&1 || { tail -20 build/layout_pex.log; exit 1; }
 	@grep -q '^\.subckt ramp_core_flat$$' build/layout/ramp_core_flat.spice || { echo "flat extraction has no .subckt line"; exit 1; }
 	sed -e "s/^\.subckt ramp_core_flat$$/$$(grep '^\.subckt ramp_core ' build/cells/ramp_core.spice)/" -e 's/^\.ends$$/.ends ramp_core/' build/layout/ramp_core_flat.spice > $@
+
+# the layout picture of the datasheet
+layout-plot: build/layout/ramp_core.gds
+	klayout -zz -rd gds=build/layout/ramp_core.gds -rd png=doc/ramp_core_layout.png -r layout/plot.py
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
