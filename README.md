@@ -46,8 +46,8 @@ circuit, made by `make main`; it has not been made again on the extracted core.
 Every row of the specification's transistor table ran on the extracted core (capacitance only)
 with the other blocks as schematics, in `signoff run signoff/cicada_ramp.toml` of 2026-12-20 (a
 clean-clone run of `.ci/run` on this design). Two such runs gave the same verdicts, but figures that
-depend on the oscillator's phase, such as the recovery times and the swing at ss_cold, moved by up
-to 8% between them. The window rows come from `signoff sim signoff/cicada_ramp.toml window`
+depend on the oscillator's phase, such as the ripple deviations and the recovery times, moved by up
+to 11% between them. The window rows come from `signoff sim signoff/cicada_ramp.toml window`
 at each corner on the same day, after the window bench stopped reading the core's inner rail.
 Frequency at code 32 is the range of its 8 mismatch samples. No row is signed off: the run ends
 SIGNOFF OPEN, and `signoff/pending` lists every miss.
