@@ -75,8 +75,8 @@ crossings: netlist
 mirror-mc: build/cells/ramp_core.spice
 	$(PYTHON) benches/mirror_mc.py --corner tt --corner ss_cold
 
-signoff: netlist
-	signoff run $(CONFIG)
+signoff: netlist layout
+	for config in signoff/cicada_ramp.toml signoff/ramp_core.toml; do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build
