@@ -412,7 +412,7 @@ def bench_window(folder, vdd):
     figure("input_room_v", min(input_room))
 
 
-MODE_EVENTS = {"code_step_us": (16e-6, 24e-6), "code_back_us": (24e-6, 28.3e-6), "en_toggle_us": (29.3e-6, 37e-6), "clk_restart_us": (42e-6, 52e-6)}
+MODE_EVENTS = {"code_step_us": (16e-6, 22e-6), "code_back_us": (22e-6, 26e-6), "clk_restart_us": (31e-6, 46e-6), "en_toggle_us": (47e-6, 62e-6)}
 
 
 def recovery(time, waves, event, stop, tolerance=0.05, settled=3):
@@ -428,9 +428,16 @@ def recovery(time, waves, event, stop, tolerance=0.05, settled=3):
 
 
 def bench_modes(folder, vdd):
+    """Each event's figure is printed when it can be measured; one that cannot fails the run after the others are printed."""
     time, waves = wave(folder)
+    failed = []
     for name, (event, stop) in MODE_EVENTS.items():
-        figure(name, 1e6 * recovery(time, waves, event, stop))
+        try:
+            figure(name, 1e6 * recovery(time, waves, event, stop))
+        except MeasureError as error:
+            failed.append(f"{name}: {error}")
+    if failed:
+        raise MeasureError("; ".join(failed))
 
 
 def bench_tempco(folder, vdd):

@@ -170,7 +170,18 @@ C {lab_pin.sym} 2020 1280 0 1 {name=l177 sig_type=std_logic lab=VSS}
 T {precharge level, a diode near the v_g that the loads need} 2060 1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1440 0 0 {name=MGE W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1410 0 1 {name=l178 sig_type=std_logic lab=GD}
-C {lab_pin.sym} 1980 1440 0 0 {name=l179 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1980 1440 0 0 {name=l179 sig_type=std_logic lab=PVH}
 C {lab_pin.sym} 2020 1470 0 1 {name=l180 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1440 0 1 {name=l181 sig_type=std_logic lab=VSS}
-T {diode on during precharge only} 2060 1430 0 0 0.2 0.2 {}
+T {diode on during the v-to-i one-shot only} 2060 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1280 0 0 {name=MPVP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1250 0 1 {name=l401 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 1280 0 0 {name=l402 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 2420 1310 0 1 {name=l403 sig_type=std_logic lab=PVH}
+C {lab_pin.sym} 2420 1280 0 1 {name=l404 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1440 0 0 {name=MPVN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1410 0 1 {name=l405 sig_type=std_logic lab=PVH}
+C {lab_pin.sym} 2380 1440 0 0 {name=l406 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 2420 1470 0 1 {name=l407 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 1440 0 1 {name=l408 sig_type=std_logic lab=VSS}
+T {v-to-i one-shot, high} 2460 1350 0 0 0.2 0.2 {}

@@ -101,8 +101,8 @@ C {lab_pin.sym} 1120 -130 0 1 {name=l60 lab=XS}
 C {lab_pin.sym} 1080 -100 0 0 {name=l61 lab=VBN}
 C {lab_pin.sym} 1120 -70 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 1120 -100 0 1 {name=l63 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 50 0 0 {name=C2 W=62 L=62 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {core one-shot of about 8 us with 1 ua; it outlasts the v-to-i recovery} 1150 30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 50 0 0 {name=C2 W=48 L=48 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {core one-shot ends just after the v-to-i one-shot} 1150 30 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 20 0 1 {name=l64 lab=X}
 C {lab_pin.sym} 1100 80 0 1 {name=l65 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=M12 W=0.42 L=1 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -284,3 +284,14 @@ C {lab_pin.sym} 3820 -230 0 1 {name=l343 lab=PREB}
 C {lab_pin.sym} 3780 -200 0 0 {name=l344 lab=PV}
 C {lab_pin.sym} 3820 -170 0 1 {name=l345 lab=VSS}
 C {lab_pin.sym} 3820 -200 0 1 {name=l346 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=M34 W=2 L=2 nf=1 mult=8 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 370 0 1 {name=l401 lab=NS}
+C {lab_pin.sym} 2380 400 0 0 {name=l402 lab=VBN}
+C {lab_pin.sym} 2420 430 0 1 {name=l403 lab=VSS}
+C {lab_pin.sym} 2420 400 0 1 {name=l404 lab=VSS}
+T {returns the gate replica's current, which m22 passes into the reference pin} 2450 380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=M35 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 220 0 1 {name=l405 lab=VREF}
+C {lab_pin.sym} 2380 250 0 0 {name=l406 lab=PV}
+C {lab_pin.sym} 2420 280 0 1 {name=l407 lab=NS}
+C {lab_pin.sym} 2420 250 0 1 {name=l408 lab=VSS}
