@@ -159,16 +159,22 @@ proc bycx {rects} { lsort -real -index 0 $rects }
 # sorted by x, the ring's lower metal bar and the outline
 proc mos {type w l nf args} {
     set dev [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
-    set g [gen $dev w $w l $l nf $nf guard 1 viagb 100 {*}$args]
+    set vg [expr {[dict exists $args viagt] ? {} : {viagb 100}}]
+    set g [gen $dev w $w l $l nf $nf guard 1 {*}$vg {*}$args]
     set dc [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
     set info [dict create name [dict get $g name]]
     dict set info stripes [bycx [shp $g $dc]]
     dict set info pads [bycx [shp $g polycont]]
     set m1 [shp $g metal1]
-    set ylo [lindex [bbox $m1] 1]
+    lassign [bbox $m1] - ylo - yhi
     set bar {}
-    foreach q $m1 { if {[lindex $q 1] < $ylo + 0.25} { lappend bar $q } }
+    set tbar {}
+    foreach q $m1 {
+        if {[lindex $q 1] < $ylo + 0.25} { lappend bar $q }
+        if {[lindex $q 3] > $yhi - 0.25} { lappend tbar $q }
+    }
     dict set info bar [bbox $bar]
+    dict set info tbar [bbox $tbar]
     set all {}
     foreach {k v} $g { if {$k ni {name checkpaint}} { lappend all {*}$v } }
     dict set info box [bbox $all]
@@ -213,6 +219,12 @@ proc att {net x y} {
     lappend att_lines [list $net $y [expr {min($x, $sx)}] [expr {max($x, $sx)}]]
     hl m3 $y $x $sx 0.4
     v3 $sx $y
+    spine $net $y
+}
+# a pad on the spine joined from the left, which a line from the right must not cross
+proc spad {net y} {
+    global att_lines
+    lappend att_lines [list $net $y [spx $net] [spx $net]]
     spine $net $y
 }
 
@@ -278,7 +290,7 @@ foreach r [list 0 [expr {$ring_rows-1}]] {
 # the ring's columns join both rows; the lower row goes on to the spine
 hl m2 [ucy 0] [expr {[ucx 0] + $dvx}] [spx VSS] 0.4
 v23 [spx VSS] [ucy 0]
-spine VSS [ucy 0]
+spad VSS [ucy 0]
 
 # segments: chains, then one line per net in the gap to the right of the column;
 # a higher segment takes a farther slot, so no connection crosses another line
@@ -400,10 +412,12 @@ set gtop {}
 foreach row $sw_rows {
     lassign $row rn type n1 n2 gn ytop ybar
     set xl [expr {[lindex $sw_cx 0] - 1.0}]
-    hl m2 $ytop $xl [spx $n1] 0.4
     v23 [spx $n1] $ytop
-    spine $n1 $ytop
+    spad $n1 $ytop
     set y2 [expr {$ybar - 0.75}]
+    # the line of X or Y steps down to just above each device, stepping in the room
+    # after the device
+    set xs $xl
     for {set k 0} {$k < $bits} {incr k} {
         set d [dict get $sw_dev $type$k]
         set cx [lindex $sw_cx $k]
@@ -412,6 +426,12 @@ foreach row $sw_rows {
         set ox [expr {$cx + $dev_dx - [lindex $s0 0]}]
         set oy [expr {$ybar - ([lindex [dict get $d bar] 1] + [lindex [dict get $d bar] 3]) / 2.0}]
         place $d $ox $oy
+        set yx [expr {min($ytop, $oy + [lindex [dict get $d box] 3] + 0.5)}]
+        if {$k > 0 && abs($yx - $yprev) > 0.001} { vl m2 $xs $yprev $yx 0.4 }
+        set xe [expr {$k < $bits - 1 ? $ox + [lindex [dict get $d box] 2] + 1.0 : [spx $n1]}]
+        hl m2 $yx $xs $xe 0.4
+        set xs $xe
+        set yprev $yx
         set xt [expr {$cx + $dev_dx + 0.085}]
         set xb [expr {$xt + 0.8}]
         set xn [expr {$n2 eq "T" ? $xt : $xb}]
@@ -423,11 +443,14 @@ foreach row $sw_rows {
         foreach s $st {
             lassign [at $s $ox $oy] a b c e
             set sx [expr {($a+$c)/2.0}]
-            set sy [expr {($b+$e)/2.0}]
-            v1 $sx $sy
+            # each stripe taken at the end that faces its line, so the lines of X and Y stay short
             if {$i % 2} {
-                vl m2 $sx $sy $ytop 0.26
+                set sy [expr {$e - 0.2}]
+                v1 $sx $sy
+                vl m2 $sx $sy $yx 0.26
             } else {
+                set sy [expr {$b + 0.2}]
+                v1 $sx $sy
                 vl m2 $sx $sy $y2 0.26
                 set xmax [expr {max($xmax, $sx)}]
             }
@@ -465,7 +488,7 @@ foreach row $sw_rows {
     set sn [expr {$type eq "n" ? "VSS" : "VDD"}]
     hl m1 $ybar $xl [spx $sn] 0.23
     v123 [spx $sn] $ybar
-    spine $sn $ybar
+    spad $sn $ybar
 }
 
 # bus band between array and switches
@@ -529,7 +552,7 @@ for {set k 0} {$k < $bits} {incr k} {
 }
 busx VSS [spx VSS]
 v23 [spx VSS] [dict get $bus_y VSS]
-spine VSS [dict get $bus_y VSS]
+spad VSS [dict get $bus_y VSS]
 foreach n $bus_nets {
     if {![dict exists $bus_x $n]} continue
     lassign [dict get $bus_x $n] a b
@@ -643,43 +666,18 @@ proc rowatt {buses n} {
 }
 
 # charge mirror units
-# each unit: its resistor (a snake, turned) above the device; M8's and the charge
-# sources' units interleaved in the middle rows, the precharge diode's above and below
-proc interleave {units} {
-    set total 0
-    set got [dict create]
-    foreach {n c} $units { incr total $c; dict set got $n 0 }
-    set order {}
-    for {set p 0} {$p < $total} {incr p} {
-        set best ""
-        set bd -1e9
-        foreach {n c} $units {
-            set dft [expr {double($c) * ($p + 1) / $total - [dict get $got $n]}]
-            if {$dft > $bd + 1e-9} { set bd $dft; set best $n }
-        }
-        lappend order $best
-        dict incr got $best
-    }
-    return $order
-}
-set ga {}
-set gb {}
-foreach {n c} $units {
-    if {$n in $unit_timing} { lappend ga $n $c } else { lappend gb $n $c }
-}
-set ob [interleave $gb]
-set half [expr {[llength $ob] / 2}]
-set order [concat [lrange $ob 0 [expr {$half-1}]] [interleave $ga] [lrange $ob $half end]]
-set nunits [llength $order]
-set urows [expr {($nunits + $unit_cols - 1) / $unit_cols}]
-
+# each unit: its resistor (a snake, turned) beside the device, on the side away from
+# the device's drain line. The precharge diode's units fill rows of their own above.
+# M8's and the charge sources' units form a block of two row pairs, each pair facing
+# one channel of drain lines; MSX and MSY take crossed halves of the block and share
+# its outer rows with M8's two units, which stand in the middle column.
 set ud [mos p [expr {$unit_w / $unit_nf}] $unit_l $unit_nf topc 1 botc 0]
+# the unit upside down: gate contacts and ring metal swapped
+set uf [mos p [expr {$unit_w / $unit_nf}] $unit_l $unit_nf topc 0 botc 1 viagt 100 viagb 0]
 # Magic extracts the nine-fold snake 1.22 um shorter than its segments
 set useg [expr {($unit_rl + 1.22) / $unit_rseg}]
 set ur [gen sky130_fd_pr__res_high_po_0p69 w $res_w l $useg nx $unit_rseg snake 1]
 lassign [dict get $ud box] ubx1 uby1 ubx2 uby2
-lassign [dict get $ud bar] - ury1 - ury2
-set ubar [expr {($ury1 + $ury2) / 2.0}]
 # the resistor turned by magic's 90: (x, y) -> (y, -x)
 set rb {}
 foreach {k v} $ur { if {$k ni {name checkpaint}} { lappend rb {*}$v } }
@@ -693,130 +691,236 @@ foreach q [lsort -real -index 0 [shp $ur xpolycontact]] {
 set rw [expr {$ry2 - $ry1}]
 set rh [expr {$rx2 - $rx1}]
 set upx [expr {max($ubx2 - $ubx1, $rw) + 1.5}]
-set ubus {X PD IREF Y}
-set upitch [expr {($uby2 - $uby1) + $rh + 2.0 + 1.2 + [llength $ubus] * 0.8 + 1.5}]
 set ux0 [expr {[spx VDD] + 6.0}]
-set utop 262.0
 set u_right [expr {$ux0 + $unit_cols * $upx}]
 set x_pg [expr {$u_right + 1.0}]
 set x_spd [expr {$x_pg + 1.0}]
 set x_vddc [expr {$x_spd + 1.0}]
 set x_gl [expr {$x_vddc + 1.0}]
-for {set row 0} {$row < $urows} {incr row} {
-    set yrt [expr {$utop - $row * $upitch}]
-    # resistor outline top at yrt, device below it
-    set ryc [expr {$yrt - $rh / 2.0}]
-    set yr0 [expr {$yrt - $rh}]
-    set ypg [expr {$yr0 - 1.0}]
-    set oyd [expr {$ypg - 1.2 - $uby2}]
-    set ybar [expr {$oyd + $ubar}]
-    set ybus {}
-    set i 0
-    foreach n $ubus { dict set ybus $n [expr {$ybar - 0.9 - $i * 0.8}]; incr i }
-    set used {}
-    set spd_x {}
-    set gl_x {}
-    for {set col 0} {$col < $unit_cols} {incr col} {
-        set p [expr {$row * $unit_cols + $col}]
-        if {$p >= $nunits} break
-        set dev [lindex $order $p]
-        set dn [dict get $unit_drain $dev]
-        set gn [dict get $unit_gate $dev]
-        set cx [expr {$ux0 + $col * $upx + $upx / 2.0}]
-        set oxd [expr {$cx - ($ubx1 + $ubx2) / 2.0}]
-        place $ud $oxd $oyd
-        # resistor: centre of its turned outline on (cx, ryc)
-        set orx [expr {$cx - ($ry1 + $ry2) / 2.0}]
-        set ory [expr {$ryc + ($rx1 + $rx2) / 2.0}]
-        box values 0 0 0 0
-        getcell [dict get $ur name] 90 child 0 0 parent [f $orx]um [f $ory]um
-        lassign [lsort -real -decreasing -index 1 $rterm] ta tb
-        lassign [at $ta $orx $ory] a b c e
-        set tax [expr {($a+$c)/2.0}]
-        set tay [expr {($b+$e)/2.0}]
-        lassign [at $tb $orx $ory] a b c e
-        set tbx [expr {($a+$c)/2.0}]
-        set tby [expr {($b+$e)/2.0}]
-        # the snake's ends have no metal of their own; upper end to VDDC above the row
-        mc $tax $tay
-        mc $tbx $tby
-        vl m1 $tax $tay [expr {$yrt + 0.8}] 0.3
-        set st [dict get $ud stripes]
-        set pads {}
-        foreach q [dict get $ud pads] { lappend pads [at $q $oxd $oyd] }
-        lassign [bbox $pads] pa pb pc pe
-        r m1 [expr {$pa-0.06}] [expr {$pb-0.03}] [expr {$pc+0.06}] [expr {$pe+0.03}]
-        set sx {}
-        foreach q $st { lassign [at $q $oxd $oyd] a b c e; lappend sx [expr {($a+$c)/2.0}] }
-        lassign [at [lindex $st 0] $oxd $oyd] - sb - se
+
+# heights of a unit from its ring bar on the channel side: s is 1 with the device
+# above the bar, -1 below it; returns the PG line, the resistor's centre, the VDDC line
+proc ugeo {ybar s} {
+    global ud uf rh
+    set d [expr {$s > 0 ? $ud : $uf}]
+    lassign [dict get $d box] - by1 - by2
+    lassign [dict get $d [expr {$s > 0 ? "bar" : "tbar"}]] - a - b
+    set oyd [expr {$ybar - ($a + $b) / 2.0}]
+    set ypg [expr {$oyd + ($s > 0 ? $by2 : $by1) + $s * 1.2}]
+    set yrn [expr {$ypg + $s * 1.0}]
+    list $oyd $ypg [expr {$yrn + $s * $rh / 2.0}] [expr {$yrn + $s * ($rh + 0.8)}]
+}
+proc uheight {s} { lassign [ugeo 0.0 $s] - - - yv; expr {abs($yv)} }
+
+proc unit {dev cx ybar s yt} {
+    global ud uf ur rterm rx1 rx2 ry1 ry2 unit_drain unit_gate
+    set d [expr {$s > 0 ? $ud : $uf}]
+    lassign [dict get $d box] bx1 - bx2 -
+    lassign [ugeo $ybar $s] oyd ypg ryc yv
+    set oxd [expr {$cx - ($bx1 + $bx2) / 2.0}]
+    place $d $oxd $oyd
+    set dn [dict get $unit_drain $dev]
+    set gn [dict get $unit_gate $dev]
+    set u [dict create ypg $ypg yv $yv]
+    # resistor: centre of its turned outline on (cx, ryc)
+    set orx [expr {$cx - ($ry1 + $ry2) / 2.0}]
+    set ory [expr {$ryc + ($rx1 + $rx2) / 2.0}]
+    box values 0 0 0 0
+    getcell [dict get $ur name] 90 child 0 0 parent [f $orx]um [f $ory]um
+    set t {}
+    foreach q [lsort -real -decreasing -index 1 $rterm] {
+        lassign [at $q $orx $ory] a b c e
+        lappend t [list [expr {($a+$c)/2.0}] [expr {($b+$e)/2.0}]]
+    }
+    if {$s < 0} { set t [lreverse $t] }
+    lassign $t tf tn
+    lassign $tf tfx tfy
+    lassign $tn tnx tny
+    # the snake's ends have no metal of their own; the far end to VDDC
+    mc $tfx $tfy
+    mc $tnx $tny
+    vl m1 $tfx $tfy $yv 0.3
+    set st [dict get $d stripes]
+    set pads {}
+    foreach q [dict get $d pads] { lappend pads [at $q $oxd $oyd] }
+    lassign [bbox $pads] pa pb pc pe
+    r m1 [expr {$pa-0.06}] [expr {$pb-0.03}] [expr {$pc+0.06}] [expr {$pe+0.03}]
+    set sx {}
+    foreach q $st { lassign [at $q $oxd $oyd] a b c e; lappend sx [expr {($a+$c)/2.0}] }
+    lassign [at [lindex $st 0] $oxd $oyd] - sb - se
+    if {$s > 0} {
         set ys [expr {$se - 0.5}]
         set yd [expr {$sb + 0.5}]
-        # sources joined on metal 2, reached from the resistor's lower end on metal 3
-        for {set i 0} {$i < [llength $st]} {incr i 2} { v12 [lindex $sx $i] $ys }
-        hl m2 $ys [lindex $sx 0] [lindex $sx end] 0.3
-        v12 $tbx $tby
-        vl m3 $tbx [expr {$ys - 0.2}] $tby 0.4
-        hl m3 $ys $tbx [lindex $sx 0] 0.4
-        if {$dev eq "MPD"} { v3 $tbx [expr {$ys + 1.0}]; lappend spd_x $tbx }
-        # drains
-        for {set i 1} {$i < [llength $st]} {incr i 2} {
-            set dx [lindex $sx $i]
-            v1 $dx $yd
-            set yb [dict get $ybus $dn]
-            vl m2 $dx $yd $yb 0.26
-            v2 $dx $yb
-            dict set used $dn $dx
-            if {$gn eq $dn} {
-                r m1 [expr {$dx-0.115}] $se [expr {$dx+0.115}] $pb
+    } else {
+        set ys [expr {$sb + 0.5}]
+        set yd [expr {$se - 0.5}]
+    }
+    dict set u ys $ys
+    # sources joined on metal 2, reached from the resistor's near end on metal 3
+    for {set i 0} {$i < [llength $st]} {incr i 2} { v12 [lindex $sx $i] $ys }
+    hl m2 $ys [lindex $sx 0] [lindex $sx end] 0.3
+    v12 $tnx $tny
+    vl m3 $tnx [expr {$ys - $s * 0.2}] $tny 0.4
+    hl m3 $ys $tnx [lindex $sx 0] 0.4
+    hl m3 $ys [lindex $sx 0] [lindex $sx end] 0.4
+    if {$dev eq "MPD"} { v3 $tnx [expr {$ys + $s * 1.0}]; dict set u spd [list $tnx [expr {$ys + $s * 1.0}]] }
+    # drains to the channel
+    set dx {}
+    for {set i 1} {$i < [llength $st]} {incr i 2} {
+        set x [lindex $sx $i]
+        v1 $x $yd
+        vl m2 $x $yd $yt 0.26
+        v2 $x $yt
+        lappend dx $x
+        if {$gn eq $dn} {
+            if {$s > 0} { r m1 [expr {$x-0.115}] $se [expr {$x+0.115}] $pb } else { r m1 [expr {$x-0.115}] $pe [expr {$x+0.115}] $sb }
+        }
+    }
+    dict set u dx $dx
+    set gx [expr {($pa + [lindex [lindex $pads 0] 2]) / 2.0}]
+    dict set u gx $gx
+    if {$gn eq "PG"} {
+        v1 $gx [expr {($pb+$pe)/2.0}]
+        vl m2 $gx [expr {($pb+$pe)/2.0}] $ypg 0.26
+    } elseif {$gn ne $dn} {
+        # a gate of its own: on metal 1 past the PG line, then a metal 4 line
+        set yg [expr {$ypg + $s * 0.7}]
+        vl m1 $gx [expr {$s > 0 ? $pe : $pb}] $yg 0.3
+        v123 $gx $yg
+        dict set u gl [list $gn $gx $yg]
+    }
+    return $u
+}
+
+# a row of units, devs by column ("-" leaves the place empty), drains on the lines
+# of tracks (net -> y); the row's lines run on to the trunks on the right.
+# Returns net -> {x1 x2} of the drains
+proc urow {devs ybar s tracks} {
+    global ux0 upx x_pg x_vddc x_gl x_spd unit_drain
+    lassign [ugeo $ybar $s] - ypg - yv
+    set used {}
+    set gl {}
+    set spd {}
+    set col 0
+    foreach dev $devs {
+        set cx [expr {$ux0 + $col * $upx + $upx / 2.0}]
+        incr col
+        if {$dev eq "-"} continue
+        set dn [dict get $unit_drain $dev]
+        set u [unit $dev $cx $ybar $s [dict get $tracks $dn]]
+        foreach x [dict get $u dx] {
+            if {[dict exists $used $dn]} {
+                lassign [dict get $used $dn] a b
+                dict set used $dn [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+            } else {
+                dict set used $dn [list $x $x]
             }
         }
-        set gx [expr {($pa + [lindex [lindex $pads 0] 2]) / 2.0}]
-        if {$gn eq "PG"} {
-            v1 $gx [expr {($pb+$pe)/2.0}]
-            vl m2 $gx [expr {($pb+$pe)/2.0}] $ypg 0.26
-        } elseif {$gn ne $dn} {
-            # a gate of its own: on metal 1 past the PG line, then a metal 4 line
-            vl m1 $gx $pe [expr {$ypg + 0.7}] 0.3
-            v123 $gx [expr {$ypg + 0.7}]
-            dict lappend gl_x $gn $gx
-        }
+        if {[dict exists $u gl]} { lappend gl [dict get $u gl] }
+        if {[dict exists $u spd]} { lappend spd [dict get $u spd] }
     }
-    # lines along the row and to the trunks on the right
-    set xl [expr {$ux0}]
-    hl m2 $ypg $xl $x_pg 0.3
-    hl m1 [expr {$yrt + 0.8}] $xl $x_vddc 0.3
-    v12 $x_vddc [expr {$yrt + 0.8}]
-    hl m1 $ybar $xl $x_vddc 0.23
+    hl m2 $ypg $ux0 $x_pg 0.3
+    hl m1 $yv $ux0 $x_vddc 0.3
+    v12 $x_vddc $yv
+    hl m1 $ybar $ux0 $x_vddc 0.23
     v12 $x_vddc $ybar
-    dict for {n xs} $gl_x {
-        hl m4 [expr {$ypg + 0.7}] [lindex $xs 0] $x_gl 0.4
-        v3 $x_gl [expr {$ypg + 0.7}]
-        set gl_net $n
+    if {[llength $gl]} {
+        lassign [lindex [lsort -real -index 1 $gl] 0] - x y
+        hl m4 $y $x $x_gl 0.4
+        v3 $x_gl $y
     }
-    if {[llength $spd_x]} {
-        set ysp [expr {$ys + 1.0}]
-        hl m4 $ysp [lindex $spd_x 0] $x_spd 0.4
-        v3 $x_spd $ysp
+    if {[llength $spd]} {
+        lassign [lindex [lsort -real -index 0 $spd] 0] x y
+        hl m4 $y $x $x_spd 0.4
+        v3 $x_spd $y
     }
-    foreach n $ubus {
-        if {![dict exists $used $n]} continue
-        set yb [dict get $ybus $n]
-        hl m3 $yb $xl [expr {[dict get $used $n] + 0.2}] 0.3
-        att $n $xl $yb
-    }
-    set ulow [expr {$ybar - 0.9 - [llength $ubus] * 0.8}]
+    return $used
 }
+proc track {y x1 x2} { hl m3 $y [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] 0.3 }
+
+# the timing block: M8's units at (0, 5) and (3, 5); its lowest line sits above the
+# heights at which the switches join the spine
+set tblock {
+    {MSX MSX MSX MSX MSX M8 MSY MSY MSY MSY MSY}
+    {MSX MSX MSX MSX MSX -  MSY MSY MSY MSY MSY}
+    {MSY MSY MSY MSY MSY -  MSX MSX MSX MSX MSX}
+    {MSY MSY MSY MSY MSY M8 MSX MSX MSX MSX MSX}
+}
+set hup [uheight 1]
+set hdn [uheight -1]
+set chan [expr {1.8 + 2 * 0.8}]
+set tpair [expr {$hup + $chan + $hdn}]
+set tlow -46.0
+set yb3 [expr {$tlow + 1.0 + $hdn}]
+set yb2 [expr {$yb3 + $chan}]
+set yb1 [expr {$yb2 + $hup + $hdn}]
+set yb0 [expr {$yb1 + $chan}]
+set ttop [expr {$yb0 + $hup}]
+# channel lines: IREF next to M8's row, X in the middle
+set cha [dict create IREF [expr {$yb0 - 0.9}] X [expr {$yb0 - 1.7}] Y [expr {$yb0 - 2.5}]]
+set chb [dict create Y [expr {$yb2 - 0.9}] X [expr {$yb2 - 1.7}] IREF [expr {$yb2 - 2.5}]]
+set ua0 [urow [lindex $tblock 0] $yb0 1 $cha]
+set ua1 [urow [lindex $tblock 1] $yb1 -1 $cha]
+set ub0 [urow [lindex $tblock 2] $yb2 1 $chb]
+set ub1 [urow [lindex $tblock 3] $yb3 -1 $chb]
+set xmid [expr {$ux0 + 5.5 * $upx}]
+# X and Y cross between the channels in the middle column, 9 um either side of its centre
+set xlx [expr {$xmid - 9.0}]
+set xly [expr {$xmid + 9.0}]
+foreach {n ch ul x1} [list X $cha $ua0 $xlx Y $chb $ub0 $xly] {
+    lassign [dict get $ul $n] a b
+    track [dict get $ch $n] [expr {$ux0 - 0.1}] [expr {max($b, $x1)}]
+    att $n [expr {$ux0 - 0.3}] [dict get $ch $n]
+}
+foreach {n ch ul x1} [list X $chb $ub1 $xlx Y $cha $ua1 $xly] {
+    lassign [dict get $ul $n] a b
+    track [dict get $ch $n] [expr {min($a, $x1)}] $b
+}
+foreach {n x} [list X $xlx Y $xly] {
+    v3 $x [dict get $cha $n]
+    v3 $x [dict get $chb $n]
+    vl m4 $x [dict get $chb $n] [dict get $cha $n] 0.4
+}
+# M8's drains: IREF leaves each channel on metal 4 over M8's own unit, left of its gate
+set ym8 {}
+foreach {ch ul y} [list $cha $ua0 [expr {$ttop + 1.5}] $chb $ub1 [expr {$tlow - 4.0}]] {
+    lassign [dict get $ul IREF] a b
+    set xi [expr {$a - 5.1 - 1.6}]
+    set yi [dict get $ch IREF]
+    track $yi $xi $b
+    v3 $xi $yi
+    vl m4 $xi $yi $y 0.4
+    v3 $xi $y
+    att IREF $xi $y
+}
+set ulow $tlow
+
+# the precharge diode's units in rows of their own above, each over its PD line
+set mpd [lrepeat [dict get $units MPD] MPD]
+set prow [expr {$hup + 0.9 + 1.6}]
+set nprow [expr {([llength $mpd] + $unit_cols - 1) / $unit_cols}]
+set utop [expr {$ttop + 5.0 + $nprow * $prow}]
+for {set row 0} {$row < $nprow} {incr row} {
+    set yb [expr {$utop - $row * $prow - $hup}]
+    set yt [expr {$yb - 0.9}]
+    set ul [urow [lrange $mpd [expr {$row * $unit_cols}] [expr {($row + 1) * $unit_cols - 1}]] $yb 1 [dict create PD $yt]]
+    lassign [dict get $ul PD] a b
+    track $yt [expr {$ux0 - 0.1}] $b
+    att PD [expr {$ux0 - 0.3}] $yt
+    if {$row == $nprow - 1} { set spd_low [expr {$yt - 0.5}] }
+}
+
+# trunks on the right, joined to the spine below the timing block
 set yt [expr {$utop + 1.0}]
 vl m2 $x_pg [expr {$ulow - 1.0}] $yt 0.4
-vl m3 $x_spd $ulow $yt 0.4
+vl m3 $x_spd $spd_low $yt 0.4
 vl m3 $x_vddc [expr {$ulow - 2.2}] $yt 0.4
+vl m3 $x_gl [expr {$ulow - 3.2}] [expr {$ttop}] 0.4
 v2 $x_pg [expr {$ulow - 1.0}]
 att PG $x_pg [expr {$ulow - 1.0}]
 att VDDC $x_vddc [expr {$ulow - 2.0}]
-if {[info exists gl_net]} {
-    vl m3 $x_gl [expr {$ulow - 3.2}] $yt 0.4
-    att $gl_net $x_gl [expr {$ulow - 3.0}]
-}
+att GL $x_gl [expr {$ulow - 3.0}]
+set ulow [expr {$ulow - 4.5}]
 
 # rows below the units
 # height of a row's devices above their ring bar
@@ -865,6 +969,31 @@ proc widesplit {type w l nf S D G B} {
     for {set i 0} {$i < $k} {incr i} { lappend devs [list $type [expr {$wf / $k}] $l $nf $S $D $G $B] }
     return $devs
 }
+set pwf [expr {$pair_w / $pair_nf}]
+set pnf [expr {$pair_nf / 2}]
+# the pair common-centroid, each half in its own well on its source, right below the
+# timing block, with the clear devices of X and Y on its timing lines
+addrow [list \
+    [list n $clr_w $lg 1 X VSS ENB VSS] \
+    [list n $clr_w $lg 1 Y VSS ENB VSS] \
+    [list p [expr {[lindex $m3d 0] / [lindex $m3d 1]}] $pair_l [lindex $m3d 1] SD AR VSS] \
+    [list p $pwf $pair_l $pnf X A B] \
+    [list p $pwf $pair_l $pnf Y B A] \
+    [list p $pwf $pair_l $pnf Y B A] \
+    [list p $pwf $pair_l $pnf X A B] \
+    [list p [expr {[lindex $m3b 0] / [lindex $m3b 1]}] $pair_l [lindex $m3b 1] SB VSS AR] \
+    [list p [expr {[lindex $m3c 0] / [lindex $m3c 1]}] $pair_l [lindex $m3c 1] SC VSS VSW]] \
+    {AR VSS A B VSW ENB} {X SD SB SC Y VSS}
+
+addrow [list \
+    [list n $load_w $load_l $load_m VSS AM VG] \
+    [list n $load_w $load_l $load_m VSS BM VG] \
+    [list n $load_w $load_l $rep_load_m VSS ARM VG] \
+    [list n $inv_wn $lg 1 VSS ENB EN] \
+    [list p $inv_wp $lg 1 VDD ENB EN] \
+    [list p $clr_w $lg 1 VDD B EN]] \
+    {AM BM ARM VG ENB EN B} {VSS VDD}
+
 addrow [widesplit p {*}$msd SSD SD PG VDDC] {SD PG} {SSD VDDC}
 addrow [widesplit p {*}$msc SSC SC PG VDDC] {SC PG} {SSC VDDC}
 addrow [widesplit p [expr {$cpf_w * $cpf_m}] $cpf_l [expr {2 * $cpf_m}] VDDC VDDC PF VDDC] {VDDC PF} {VDDC}
@@ -874,30 +1003,6 @@ addrow [list \
     [list n $mls_w $mls_l 1 GL VDD IREF VSS] \
     [list n $mln_w $mln_l 1 VSS GL VBN]] \
     {GL PF PRE VDD IREF VBN} {PF PG GL VSS}
-
-set pwf [expr {$pair_w / $pair_nf}]
-set pnf [expr {$pair_nf / 2}]
-# the pair common-centroid, each half in its own well on its source
-addrow [list \
-    [list p [expr {[lindex $m3d 0] / [lindex $m3d 1]}] $pair_l [lindex $m3d 1] SD AR VSS] \
-    [list p $pwf $pair_l $pnf X A B] \
-    [list p $pwf $pair_l $pnf Y B A] \
-    [list p $pwf $pair_l $pnf Y B A] \
-    [list p $pwf $pair_l $pnf X A B] \
-    [list p [expr {[lindex $m3b 0] / [lindex $m3b 1]}] $pair_l [lindex $m3b 1] SB VSS AR] \
-    [list p [expr {[lindex $m3c 0] / [lindex $m3c 1]}] $pair_l [lindex $m3c 1] SC VSS VSW]] \
-    {AR VSS A B VSW} {X SD SB SC Y}
-
-addrow [list \
-    [list n $load_w $load_l $load_m VSS AM VG] \
-    [list n $load_w $load_l $load_m VSS BM VG] \
-    [list n $load_w $load_l $rep_load_m VSS ARM VG] \
-    [list n $clr_w $lg 1 VSS X ENB] \
-    [list n $clr_w $lg 1 VSS Y ENB] \
-    [list n $inv_wn $lg 1 VSS ENB EN] \
-    [list p $inv_wp $lg 1 VDD ENB EN] \
-    [list p $clr_w $lg 1 VDD B EN]] \
-    {AM BM ARM VG X ENB EN B Y} {VSS VDD}
 
 # the rail capacitor: MOS capacitors of the same total gate, two devices a row
 set cdc_tot [expr {$cdc_w * $cdc_m}]
@@ -994,6 +1099,11 @@ dict for {n e} $spine_ext {
     set w [expr {$n eq "VSS" || $n eq "VDD" ? 1.2 : 0.4}]
     vl m4 [spx $n] [expr {$a - 0.3}] [expr {$b + 0.3}] $w
     if {$n in $ports} { lab $n m4 [spx $n] [expr {$b + 0.1}] }
+    # inner nets named for probes, not ports
+    if {$n in {GL PF VDDC}} {
+        box values [f [spx $n]]um [f [expr {$b + 0.1}]]um [f [spx $n]]um [f [expr {$b + 0.1}]]um
+        label $n FreeSans 0.3um 0 0 0 c m4
+    }
 }
 # ports that the core leaves unconnected
 foreach n {PRE PREB VBN} {
