@@ -994,24 +994,6 @@ addrow [list \
     [list p $clr_w $lg 1 VDD B EN]] \
     {AM BM ARM VG ENB EN B} {VSS VDD}
 
-addrow [widesplit p {*}$msd SSD SD PG VDDC] {SD PG} {SSD VDDC}
-addrow [widesplit p {*}$msc SSC SC PG VDDC] {SC PG} {SSC VDDC}
-addrow [widesplit p [expr {$cpf_w * $cpf_m}] $cpf_l [expr {2 * $cpf_m}] VDDC VDDC PF VDDC] {VDDC PF} {VDDC}
-addrow [list \
-    [list n $byp_w $lg 1 PF GL PRE VSS] \
-    [list n $byp_w $lg 1 PG PF PRE VSS] \
-    [list n $mls_w $mls_l 1 GL VDD IREF VSS] \
-    [list n $mln_w $mln_l 1 VSS GL VBN]] \
-    {GL PF PRE VDD IREF VBN} {PF PG GL VSS}
-
-# the rail capacitor: MOS capacitors of the same total gate, two devices a row
-set cdc_tot [expr {$cdc_w * $cdc_m}]
-set ndev [expr {2 * int(ceil($cdc_tot / ($wf_max * $cdc_nf * 2)))}]
-set cwf [expr {$cdc_tot / ($ndev * $cdc_nf)}]
-for {set i 0} {$i < $ndev} {incr i 2} {
-    addrow [list [list n $cwf $cdc_l $cdc_nf VSS VSS VDDC] [list n $cwf $cdc_l $cdc_nf VSS VSS VDDC]] {VSS VDDC} {VSS}
-}
-
 # poly resistors standing in a row, each end jogged to its own line; a width off
 # the kit's steps is drawn by the nearest generator held to that width. They stay
 # straight: a snake of two segments extracts 2% long, past the match's 1%.
@@ -1077,12 +1059,33 @@ foreach rr $rlist {
     incr i
 }
 
-# the reference's hold capacitor, one MIM below the resistors: its top plate
+# the replica's sources, the filter and the rail capacitor below the resistors, so
+# that A and B, the pair's outputs, stay short
+set ylow [expr {$rlow - 1.0}]
+addrow [widesplit p {*}$msd SSD SD PG VDDC] {SD PG} {SSD VDDC}
+addrow [widesplit p {*}$msc SSC SC PG VDDC] {SC PG} {SSC VDDC}
+addrow [widesplit p [expr {$cpf_w * $cpf_m}] $cpf_l [expr {2 * $cpf_m}] VDDC VDDC PF VDDC] {VDDC PF} {VDDC}
+addrow [list \
+    [list n $byp_w $lg 1 PF GL PRE VSS] \
+    [list n $byp_w $lg 1 PG PF PRE VSS] \
+    [list n $mls_w $mls_l 1 GL VDD IREF VSS] \
+    [list n $mln_w $mln_l 1 VSS GL VBN]] \
+    {GL PF PRE VDD IREF VBN} {PF PG GL VSS}
+
+# the rail capacitor: MOS capacitors of the same total gate, two devices a row
+set cdc_tot [expr {$cdc_w * $cdc_m}]
+set ndev [expr {2 * int(ceil($cdc_tot / ($wf_max * $cdc_nf * 2)))}]
+set cwf [expr {$cdc_tot / ($ndev * $cdc_nf)}]
+for {set i 0} {$i < $ndev} {incr i 2} {
+    addrow [list [list n $cwf $cdc_l $cdc_nf VSS VSS VDDC] [list n $cwf $cdc_l $cdc_nf VSS VSS VDDC]] {VSS VDDC} {VSS}
+}
+
+# the reference's hold capacitor, one MIM below the last row: its top plate
 # reached above the capm, clear of it by more than capm.11 asks
 set cc [gen sky130_fd_pr__cap_mim_m3_1 w $cir_w l $cir_w nx 1 ny 1]
 lassign [bbox [shp $cc metal3]] px1 py1 px2 py2
 set ocx [expr {$cx0 + 1.0 - $px1}]
-set ocy [expr {$rlow - 4.0 - $py2}]
+set ocy [expr {$ylow - 4.0 - $py2}]
 place $cc $ocx $ocy
 lassign [at [bbox [shp $cc mimcap]] $ocx $ocy] mx1 my1 mx2 my2
 lassign [at [bbox [shp $cc mimcapcontact]] $ocx $ocy] tx1 ty1 tx2 ty2
