@@ -994,9 +994,6 @@ addrow [list \
     [list p $clr_w $lg 1 VDD B EN]] \
     {AM BM ARM VG ENB EN B} {VSS VDD}
 
-addrow [widesplit p {*}$msd SSD SD PG VDDC] {SD PG} {SSD VDDC}
-addrow [widesplit p {*}$msc SSC SC PG VDDC] {SC PG} {SSC VDDC}
-
 # poly resistors standing in a row, each end jogged to its own line; a width off
 # the kit's steps is drawn by the nearest generator held to that width. They stay
 # straight: a snake of two segments extracts 2% long, past the match's 1%.
@@ -1062,9 +1059,11 @@ foreach rr $rlist {
     incr i
 }
 
-# the filter and the rail capacitor below the resistors, so that A and B, the pair's
-# outputs, stay short
+# the replica's sources, the filter and the rail capacitor below the resistors, so
+# that A and B, the pair's outputs, stay short
 set ylow [expr {$rlow - 1.0}]
+addrow [widesplit p {*}$msd SSD SD PG VDDC] {SD PG} {SSD VDDC}
+addrow [widesplit p {*}$msc SSC SC PG VDDC] {SC PG} {SSC VDDC}
 addrow [widesplit p [expr {$cpf_w * $cpf_m}] $cpf_l [expr {2 * $cpf_m}] VDDC VDDC PF VDDC] {VDDC PF} {VDDC}
 addrow [list \
     [list n $byp_w $lg 1 PF GL PRE VSS] \
