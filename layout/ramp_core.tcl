@@ -986,12 +986,12 @@ addrow [list \
     {AR VSS A B VSW ENB} {X SD SB SC Y VSS}
 
 addrow [list \
+    [list p $clr_w $lg 1 VDD B EN] \
     [list n $load_w $load_l $load_m VSS AM VG] \
     [list n $load_w $load_l $load_m VSS BM VG] \
     [list n $load_w $load_l $rep_load_m VSS ARM VG] \
     [list n $inv_wn $lg 1 VSS ENB EN] \
-    [list p $inv_wp $lg 1 VDD ENB EN] \
-    [list p $clr_w $lg 1 VDD B EN]] \
+    [list p $inv_wp $lg 1 VDD ENB EN]] \
     {AM BM ARM VG ENB EN B} {VSS VDD}
 
 # poly resistors standing in a row, each end jogged to its own line; a width off
@@ -1027,6 +1027,9 @@ foreach rr $rlist {
 set x [expr {$cx0 + 1.0}]
 set i 0
 set rlow $ytop_r
+# neighbours with an end on the same net share that end's line
+set line {}
+set prev {}
 foreach rr $rlist {
     lassign $rr dev w l top bot
     set g [resgen $dev $w $l]
@@ -1044,10 +1047,17 @@ foreach rr $rlist {
         lassign $q a b c d
         set xc [expr {($a+$c)/2.0}]
         set yc [expr {($b+$d)/2.0}]
-        if {$up} {
-            set yj [expr {$ytop_r + 1.0 + $i * 0.8}]
+        if {[dict exists $prev $up] && [dict get $prev $up] eq $net} {
+            set k [dict get $line $up]
         } else {
-            set yj [expr {$ytop_r - $hmax - 1.0 - $i * 0.8}]
+            set k $i
+            dict set line $up $i
+        }
+        dict set prev $up $net
+        if {$up} {
+            set yj [expr {$ytop_r + 1.0 + $k * 0.8}]
+        } else {
+            set yj [expr {$ytop_r - $hmax - 1.0 - $k * 0.8}]
             set rlow [expr {min($rlow, $yj)}]
         }
         v1 $xc $yc
