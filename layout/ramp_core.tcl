@@ -666,8 +666,8 @@ proc rowatt {buses n} {
 }
 
 # charge mirror units
-# each unit: its resistor (a snake, turned) beside the device, on the side away from
-# the device's drain line. The precharge diode's units fill rows of their own above.
+# each unit: its resistor (a snake, turned) over or under the device, on the side away
+# from the device's drain line. The precharge diode's units fill rows of their own above.
 # M8's and the charge sources' units form a block of two row pairs, each pair facing
 # one channel of drain lines; MSX and MSY take crossed halves of the block and share
 # its outer rows with M8's two units, which stand in the middle column.
@@ -838,8 +838,8 @@ proc urow {devs ybar s tracks} {
 }
 proc track {y x1 x2} { hl m3 $y [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] 0.3 }
 
-# the timing block: M8's units at (0, 5) and (3, 5); its lowest line sits above the
-# heights at which the switches join the spine
+# the timing block: M8's units at (0, 5) and (3, 5); its lines to the spine from the
+# trunks run below the lowest pad by which the switches join the spine
 set tblock {
     {MSX MSX MSX MSX MSX M8 MSY MSY MSY MSY MSY}
     {MSX MSX MSX MSX MSX -  MSY MSY MSY MSY MSY}
