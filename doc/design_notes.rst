@@ -538,3 +538,95 @@ because the units of the array are 26 um apart and each timing line runs through
 On the extracted core E rose from 0.065 to 0.74 at tt (3.01 at ss_cold, 1.51 at ff_hot) and the
 slope nonlinearity from 1.25% to 3.33% at tt. A floorplan that keeps the array next to the pair is
 the next trial.
+
+Start-up transients after the one-shots
+---------------------------------------
+One probe run at each corner (code 32, schematic core, 40 us) saved the one-shots, the gate
+line at PG, PF and GL, IREF, M7's gate, N, V_REF, V_G, SB and SC. It showed three faults:
+
+- The gate replica of M7 (M22, 8 uA) returns its current through the reference pin, whose
+  source has 10 kOhm, so during the V-to-I one-shot V_REF and N sat 70 mV high at tt and 120 mV
+  at ff_hot. When the one-shot ended, ota_p pulled M7's gate from 0.92 V to 0.52 V and the
+  V-to-I loop took about 4 us to recover while 48 pF at N discharged through the SC resistor.
+- The diode that precharges V_G stayed on for the whole core one-shot, while its pull-up
+  followed the short one: from 4.5 to 8.5 us at tt V_G sat at 0.60 V against the 0.79 V the
+  loads need, and the oscillator ran at 1.05 MHz.
+- At the end of the core one-shot IREF, tied to the precharged line by MPRE, had to rise from
+  0.57 V to 1.30 V before the follower conducted, so GL dipped by 60 to 90 mV and the line
+  settled for another 4 to 5 us (tt and ss_cold; 185 mV at ff_hot, where the one-shot ended
+  inside the V-to-I loop's own recovery).
+
+Trials, each at tt, ss_cold and ff_hot with the same probe, read as the time after which the
+mean frequency over any 3 us stays within 1% of its final value (the clean periods themselves
+scatter by a few percent with the 6.4 MHz clock phase):
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - tt
+     - ss_cold
+     - ff_hot
+   * - circuit before these trials
+     - 17.7 us
+     - beyond 19 us
+     - about 15 us
+   * - 1. a sink of eight VBN units returns the replica's current from the pin during the
+       V-to-I one-shot; the V_G diode ends with that one-shot; the core one-shot ends about
+       0.3 us after it (C2 48 by 48 um)
+     - 12.0 us
+     - 14.7 us
+     - 10.0 us
+   * - 2. as 1, with MPRE removed and the diode current doubled, so that the M8 loop corrects
+       the line during the core one-shot: the loop rang at about 1 MHz, because the follower
+       then drives the 108 pF line and IREF carries only 1.5 pF
+     - worse
+     - worse
+     - worse
+   * - 3. as 1, with the line precharged by the diode only during the V-to-I one-shot, then
+       driven by the M8 loop alone with 10 pF switched onto IREF until the core one-shot ends
+       (C2 55 and 62 um): no step at the release, but during the first phase M7 carries the
+       replica's current, a third of I_REF at tt, so the loop first pulls the line the wrong way
+     - 11.0 to 11.5 us
+     - 15.5 us
+     - 15.7 us
+   * - 4. as 1 or 3, with the replica current raised to 17 times I_REF (M23 52 units, the
+       sink 26): the pin still moved by 11 mV at tt and 15 mV at ff_hot, so the V-to-I loop
+       still stepped at its release
+     - 10.0 to 11.2 us
+     - 14.2 us
+     - 15.5 to 16.7 us
+
+Trial 1 is built. What remains is the V_G tail at ss_cold, where the replica loop settles with a
+time constant of about 3 us from the diode's level (0.83 V against the 0.92 V the loads need).
+The measurement windows still open at 16 us, after the slowest corner has settled. The modes
+bench now leaves 15 us after the clock restarts and after EN toggles (it left 7.7 us), and
+prints each recovery it can measure; it read 1.2, 0.40, 11.2 and 9.6 us at tt, 1.9, 0.41, 10.7
+and 6.5 us at ss_cold and 1.0, 0.52, 8.2 and 7.1 us at ff_hot for the code step, the step back,
+the clock restart and EN toggled (``modes``, extracted core, windows of 12 and 18 us before
+they were made equal).
+
+Timing-node floorplan of the drawn core
+---------------------------------------
+M8, MSX and MSY form a block of four rows of eleven units beside the switches, each row pair
+facing one channel of drain lines; MSX and MSY take crossed halves of the block, and M8's two
+units stand in the middle column of the outer rows. The precharge diode's units fill rows of
+their own above. The pair sits right below the block, with the clear devices, and each switch
+stripe is taken at the end facing its line. The extraction gives X 262 fF and Y 265 fF (3.1 fF
+between them), against 478 and 455 fF before. About 165 fF on each node lies inside the devices
+as the kit's generators draw them (extracted alone): switch stripes 88 fF, mirror units 54 fF,
+pair halves 23 fF. The wiring fell from about 312 to 97 fF.
+
+Timing-node capacitance above the aim (open)
+--------------------------------------------
+The aim of 120 fF on X and Y is missed: 262 and 265 fF, of which the devices hold about 165 fF.
+Source stripes of the switches with 10% metal-1 cover cut the coupling per 16 um finger pair from
+2.45 to 1.32 fF (about 37 fF less on X), but add local-interconnect resistance along the stripes
+that a capacitance-only extraction cannot judge, so that step waits for an RC extraction.
+
+With the start-up circuit as it was before the entry "Start-up transients after the one-shots",
+``e_factor`` on the new extraction read E 0.20 at tt and 2.67 at ss_cold (0.81 and 3.08 on the
+old floorplan, -0.31 and 0.555 on the schematic, all the same day), and ``linearity`` at tt read
+3.00% and a turn step of 29.6 mV (3.27% and 27.9 mV before). Three drawings with the same X and Y
+but other places for A, B and SC gave E from 0.09 to 0.43 at tt, the phase dependence of these
+figures. The timing-node wiring is no longer the main cause of either figure.
