@@ -630,3 +630,84 @@ old floorplan, -0.31 and 0.555 on the schematic, all the same day), and ``linear
 3.00% and a turn step of 29.6 mV (3.27% and 27.9 mV before). Three drawings with the same X and Y
 but other places for A, B and SC gave E from 0.09 to 0.43 at tt, the phase dependence of these
 figures. The timing-node wiring is no longer the main cause of either figure.
+
+Supply step and swing at 1.62 V (open)
+--------------------------------------
+Row supply_step, bench ``supply`` (extracted core). With the start-up circuit of the entry
+above it read 2.98% at tt, 12.2% at ss_cold and 1.72% at ff_hot (2.29%, 15.8% and 1.91% before).
+The frequency falls as the supply rises: 1.926 and 1.869 MHz at tt, 2.083 and 1.828 MHz at
+ss_cold. Probes at 1.62 V and 1.98 V (schematic core, code 32) show SB and SC equal at both
+supplies, yet the swing across the timing nodes is 0.297 and 0.313 V at tt and 0.261 and 0.325 V
+at ss_cold, so the cell stops copying the replica at 1.62 V. At ss_cold and 1.62 V the ramp turns
+at 1.39 V against 1.47 V at 1.98 V: in the last 150 ns of each ramp the slope of the ramping node
+falls by 23% (2.09 to 1.60 mV/ns) and the on device's current from 35 to 30 uA, while the
+charge sources lose only 6% (18.2 to 17.1 uA, VDDC 0.21 V above the node) and the off device
+carries 0.4 uA only in the last 10 ns. The rest of the missing current has not been traced.
+
+1. Start-up circuit of the entry above: 2.98%, 12.2% and 1.72%.
+2. Low-threshold pair (pfet_01v8_lvt for M1, M2 and the replica's M3b, M3c, M3d), to give the
+   charge sources room at the ramp top: the common mode of the timing nodes fell by 0.42 V, but
+   the swing collapsed to 0.19 V at tt and the frequency to 2.86 MHz; not kept.
+3. Array switches with 4 um pfets and 1 um nfets, since the nfet half carries nothing at the
+   ramp top at 1.62 V: 2.7% at tt and 12.8% at ss_cold (probes), against 3.7% and 14%; not kept.
+
+Frequency at code 32 and its decomposition (open)
+-------------------------------------------------
+``make decompose`` on the extracted core with the start-up circuit above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - tt
+     - ss_cold
+     - ff_hot
+     - tt, -40 C
+     - tt, 125 C
+   * - f at code 32
+     - 1.904 MHz
+     - 2.140 MHz
+     - 2.026 MHz
+     - 1.924 MHz
+     - 1.941 MHz
+   * - mirror
+     - 1.004
+     - 0.995
+     - 1.020
+     - 1.000
+     - 1.011
+   * - V-to-I converter
+     - 1.103
+     - 1.091
+     - 1.117
+     - 1.104
+     - 1.102
+   * - swing
+     - 0.974
+     - 1.166
+     - 1.039
+     - 0.976
+     - 0.995
+   * - fixed error (E)
+     - 0.992 (0.25)
+     - 0.969 (1.02)
+     - 0.973 (0.87)
+     - 0.991 (0.31)
+     - 0.972 (0.91)
+   * - left by the four
+     - 0.889
+     - 0.873
+     - 0.880
+     - 0.901
+     - 0.901
+
+The V-to-I term rose from 1.009 on the schematic to about 1.10: the drawn C_REF halves carry the
+wiring from the array to the SC network, about 10% of their 0.8 pF. The term that moves most
+between corners is the swing at ss_cold (the 1.62 V swing of the entry above). The 11% left by
+the four terms is not explained: in the circuit the charge current is 1.000 times ten times
+M8's current (probe, tt, schematic core), and ten times more capacitance on IREF (50 by 50 um)
+cut the clock ripple on IREF from 8.4 to 2.6 mV and on GL from 5.7 to 1.9 mV without moving
+the frequency (1.860 and 1.855 MHz), so neither the mirror nor rectified clock ripple holds it.
+With tt near 1.90 MHz and ss_cold near 2.14 MHz the corners span 12%, more than the
+specification's window of 10% before mismatch, so no change of the nominal ratio alone meets
+the row; the swing at 1.62 V comes first.
