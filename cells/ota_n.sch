@@ -137,7 +137,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 880 0 0 {name=C1 W=60 L=60 MF=3 model=cap
 C {lab_pin.sym} 1600 850 0 1 {name=l79 lab=CZ}
 C {lab_pin.sym} 1600 910 0 1 {name=l80 lab=VSS}
 T {dominant pole, bottom plate on vss} 1540 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1100 0 0 {name=C4 W=42 L=42 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1100 0 0 {name=C4 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 1070 0 1 {name=l81 lab=OUT}
 C {lab_pin.sym} 1600 1130 0 1 {name=l82 lab=VSS}
 T {holds v_g against the kick of the load drains} 1540 1145 0 0 0.15 0.15 {}
