@@ -198,16 +198,101 @@ and the larger share of every offset at 0.25 V (0.6% for 1.5 mV instead of 0.5%)
 The margin is small. If VDDC drops more than 15 mV, or the swing sits at its upper limit with mismatch, 0.25 V
 is the next step, with the replica's operating point measured again.
 
-Random offset of ota_n (open)
------------------------------
+Random offset of ota_n
+----------------------
 The first re-biased ota_n (tops W = 12 um, L = 2 um, pair W = 20 um, L = 5 um, mirror W = 8 um,
 L = 10 um) had a random offset of 7.1 mV at 3 sigma (block bench ``benches/blocks/ota_n_tb.sp``,
-tt, 30 samples), 2.4% of V_SW, because the short tops carry about as much transconductance as
-the pair. Tops of W = 40 um, L = 4 um, a pair of W = 40 um, L = 6 um and a mirror of W = 16 um,
-L = 10 um give 4.2 mV, with 79 dB of gain and 90 degrees in the replica loop (stability bench at
-tt, ss_cold and ff_hot). Tops of L = 8 um gave 1.8 mV but carried less current than the tail at
-W = 48 um. They need W = 80 um, which puts about 11 pF more on VBP, so the budget's 1.5 mV is
-still open.
+tt, 30 samples), 2.4% of V_SW. Tops of 40/4 um, a pair of 40/6 um and a mirror of 16/10 um gave
+4.2 mV. In that design each saturated top of 40/4 um at 3.4 uA referred 0.93 mV to the input,
+against 0.38 mV for the mirror and 0.21 mV for the pair (per device, from the operating point):
+with V_SD held near 0.2 V a saturated top cannot run at a low gm/I, and a long top needs
+W = 80 um on VBP.
+
+The tops are now 20/20 um in triode, gated by VBPL from a local copy: two VBN units (M16) into a
+top copy of 14.5/20 um (M18) whose V_SD is set by a cascode copy on VBPC (M17), so the tops carry
+1.38 times its current at their own V_SD. VBP is no longer used by ota_n; the pin stays so that
+the symbol does not change. The pair is 200/4 um, the mirror 48/20 um and the cascodes 96/4 um,
+because the tops' output conductance now passes the cascodes' threshold offset on. Tops over
+tail current: 1.30 at tt, 1.26 at ss_cold, 1.33 at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vos_3sigma_mv (``ota_n_tb.sp``; corners with the kit's model files in place of the .lib line)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 30 samples
+     - 1.09
+     - 1.00
+     - 1.28
+   * - 100 samples
+     - 1.13
+     - 1.07
+     - 1.25
+   * - before (30 samples)
+     - 4.16
+     - 3.82
+     - 4.70
+
+Trials, at the loop's operating point (tt 1.8 V, ss_cold and ff_hot 1.62 V, 30 samples), with the
+replica margin from copies of the stability decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - offset, 3 sigma (tt, ss_cold, ff_hot)
+     - replica margin
+   * - local triode tops 16/20, pair 80/6, mirror 24/20, tops 2.5 units
+     - 1.20, 1.06, 1.45 mV
+     - 67, 66, 72 deg; tops below the tail at ss_cold (0.96)
+   * - pair 100/8, mirror 48/20, tops 3 units, R1 12 um
+     - 1.15, 1.02, 1.38 mV
+     - 54, 53, 60 deg
+   * - same, R1 40 um
+     - same
+     - 70, 69, 76 deg
+   * - two tops of 40/20 in series
+     - 1.13 mV at ff_hot
+     - VBPL settled 16.5 us after enable (6.2 us single), dropped
+   * - R2 270 um
+     - 1.14, 1.10, 1.23 mV
+     - gain at the bench point at ss_cold, 1.62 V: 60.0 dB, so R2 stays 220 um
+
+At 1.62 V the output reaches 1.32 V at tt and 1.34 V at ss_cold (block bench), 40 mV below the
+saturated tops, so the bench's gain point at tt and 1.62 V (out 1.1 to 1.3 V) reads 58.9 dB
+against 67.7 dB. At the loop's V_G the gain is 78.4, 84.4 and 70.8 dB at tt, ss_cold and ff_hot.
+
+Replica loop margin lost to the larger pair
+-------------------------------------------
+With a pair of 100/8 um and a mirror of 48/20 um the replica loop kept 54 degrees at tt
+(``stability``, probed). SB is driven by M3B at the PTAT mirror's 0.44 uA (8.3 uS), the pair's
+gate capacitance grew from 1.1 pF to about 3.5 pF, and the mirror pole fell near the crossover.
+R1 went from 12 um to 40 um (zero near 0.4 MHz): 70.4, 69.8 and 76.2 degrees at tt, ss_cold and
+ff_hot. A hold capacitor of 42 by 42 um, meant to keep V_G's impedance at 20 MHz as before,
+delayed the first cycle at ss_cold to 19.4 us against 18.3 us (``startup``), so C4 stays 32 by
+32 um.
+
+Start-up at ff_hot held up by the tail
+--------------------------------------
+With the tops on while disabled the first settled cycle at ff_hot came at 24.1 us against 14.0 us
+(``startup``). TAIL sat at the rail during the disable; after enable, with the pair off, its fall
+through the pair's gate-to-body capacitance (body on the tail) pulled SB to -0.35 V, and the PTAT
+mirror's 0.44 uA took until 16 us to raise it. TAIL is now held at VSS and the tops are off while
+disabled.
+
+Block bench of the replica loop
+-------------------------------
+``benches/blocks/replica_stb.sp`` loaded ota_n with the first circuit's stand-in loads: V_G 1.50 V
+and 60 or 85 degrees at tt. It now holds the replica (M3D, one load unit, M3B), the reference
+M3C on V_SW and both four-unit cell loads, at the whole circuit's currents at tt. It leaves out
+the PTAT cell's path from V_G to SB's current. At tt it reads V_G 0.780 V, 69.7 degrees and a
+crossover of 414 kHz, against 0.784 V, 70.4 degrees and 391 kHz in the whole-circuit stability
+bench on the extracted core.
+
+The ota_n figures above were run on the circuit before the start-up changes of the entry
+"Start-up transients after the one-shots".
 
 Frequency at code 32 low at ss_cold (open)
 ------------------------------------------
