@@ -194,8 +194,13 @@ and mirror matching answer these findings, and R25 came from the waveforms of ev
    * - R18
      - The frequency still rose 2% from 12 to 18 us after enable.
      - major
-     - Both filter nodes and M7's gate precharged close to their settled levels.
-     - bench ``precharge`` (the gate line's error at the end of the one-shot); row ``startup``
+     - Both filter nodes and M7's gate precharged close to their settled levels; the gate
+       replica's current returned from the reference pin, V_G released with the V-to-I
+       one-shot, and the core one-shot ended just after it. The mean frequency over 3 us stays
+       within 1% from 12.0, 14.7 and 10.0 us at tt, ss_cold and ff_hot (probes); the windows
+       still open at 16 us (see the design notes).
+     - bench ``precharge`` (the gate line's error at the end of the one-shot); rows ``startup``
+       and the four recovery rows
    * - R19
      - Two empty files named ``0`` stood in the tree.
      - minor
@@ -229,7 +234,9 @@ and mirror matching answer these findings, and R25 came from the waveforms of ev
        ss, -40 C and 1.62 V.
      - major
      - VDDC only (52 ns), the replica sources at a quarter of the current. V_SW = V_REF stay at
-       0.30 V, with about 17 mV of margin at ss, -40 C and 1.62 V (see the design notes).
+       0.30 V, with about 17 mV of margin at ss, -40 C and 1.62 V. At that corner the cell's
+       swing still falls to 0.26 V at 1.62 V against 0.325 V at 1.98 V while the replica holds,
+       which is the open supply step (see the design notes).
      - bench ``window`` (V_SD and saturation voltage of each charge source at the ramp top)
    * - R25
      - The capacitor voltage seemed to step back by 76 to 80 mV at each turn, and E was the
