@@ -412,7 +412,7 @@ def bench_window(folder, vdd):
     figure("input_room_v", min(input_room))
 
 
-MODE_EVENTS = {"code_step_us": (16e-6, 22e-6), "code_back_us": (22e-6, 26e-6), "clk_restart_us": (31e-6, 46e-6), "en_toggle_us": (47e-6, 62e-6)}
+MODE_EVENTS = {"code_step_us": (16e-6, 22e-6), "code_back_us": (22e-6, 26e-6), "clk_restart_us": (31e-6, 52e-6), "en_toggle_us": (53e-6, 74e-6)}
 
 
 def recovery(time, waves, event, stop, tolerance=0.05, settled=3):

@@ -430,12 +430,12 @@ def test_window_missing_or_garbled_run_fails(tmp_path, capsys):
 
 
 def test_modes_prints_what_it_can_and_fails_on_the_rest(tmp_path, capsys):
-    time, fast = triangle(2.0e6, 0.3, 62e-6)
-    slow = triangle(1.0e6, 0.3, 62e-6)[1]
+    time, fast = triangle(2.0e6, 0.3, 74e-6)
+    slow = triangle(1.0e6, 0.3, 74e-6)[1]
     # 1 MHz from the code step on, and no ramp at all after EN toggles
     waves = {name: np.where(time < 16e-6, fast[name], slow[name]) for name in fast}
     for name in ("tri_p", "tri_n"):
-        waves[name] = np.where(time >= 46e-6, 1.0, waves[name])
+        waves[name] = np.where(time >= 52e-6, 1.0, waves[name])
     write_wave(tmp_path / "wave.txt", time, [waves[name] for name in measure.TRIANGLE])
     with pytest.raises(measure.MeasureError, match="en_toggle_us"):
         measure.bench_modes(str(tmp_path), VDD)
