@@ -27,7 +27,9 @@ on node shifted by V_SW. The amplifier holds the sources of M3b and M3c equal, s
 voltage turns at +-V_SW. The replica runs at a quarter of the cell's current, and its charge
 source is 4% under a quarter to allow for the current that the timing nodes' parasitics take at
 code 32. The PTAT cell's resistor copies a load unit, so I_sw tracks n U_T / R_L. At enable V_G
-is precharged to the V_GS of a diode that tracks the load devices, inside the loop's window.
+is precharged to the V_GS of a diode that tracks the load devices, inside the loop's window,
+for as long as the V-to-I converter's one-shot lasts. ota_n is a folded cascode whose PMOS tops
+run in triode from a local bias copy, for a random offset of about 1.1 mV at 3 sigma.
 
 The V-to-I converter (ota_p and sc_network) holds node N at V_REF through follower M7. Two
 halves of C_REF (four units each) discharge N on alternate phases of the non-overlapping clock,
@@ -37,8 +39,11 @@ res_high_po of about 81 kOhm in its source: two units for M8, twenty for each ch
 gate line has two RC sections. The charge sources, M8 and the replica's sources sit on VDDC, a
 rail filtered from VDD by 260 Ohm and about 200 pF (52 ns). The input pair of ota_p sits in its own
 well tied to its tail, and V_REF, V_SW and V_CM are each held by 10 pF behind their pins. At
-enable one one-shot precharges M7's gate and a longer one the mirror gate line, through a diode of
-53 mirror units with the filter resistors bypassed.
+enable one one-shot precharges M7's gate from a replica whose current is returned from the V_REF
+pin, and a second one, ending just after the first, the mirror gate line, through a diode of 53
+mirror units with the filter resistors bypassed. The mean frequency settled within 1% by about
+12, 15 and 10 us at tt, ss_cold and ff_hot (probes on the schematic core, before the present
+ota_n).
 
 A two-stage comparator on A and B gives SQ, which is high while TRI_P - TRI_N rises.
 code_logic makes codes below 16 act as 16 and drives the transmission gates of the array (2 um a
@@ -106,7 +111,8 @@ Only the total supply power is measured (power bench); the blocks' own currents 
      - C_REF switches, C_F3, M7, one-shots and precharge of M7's gate
    * - ota_n
      - schematic
-     - folded cascode, nfet_01v8 pair in its own p-well on the tail, 2 pF on the output
+     - folded cascode, nfet_01v8 pair in its own p-well on the tail, triode PMOS tops from a
+       local bias copy, 2 pF on the output
    * - ref_hold
      - schematic
      - 10 pF MIM behind V_REF, V_SW and V_CM
@@ -137,21 +143,28 @@ run are below.
      - ss_cold
      - ff_hot
    * - frequency at code 32 (function bench)
-     - 1.878 MHz
-     - 2.004 MHz
-     - 1.983 MHz
+     - 1.917 MHz
+     - 2.144 MHz
+     - 2.025 MHz
    * - frequency at code 16 and code 64 (e_factor bench)
-     - 3.685 and 0.953 MHz
-     - 3.719 and 1.055 MHz
-     - 3.808 and 1.018 MHz
-   * - swing across the capacitor at 1.62 V (window bench, same day)
-     - 0.298 V
-     - 0.281 V
-     - 0.293 V
+     - 3.846 and 0.963 MHz
+     - 4.164 and 1.090 MHz
+     - 3.944 and 1.033 MHz
+   * - swing across the capacitor at 1.62 V and at 1.98 V (window bench)
+     - 0.298 and 0.309 V
+     - 0.258 and 0.320 V
+     - 0.293 and 0.288 V
+   * - V_G at 1.62 V (window bench)
+     - 0.828 V
+     - 1.013 V
+     - 0.700 V
    * - supply power, code 32
-     - 0.169 mW
+     - 0.171 mW
      -
      -
+
+The swing at ss_cold falls at 1.62 V while the replica loop holds, which sets the supply step,
+the frequency at that corner and the capacitor_swing miss; ``doc/design_notes.rst`` has the probe.
 
 Frequency error decomposition
 -----------------------------
@@ -160,41 +173,74 @@ The frequency at code 32 is the product of four measured ratios and what they le
 (``make decompose``, bench ``decompose``): the mirror's ratio I / (K I_REF), measured at DC with the
 timing nodes held at their mid-ramp level; the V-to-I converter's I_REF / (M C_u V_REF F_REF);
 the swing loop's V_SW / swing; and the fixed error's N / (N + E), with E from codes 16 and 64. The
-figures below come from one run at tt on the schematic of the present circuit before the core was
-drawn. The other corners and temperatures have not been run on the present circuit.
+figures below come from ``make decompose`` of 2026-12-20 on the extracted core, run before the
+present ota_n (whose offset does not enter these nominal figures) was merged.
 
 .. list-table::
    :header-rows: 1
 
    * - ratio
      - tt
-   * - f / f_ideal
-     - 0.939 (1.878 MHz)
+     - ss_cold
+     - ff_hot
+     - tt, -40 C
+     - tt, 125 C
+   * - f at code 32
+     - 1.904 MHz
+     - 2.140 MHz
+     - 2.026 MHz
+     - 1.924 MHz
+     - 1.941 MHz
    * - mirror
-     - 1.005
+     - 1.004
+     - 0.995
+     - 1.020
+     - 1.000
+     - 1.011
    * - V-to-I converter
-     - 1.009
+     - 1.103
+     - 1.091
+     - 1.117
+     - 1.104
+     - 1.102
    * - swing
+     - 0.974
+     - 1.166
+     - 1.039
      - 0.976
-   * - fixed error (E = -0.39)
-     - 1.012
+     - 0.995
+   * - fixed error (E)
+     - 0.992 (0.25)
+     - 0.969 (1.02)
+     - 0.973 (0.87)
+     - 0.991 (0.31)
+     - 0.972 (0.91)
    * - left by the four
-     - 0.937
+     - 0.889
+     - 0.873
+     - 0.880
+     - 0.901
+     - 0.901
 
-Most of the error at tt is in no measured ratio. The mirror ratio is taken at DC, so whatever the
-charge sources lose while the timing nodes move is in the last line.
+The V-to-I term carries the wiring capacitance of the drawn C_REF halves, about 10%. The swing
+term moves most between corners. About 11% is in no measured ratio; a probe at tt found the
+charge current within 0.1% of ten times M8's current in the running circuit, so the mirror is
+not where it goes.
 
 Layout
 ------
 
 .. image:: ramp_core_layout.png
 
-ramp_core is drawn by ``layout/ramp_core.tcl`` on the kit's device generators and measures about
-0.56 mm2. The array is nine rows of sixteen 10 um by 10 um units inside a ring of shorted dummy
-units, with the C_REF halves among the array's units. The pair is laid out ABBA with each quarter in
-its own well on its source. Each mirror unit has its own source resistor, and M8's units sit among
-the charge sources' units. The decks simulate the flat extraction of ``layout/ramp_core_pex.tcl``,
+ramp_core is drawn by ``layout/ramp_core.tcl`` on the kit's device generators. The array is nine
+rows of sixteen 10 um by 10 um units inside a ring of shorted dummy units, with the C_REF halves
+among the array's units. The pair is laid out ABBA with each quarter in its own well on its source.
+Each mirror unit has its own source resistor. M8 and the charge sources form a block of four rows
+of eleven units beside the array's switches, MSX and MSY in crossed halves and M8's two units in
+the middle column of the outer rows; the precharge diode's units have rows of their own. The pair
+sits right below the block. The decks simulate the flat extraction of ``layout/ramp_core_pex.tcl``,
 in which parallel fingers and units are merged; with every finger as its own device a whole-circuit
-run took 9.5 minutes against 3.8 minutes. The extracted timing nodes carry about 470 fF each, against
-the 50 fF that the schematics assumed. The picture above is generated by ``layout/plot.py``
+run took 9.5 minutes against 3.8 minutes. The extracted timing nodes carry 262 and 265 fF (3.1 fF
+between them), of which about 165 fF lie inside the devices; the first floorplan gave 478 and
+455 fF. The picture above is generated by ``layout/plot.py``
 (``make layout-plot``) from the drawn GDS.

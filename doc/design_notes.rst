@@ -410,6 +410,11 @@ Row ripple_period, bench ``ripple`` at tt; the first circuit read 21.6%.
 The same design reads 3.0% at tt, 5.4% at ss_cold and 0.75% at ff_hot at code 33
 (``ripple_detuned``), against 23%, 60% and 23% for the first circuit.
 
+4. The start-up changes, the floorplan with 262 fF on X and Y and the new ota_n: 4.75% at tt,
+   2.61% at ss_cold and 1.27% at ff_hot (signoff run of 2026-12-20, extracted core), and
+   7.55%, 1.61% and 2.78% at code 33. The clean periods at tt still scatter with the clock's
+   phase, and the kick through the array switches is unchanged.
+
 Mirror ratio sigma
 ------------------
 The first M8 had 48 um2 of gate, about 2% sigma. M8 is now two units and each charge source
@@ -494,15 +499,18 @@ Frequency depends on the clock's duty (open)
 Between CLK_REF duty 40% and 60% the frequency at typical moved by 0.99%, and by 0.44% after
 the gate line got its second section and the references their hold capacitors (``duty``, tt). The block bench
 ``benches/blocks/vi_loop_tb.sp``, with a stand-in mirror load, showed under 20 ppm, so the dependence comes
-from the whole circuit: the mirror gate line and the bias lines see the clock edges. It has not
-been traced further.
+from the whole circuit: the mirror gate line and the bias lines see the clock edges. After the
+start-up changes it read 0.20% at tt, 0.195% at ss_cold and 0.024% at ff_hot (``duty``), and in
+the signoff run of 2026-12-20 with the new floorplan and ota_n 0.18%, 0.010% and 0.074%. It has
+not been traced further.
 
 Supply step after the rework (open)
 -----------------------------------
 The supply step at tt grew from 0.63% to 4.9% (``supply``, tt: 2.053 MHz at 1.62 V and
 2.153 MHz at 1.98 V). Both frequencies are read at 16 us, while V_G still slews from the rail
 and the gate line's precharge error decays differently at the two supplies, so the figure
-holds the settling tail as much as the supply dependence. Not yet probed.
+holds the settling tail as much as the supply dependence. Probed since: see "Supply step and
+swing at 1.62 V".
 
 Replica sources on the degenerated mirror
 -----------------------------------------
@@ -605,16 +613,19 @@ With V_G fixed, the swing follows the load corner, which the replica loop remove
 circuit. The row stays open at ss_cold with 1.29 MHz; a bench that holds the swing (V_G from a
 copy of the replica loop, or per corner) is the next step.
 
-Measurement windows shorter than the settling (open)
-----------------------------------------------------
+Measurement windows shorter than the settling
+---------------------------------------------
 The precharge one-shot of the core lasts about 8 us at tt and up to 14 us at ss_cold, and the
 loops settle after it, so the windows that open at 16 us still see the settling at ss_cold (the
 window bench at ss_cold read SB and SC within 1.5 mV only from about 18 us). In the CI run on the
 extracted core the modes bench found no settled period within the 7.7 us that it leaves after EN
 toggles at tt, which voided all four figures of that run, and the codes bench found only five
 periods in the 2 us segment after the step to code 18. Shorter one-shots whose precharge tracks
-I_REF, then windows that open as soon as the loops have settled, are the next trial; the windows
-were not moved in this run.
+I_REF, then windows that open as soon as the loops have settled, were the next trial (see
+"Start-up transients after the one-shots"): the slowest corner now settles by about 15 us, so
+the windows still open at 16 us. The modes bench leaves 21 us after the clock restarts and
+after EN toggles, the row's limit plus a margin, and the codes bench's segments are 15% longer,
+so that each holds enough periods for its reading.
 
 Timing nodes of the drawn core
 ------------------------------
@@ -689,7 +700,11 @@ bench now leaves 15 us after the clock restarts and after EN toggles (it left 7.
 prints each recovery it can measure; it read 1.2, 0.40, 11.2 and 9.6 us at tt, 1.9, 0.41, 10.7
 and 6.5 us at ss_cold and 1.0, 0.52, 8.2 and 7.1 us at ff_hot for the code step, the step back,
 the clock restart and EN toggled (``modes``, extracted core, windows of 12 and 18 us before
-they were made equal).
+they were made equal). With the new ota_n the clock restart at tt took longer than the 15 us that
+the bench then left, so the windows after the clock restart and after EN toggles are now 21 us:
+1.19, 0.40, 15.8 and 10.2 us at tt, 1.38, 0.27, 16.4 and 6.84 us at ss_cold and 1.42, 0.32, 10.8
+and 7.53 us at ff_hot (``modes``, extracted core). After the clock stops the oscillator first
+runs fast and then stalls, and the gate line and V_G come back from far outside their windows.
 
 Timing-node floorplan of the drawn core
 ---------------------------------------
@@ -735,6 +750,13 @@ carries 0.4 uA only in the last 10 ns. The rest of the missing current has not b
    the swing collapsed to 0.19 V at tt and the frequency to 2.86 MHz; not kept.
 3. Array switches with 4 um pfets and 1 um nfets, since the nfet half carries nothing at the
    ramp top at 1.62 V: 2.7% at tt and 12.8% at ss_cold (probes), against 3.7% and 14%; not kept.
+4. V_SW = V_REF = 0.25 V, which the plan leaves open, for 50 mV more room at the ramp top
+   (``supply``, ``window`` and ``linearity`` at ss_cold with the bench's references at 0.25 V):
+   6.1% at ss_cold, the swing 0.243 V at 1.62 V and 0.272 V at 1.98 V, the slope nonlinearity
+   still 12.6%. Room explains half of the supply step at most, and capacitor_swing is locked
+   around 0.30 V, so the references stay at 0.30 V.
+
+In the signoff run of 2026-12-20 with the new ota_n the row read 3.15%, 12.9% and 1.97%.
 
 Frequency at code 32 and its decomposition (open)
 -------------------------------------------------
@@ -796,3 +818,21 @@ the frequency (1.860 and 1.855 MHz), so neither the mirror nor rectified clock r
 With tt near 1.90 MHz and ss_cold near 2.14 MHz the corners span 12%, more than the
 specification's window of 10% before mismatch, so no change of the nominal ratio alone meets
 the row; the swing at 1.62 V comes first.
+
+Attempts on the row (8 mismatch samples at each corner unless said):
+
+1. Swing loop in range at ss_cold (entry "Frequency at code 32 low at ss_cold"): 1.915 and
+   1.820 MHz in two samples at ss_cold.
+2. The drawn core on the new floorplan, the start-up changes and the new ota_n (signoff run of
+   2026-12-20): 1.898 to 1.931 MHz at tt, 2.128 to 2.177 MHz at ss_cold and 1.979 to 2.050 MHz
+   at ff_hot. The offset of ota_n no longer spreads the samples much (0.033 MHz at tt).
+3. IREF's capacitance raised 3.4 times to test rectified clock ripple as the missing 11%
+   (probe, tt): 1.855 against 1.860 MHz, no change; not kept.
+
+Codes bench too short at code 20
+--------------------------------
+In the first run after the start-up changes the codes bench stopped at tt: the segment at code
+20 (2.19 us) held only five periods after the step, and the reading needs two to skip and four to
+average. Every segment is now 15% longer (the run ends at 62.5 us); ``codes`` at tt then read a
+spread of 2.02% (signoff sim), and 2.09% in the signoff run of 2026-12-20. codes_below_16 read
+0.44%, 0.14% and 0.45% in that run, against 0.49%, 4.68% and 0.60% before the start-up changes.

@@ -38,34 +38,35 @@ every whole-circuit deck simulates its extraction. The design is described in `d
 
 ![TRI_P, TRI_N and SQ at typical](doc/cicada_ramp_tt.png)
 
-The plot is the last 3 us of the function bench at tt (schematic, code 32) from the first
-circuit, made by `make main`; it has not been made again on the extracted core.
+The plot is the last 3 us of the function bench at tt and code 32 on the extracted core, made by
+`make main` on 2026-12-20.
 
 ## Results
 
 Every row of the specification's transistor table ran on the extracted core (capacitance only)
-with the other blocks as schematics, in `signoff run signoff/cicada_ramp.toml` of 2026-12-20 (a
-clean-clone run of `.ci/run` on this design). Two such runs gave the same verdicts, but figures that
-depend on the oscillator's phase, such as the ripple deviations and the recovery times, moved by up
-to 11% between them. The window rows come from `signoff sim signoff/cicada_ramp.toml window`
-at each corner on the same day, after the window bench stopped reading the core's inner rail.
-Frequency at code 32 is the range of its 8 mismatch samples. No row is signed off: the run ends
-SIGNOFF OPEN, and `signoff/pending` lists every miss.
+with the other blocks as schematics, in one `signoff run signoff/cicada_ramp.toml` of 2026-12-20
+on the present circuit. The recovery rows come from `signoff sim signoff/cicada_ramp.toml modes`
+at each corner the same day, after the modes bench's windows were lengthened to 21 us (in the
+signoff run the clock restart at tt took longer than the 15 us window, and that voided the
+bench's figures). Figures that depend on the oscillator's phase, such as the ripple deviations
+and the recovery times, moved by up to 11% between two earlier runs of one design. Frequency at
+code 32 is the range of its 8 mismatch samples. No row is signed off: the run ends SIGNOFF OPEN,
+and `signoff/pending` lists every miss.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical | 19 to 28 cycles in 12 us | 22 | | | met |
-| function_corners | 19 to 28 cycles in 12 us | 22 | 24 | 23 | met |
-| frequency_code32 | 1.90 to 2.10 MHz | 1.84 to 1.92 | 1.78 to 2.09 | 1.94 to 2.03 | pending |
-| supply_step | at most 1.5% | 2.29% | 15.8% | 1.91% | pending |
-| ripple_period | at most 2% | 7.60% | 4.51% | 1.66% | pending |
-| slope_linearity | at most 1.5% of swing | 3.33% | 12.4% | 3.95% | pending |
-| code_linearity_transistors | at most 4% | no value | | | pending |
-| startup | at most 20 us | 13.5 us | 18.3 us | 14.0 us | met |
-| power | at most 0.9 mW | 0.169 mW | | | met |
-| tempco (stretch) | at most 300 ppm/C | 128 ppm/C | | | met, gates nothing |
-| vi_loop_stability | at least 45 deg | 62.2 deg | 70.0 deg | 53.3 deg | met |
-| replica_loop_stability | at least 45 deg | 89.1 deg | 89.1 deg | 88.9 deg | met |
+| function_typical | 19 to 28 cycles in 12 us | 23 | | | met |
+| function_corners | 19 to 28 cycles in 12 us | 23 | 25 | 24 | met |
+| frequency_code32 | 1.90 to 2.10 MHz | 1.898 to 1.931 | 2.128 to 2.177 | 1.979 to 2.050 | pending |
+| supply_step | at most 1.5% | 3.15% | 12.9% | 1.97% | pending |
+| ripple_period | at most 2% | 4.75% | 2.61% | 1.27% | pending |
+| slope_linearity | at most 1.5% of swing | 2.56% | 12.9% | 3.54% | pending |
+| code_linearity_transistors | at most 4% | 2.09% | | | met |
+| startup | at most 20 us | 10.5 us | 12.4 us | 8.50 us | met |
+| power | at most 0.9 mW | 0.171 mW | | | met |
+| tempco (stretch) | at most 300 ppm/C | 83 ppm/C | | | met, gates nothing |
+| vi_loop_stability | at least 45 deg | 62.2 deg | 70.1 deg | 53.4 deg | met |
+| replica_loop_stability | at least 45 deg | 70.7 deg | 70.1 deg | 76.4 deg | met |
 | bias_startup | at most 5 us | 1.38 us | 1.22 us | 1.12 us | met |
 | model_agreement | at most 2% | | | | pending, model not built |
 | code_linearity_model | at most 4% | | | | pending, model not built |
@@ -76,26 +77,25 @@ The project's own rows answer the design review (`doc/design_review.rst`):
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| node_window_top | at least 0.1 V | 0.316 V | 0.198 V | 0.524 V | met |
-| node_window_on_device | at least 0.1 V | 0.427 V | 0.482 V | 0.201 V | met |
-| node_window_bottom | at least 0.2 V | 0.824 V | 1.033 V | 0.659 V | met |
-| capacitor_swing | 0.285 to 0.315 V | 0.298 V | 0.281 V | 0.293 V | pending |
-| fixed_error | -0.25 to 0.25 | 0.74 | 3.01 | 1.51 | pending |
-| turn_step | at most 10 mV | 27.5 mV | 31.3 mV | 16.5 mV | pending |
-| clock_duty | at most 0.1% | 0.46% | 0.004% | 0.079% | pending |
-| codes_below_16 | at most 1% | 0.49% | 4.68% | 0.60% | pending |
-| recovery_code_step | at most 20 us | no value | 1.99 us | 1.00 us | pending |
-| recovery_code_back | at most 20 us | no value | 0.43 us | 0.47 us | pending |
-| recovery_enable | at most 20 us | no value | 7.26 us | 7.16 us | pending |
-| recovery_clock | at most 20 us | no value | 6.95 us | 7.85 us | pending |
-| ripple_detuned_code | at most 2% | 9.22% | 7.08% | 4.00% | pending |
+| node_window_top | at least 0.1 V | 0.311 V | 0.211 V | 0.524 V | met |
+| node_window_on_device | at least 0.1 V | 0.425 V | 0.592 V | 0.211 V | met |
+| node_window_bottom | at least 0.2 V | 0.809 V | 1.031 V | 0.643 V | met |
+| capacitor_swing | 0.285 to 0.315 V | 0.298 V | 0.258 V | 0.293 V | pending |
+| fixed_error | -0.25 to 0.25 | 0.027 | 1.01 | 1.04 | pending |
+| turn_step | at most 10 mV | 29.3 mV | 35.3 mV | 16.2 mV | pending |
+| clock_duty | at most 0.1% | 0.18% | 0.010% | 0.074% | pending |
+| codes_below_16 | at most 1% | 0.44% | 0.14% | 0.45% | met |
+| recovery_code_step | at most 20 us | 1.19 us | 1.38 us | 1.42 us | met |
+| recovery_code_back | at most 20 us | 0.40 us | 0.27 us | 0.32 us | met |
+| recovery_enable | at most 20 us | 10.2 us | 6.84 us | 7.53 us | met |
+| recovery_clock | at most 20 us | 15.8 us | 16.4 us | 10.8 us | met |
+| ripple_detuned_code | at most 2% | 7.55% | 1.61% | 2.78% | pending |
 
-The drawn core is judged alone by `signoff run signoff/ramp_core.toml` (same run): DRC and LVS
+The drawn core is judged alone by `signoff run signoff/ramp_core.toml` (same day): DRC and LVS
 pass, its extraction is simulated, the planted layout fault fails LVS, and its block row
-core_frequency (1.6 to 2.8 MHz with V_G held by the bench) reads 1.75 MHz at tt, 1.29 MHz at
-ss_cold and 2.61 MHz at ff_hot, so it is pending. "no value" means that the bench's measurement
-stopped with an error at that corner; the reason is in `signoff/pending`. What is pending, and
-why, is in `signoff/pending` and `doc/design_notes.rst`.
+core_frequency (1.6 to 2.8 MHz with V_G held by the bench) reads 1.76 MHz at tt, 1.33 MHz at
+ss_cold and 2.65 MHz at ff_hot, so it is pending. What is pending, and why, is in
+`signoff/pending` and `doc/design_notes.rst`.
 
 ## Use
 
