@@ -541,7 +541,19 @@ replica loop, ``replica_stb``, still loads the amplifier with the first circuit'
 (V_G near 1.5 V at tt), so it reads no crossing at ff, 125 C, 1.62 V and at ss, 125 C, 1.62 V. Its
 figures there say nothing about the present loop, and the whole-circuit runs below stand in.
 
-The whole circuit was run once outside CI at four crossings with ``signoff sim --at``. The stability
+``make crossings`` ran again after the new ota_n and the replica block bench on the present loads
+(2026-12-20). Again no block stopped working. The comparator's delay stayed within 3.3 to 4.3 ns.
+ota_n kept a random offset of 1.04 to 1.26 mV at 3 sigma. Its gain at the bench's own point
+(output 1.1 to 1.3 V) fell to 51.7 dB at ff, 125 C, 1.62 V and to 42.6 dB with 23.7 mV of
+systematic offset at ss, 125 C, 1.62 V, where that point lies at or above the output's top (1.27
+and 1.26 V); the loop's own V_G there (0.60 to 0.94 V) stays inside the range, and the replica
+block bench kept 75.4 and 88.8 degrees at those two crossings and 60.2 to 89.6 degrees at all
+six. The V-to-I loop kept 55.9 to 73.5 degrees. The bench point of ota_n is listed here as what
+failed at the crossings; no row of the project's own was added for it, because the loop does not
+operate there.
+
+The whole circuit was run once outside CI at four crossings with ``signoff sim --at``, before the
+new ota_n. The stability
 bench gave 54.0 and 90.0 degrees (V-to-I and replica) at ff_hot with 1.62 V, 69.1 and 91.6 at
 ss_cold with 1.98 V, 60.1 and 92.2 at ss and 125 C, and 64.1 and 86.7 at ff and -40 C. The window
 bench (which runs 1.62 V and 1.98 V itself) met all four window rows at ss and 125 C (swing 0.309 V)
