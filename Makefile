@@ -29,11 +29,12 @@ build/layout/ramp_core.gds: layout/ramp_core.tcl
 	@test -s $@
 
 # the ports of the flat extraction are put in the schematic's order, which the decks use
-build/layout/ramp_core.pex.spice: build/layout/ramp_core.gds layout/ramp_core_pex.tcl build/cells/ramp_core.spice
+build/layout/ramp_core.pex.spice: build/layout/ramp_core.gds layout/ramp_core_pex.tcl layout/order_caps.py build/cells/ramp_core.spice
 	@rm -f $@ build/layout/ramp_core_flat.spice
 	$(MAGIC) layout/ramp_core_pex.tcl </dev/null >build/layout_pex.log 2>&1 || { tail -20 build/layout_pex.log; exit 1; }
 	@grep -q '^\.subckt ramp_core_flat$$' build/layout/ramp_core_flat.spice || { echo "flat extraction has no .subckt line"; exit 1; }
 	sed -e "s/^\.subckt ramp_core_flat$$/$$(grep '^\.subckt ramp_core ' build/cells/ramp_core.spice)/" -e 's/^\.ends$$/.ends ramp_core/' build/layout/ramp_core_flat.spice > $@
+	$(PYTHON) layout/order_caps.py $@
 
 # the layout picture of the datasheet
 layout-plot: build/layout/ramp_core.gds

@@ -848,3 +848,16 @@ In the first run after the start-up changes the codes bench stopped at tt: the s
 average. Every segment is now 15% longer (the run ends at 62.5 us); ``codes`` at tt then read a
 spread of 2.02% (signoff sim), and 2.09% in the signoff run of 2026-12-20. codes_below_16 read
 0.44%, 0.14% and 0.45% in that run, against 0.49%, 4.68% and 0.60% before the start-up changes.
+
+Figures that moved between two runs of one circuit
+--------------------------------------------------
+The signoff run of 2026-12-20 and the clean-clone ``.ci/run`` on the same circuit an hour later
+gave clock_duty 0.18% and 0.39% at tt, ripple_period 1.27% and 6.12% at ff_hot, turn_step 16.2
+and 9.97 mV at ff_hot and supply_step 1.97% and 1.49% at ff_hot. Magic wrote the same
+capacitors in another order each time, so the simulator's arithmetic, and with it the
+oscillator's phase against the 3.2 MHz clock, differed between the runs; the clean periods
+scatter by a few percent with that phase (R15), so figures read from ten periods, or from the
+worst of a few, move with it. The extraction's capacitors are now put in a fixed order
+(``layout/order_caps.py``, run by ``make layout``), so that a run can be repeated exactly. The
+scatter itself is not removed: clock_duty, the ripple rows and the turn step need longer
+windows, or the clock phase swept, before their figures can be read to the limits' precision.
