@@ -130,10 +130,9 @@ Only the total supply power is measured (power bench); the blocks' own currents 
 Results
 -------
 
-The table of rows, with the figure at each corner, is the README's. It comes from
-``signoff run signoff/cicada_ramp.toml`` of 2026-12-20 with ramp_core extracted from its layout
-(capacitance only) and every other block as a schematic. The main operating points from the same
-run are below.
+The table of rows, with the figure at each corner, is the README's. It comes from the clean-clone
+``.ci/run`` of 2026-12-20 with ramp_core extracted from its layout (capacitance only) and every
+other block as a schematic. The main operating points from the same run are below.
 
 .. list-table::
    :header-rows: 1
@@ -143,23 +142,23 @@ run are below.
      - ss_cold
      - ff_hot
    * - frequency at code 32 (function bench)
-     - 1.917 MHz
-     - 2.144 MHz
-     - 2.025 MHz
+     - 1.921 MHz
+     - 2.141 MHz
+     - 2.020 MHz
    * - frequency at code 16 and code 64 (e_factor bench)
-     - 3.846 and 0.963 MHz
-     - 4.164 and 1.090 MHz
-     - 3.944 and 1.033 MHz
+     - 3.825 and 0.963 MHz
+     - 4.149 and 1.084 MHz
+     - 3.973 and 1.032 MHz
    * - swing across the capacitor at 1.62 V and at 1.98 V (window bench)
-     - 0.298 and 0.309 V
-     - 0.258 and 0.320 V
-     - 0.293 and 0.288 V
+     - 0.298 and 0.308 V
+     - 0.259 and 0.319 V
+     - 0.294 and 0.289 V
    * - V_G at 1.62 V (window bench)
      - 0.828 V
      - 1.013 V
      - 0.700 V
    * - supply power, code 32
-     - 0.171 mW
+     - 0.170 mW
      -
      -
 

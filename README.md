@@ -44,27 +44,26 @@ The plot is the last 3 us of the function bench at tt and code 32 on the extract
 ## Results
 
 Every row of the specification's transistor table ran on the extracted core (capacitance only)
-with the other blocks as schematics, in one `signoff run signoff/cicada_ramp.toml` of 2026-12-20
-on the present circuit. The recovery rows come from `signoff sim signoff/cicada_ramp.toml modes`
-at each corner the same day, after the modes bench's windows were lengthened to 21 us (in the
-signoff run the clock restart at tt took longer than the 15 us window, and that voided the
-bench's figures). Figures that depend on the oscillator's phase, such as the ripple deviations
-and the recovery times, moved by up to 11% between two earlier runs of one design. Frequency at
-code 32 is the range of its 8 mismatch samples. No row is signed off: the run ends SIGNOFF OPEN,
-and `signoff/pending` lists every miss.
+with the other blocks as schematics, in the clean-clone `.ci/run` of 2026-12-20 on the present
+circuit (its two `signoff run` calls took 20 minutes on 8 cores). Since that commit the
+extraction's capacitors come in a fixed order, so a run repeats exactly. Figures that depend on
+the oscillator's phase against the clock (clock_duty, the ripple rows, the turn step) still moved
+by up to a factor of 5 between two runs of this circuit made before that fix; see
+`doc/design_notes.rst`. Frequency at code 32 is the range of its 8 mismatch samples. No row is
+signed off: the run ends SIGNOFF OPEN, and `signoff/pending` lists every miss.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | function_typical | 19 to 28 cycles in 12 us | 23 | | | met |
 | function_corners | 19 to 28 cycles in 12 us | 23 | 25 | 24 | met |
-| frequency_code32 | 1.90 to 2.10 MHz | 1.898 to 1.931 | 2.128 to 2.177 | 1.979 to 2.050 | pending |
-| supply_step | at most 1.5% | 3.15% | 12.9% | 1.97% | pending |
-| ripple_period | at most 2% | 4.75% | 2.61% | 1.27% | pending |
-| slope_linearity | at most 1.5% of swing | 2.56% | 12.9% | 3.54% | pending |
-| code_linearity_transistors | at most 4% | 2.09% | | | met |
-| startup | at most 20 us | 10.5 us | 12.4 us | 8.50 us | met |
-| power | at most 0.9 mW | 0.171 mW | | | met |
-| tempco (stretch) | at most 300 ppm/C | 83 ppm/C | | | met, gates nothing |
+| frequency_code32 | 1.90 to 2.10 MHz | 1.894 to 1.924 | 2.132 to 2.165 | 1.982 to 2.046 | pending |
+| supply_step | at most 1.5% | 3.15% | 12.8% | 1.83% | pending |
+| ripple_period | at most 2% | 5.14% | 2.67% | 6.15% | pending |
+| slope_linearity | at most 1.5% of swing | 2.54% | 12.9% | 3.29% | pending |
+| code_linearity_transistors | at most 4% | 2.25% | | | met |
+| startup | at most 20 us | 10.5 us | 12.4 us | 8.49 us | met |
+| power | at most 0.9 mW | 0.170 mW | | | met |
+| tempco (stretch) | at most 300 ppm/C | 76 ppm/C | | | met, gates nothing |
 | vi_loop_stability | at least 45 deg | 62.2 deg | 70.1 deg | 53.4 deg | met |
 | replica_loop_stability | at least 45 deg | 70.7 deg | 70.1 deg | 76.4 deg | met |
 | bias_startup | at most 5 us | 1.38 us | 1.22 us | 1.12 us | met |
@@ -77,21 +76,21 @@ The project's own rows answer the design review (`doc/design_review.rst`):
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| node_window_top | at least 0.1 V | 0.311 V | 0.211 V | 0.524 V | met |
-| node_window_on_device | at least 0.1 V | 0.425 V | 0.592 V | 0.211 V | met |
-| node_window_bottom | at least 0.2 V | 0.809 V | 1.031 V | 0.643 V | met |
-| capacitor_swing | 0.285 to 0.315 V | 0.298 V | 0.258 V | 0.293 V | pending |
-| fixed_error | -0.25 to 0.25 | 0.027 | 1.01 | 1.04 | pending |
-| turn_step | at most 10 mV | 29.3 mV | 35.3 mV | 16.2 mV | pending |
-| clock_duty | at most 0.1% | 0.18% | 0.010% | 0.074% | pending |
-| codes_below_16 | at most 1% | 0.44% | 0.14% | 0.45% | met |
-| recovery_code_step | at most 20 us | 1.19 us | 1.38 us | 1.42 us | met |
-| recovery_code_back | at most 20 us | 0.40 us | 0.27 us | 0.32 us | met |
-| recovery_enable | at most 20 us | 10.2 us | 6.84 us | 7.53 us | met |
-| recovery_clock | at most 20 us | 15.8 us | 16.4 us | 10.8 us | met |
-| ripple_detuned_code | at most 2% | 7.55% | 1.61% | 2.78% | pending |
+| node_window_top | at least 0.1 V | 0.310 V | 0.212 V | 0.524 V | met |
+| node_window_on_device | at least 0.1 V | 0.424 V | 0.592 V | 0.211 V | met |
+| node_window_bottom | at least 0.2 V | 0.813 V | 1.031 V | 0.642 V | met |
+| capacitor_swing | 0.285 to 0.315 V | 0.298 V | 0.259 V | 0.294 V | pending |
+| fixed_error | -0.25 to 0.25 | 0.156 | 0.979 | 0.847 | pending |
+| turn_step | at most 10 mV | 29.2 mV | 35.1 mV | 15.8 mV | pending |
+| clock_duty | at most 0.1% | 0.40% | 0.033% | 0.023% | pending |
+| codes_below_16 | at most 1% | 0.26% | 0.45% | 0.49% | met |
+| recovery_code_step | at most 20 us | 1.19 us | 1.38 us | 1.43 us | met |
+| recovery_code_back | at most 20 us | 0.41 us | 0.47 us | 0.32 us | met |
+| recovery_enable | at most 20 us | 10.2 us | 6.83 us | 7.54 us | met |
+| recovery_clock | at most 20 us | 15.8 us | 15.6 us | 10.8 us | met |
+| ripple_detuned_code | at most 2% | 8.01% | 1.58% | 3.09% | pending |
 
-The drawn core is judged alone by `signoff run signoff/ramp_core.toml` (same day): DRC and LVS
+The drawn core is judged alone by `signoff run signoff/ramp_core.toml` (same run): DRC and LVS
 pass, its extraction is simulated, the planted layout fault fails LVS, and its block row
 core_frequency (1.6 to 2.8 MHz with V_G held by the bench) reads 1.76 MHz at tt, 1.33 MHz at
 ss_cold and 2.65 MHz at ff_hot, so it is pending. What is pending, and why, is in
