@@ -861,3 +861,6 @@ worst of a few, move with it. The extraction's capacitors are now put in a fixed
 (``layout/order_caps.py``, run by ``make layout``), so that a run can be repeated exactly. The
 scatter itself is not removed: clock_duty, the ripple rows and the turn step need longer
 windows, or the clock phase swept, before their figures can be read to the limits' precision.
+The first clean-clone run with the fixed order read clock_duty 0.40%, 0.033% and 0.023%,
+ripple_period 5.14%, 2.67% and 6.15% and turn_step 29.2, 35.1 and 15.8 mV at tt, ss_cold and
+ff_hot.
