@@ -19,7 +19,6 @@ set unit_rseg 9
 set units {M8 2 MSX 20 MSY 20 MPD 53}
 set unit_drain {M8 IREF MSX X MSY Y MPD PD}
 set unit_gate {M8 GL MSX PG MSY PG MPD PD}
-set unit_timing {M8 MSX MSY}
 set unit_cols 16
 # replica sources, rail filter, gate line
 # MSD, MSC (W, L, fingers) and their source resistors (W, L)
@@ -386,7 +385,6 @@ for {set k 0} {$k < $bits} {incr k} {
     lassign [dict get [dict get $sw_dev p$k] box] a - b -
     set x [expr {$x + 3.0 + ($b - $a) + 3.0}]
 }
-set sw_right $x
 set xn_g 1.3
 set xp_g 0.5
 set dev_dx 3.0
@@ -849,7 +847,6 @@ set tblock {
 set hup [uheight 1]
 set hdn [uheight -1]
 set chan [expr {1.8 + 2 * 0.8}]
-set tpair [expr {$hup + $chan + $hdn}]
 set tlow -46.0
 set yb3 [expr {$tlow + 1.0 + $hdn}]
 set yb2 [expr {$yb3 + $chan}]
@@ -882,7 +879,6 @@ foreach {n x} [list X $xlx Y $xly] {
     vl m4 $x [dict get $chb $n] [dict get $cha $n] 0.4
 }
 # M8's drains: IREF leaves each channel on metal 4 over M8's own unit, left of its gate
-set ym8 {}
 foreach {ch ul y} [list $cha $ua0 [expr {$ttop + 1.5}] $chb $ub1 [expr {$tlow - 4.0}]] {
     lassign [dict get $ul IREF] a b
     set xi [expr {$a - 5.1 - 1.6}]
