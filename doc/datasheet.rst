@@ -29,7 +29,8 @@ source is 4% under a quarter to allow for the current that the timing nodes' par
 code 32. The PTAT cell's resistor copies a load unit, so I_sw tracks n U_T / R_L. At enable V_G
 is precharged to the V_GS of a diode that tracks the load devices, inside the loop's window,
 for as long as the V-to-I converter's one-shot lasts. ota_n is a folded cascode whose PMOS tops
-run in triode from a local bias copy, for a random offset of about 1.1 mV at 3 sigma.
+run in triode from a local bias copy, for a random offset of about 1.1 mV at 3 sigma (block
+bench ``ota_n_tb.sp`` on the schematic, tt, 30 samples).
 
 The V-to-I converter (ota_p and sc_network) holds node N at V_REF through follower M7. Two
 halves of C_REF (four units each) discharge N on alternate phases of the non-overlapping clock,
@@ -222,9 +223,9 @@ present ota_n (whose offset does not enter these nominal figures) was merged.
      - 0.901
 
 The V-to-I term carries the wiring capacitance of the drawn C_REF halves, about 10%. The swing
-term moves most between corners. About 11% is in no measured ratio; a probe at tt found the
-charge current within 0.1% of ten times M8's current in the running circuit, so the mirror is
-not where it goes.
+term moves most between corners. About 11% is in no measured ratio; a probe at tt on the
+schematic core found the charge current within 0.1% of ten times M8's current in the running
+circuit, so the mirror is not where it goes.
 
 Layout
 ------

@@ -846,7 +846,9 @@ Codes bench too short at code 20
 In the first run after the start-up changes the codes bench stopped at tt: the segment at code
 20 (2.19 us) held only five periods after the step, and the reading needs two to skip and four to
 average. Every segment is now 15% longer (the run ends at 62.5 us); ``codes`` at tt then read a
-spread of 2.02% (signoff sim), and 2.09% in the signoff run of 2026-12-20. codes_below_16 read
+spread of 2.02% (signoff sim), and 2.09% in the signoff run of 2026-12-20. The decompose bench
+stopped in the same way at tt and 125 C: the code-32 segment (3.5 us) held five periods there and
+the reading took six; it now takes five (``make decompose``). codes_below_16 read
 0.44%, 0.14% and 0.45% in that run, against 0.49%, 4.68% and 0.60% before the start-up changes.
 
 Figures that moved between two runs of one circuit
