@@ -5,7 +5,7 @@ CELLS := bias_gen clock_gen code_logic ota_p ota_n sc_network ramp_core core_ctl
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/cicada_ramp.toml
 
-.PHONY: all setup netlist layout layout-plot main test signoff clean decompose crossings mirror-mc
+.PHONY: all setup netlist layout layout-plot main test signoff clean decompose crossings mirror-mc model-curves
 
 all: netlist
 
@@ -66,6 +66,16 @@ decompose: $(DECOMPOSE:%=build/decompose/%.txt)
 build/decompose/%.txt: netlist
 	@mkdir -p build/decompose
 	signoff sim $(CONFIG) decompose $(DECOMPOSE_$*) --out build/decompose/$* > $@
+
+# the model bench at every corner and at -40 and 125 C at typical, then the model's curves for the datasheet
+MODEL_RUNS := $(DECOMPOSE)
+
+model-curves: $(MODEL_RUNS:%=build/model/%.txt)
+	$(PYTHON) model/curves.py $(foreach run,$(MODEL_RUNS),--run $(run)=build/model/$(run)) --out doc
+
+build/model/%.txt: netlist
+	@mkdir -p build/model
+	signoff sim $(CONFIG) model $(DECOMPOSE_$*) --out build/model/$* > $@
 
 # every block bench once at the crossings of process, supply, temperature and passives beyond the locked corners
 crossings: netlist
