@@ -84,6 +84,32 @@ Ports
      - out
      - square output, high while TRI_P - TRI_N rises
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - VDD
+     - 1.62 to 1.98 V
+   * - temperature
+     - -40 to 125 C
+   * - process corners benched
+     - tt at 1.8 V and 27 C, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C
+   * - V_REF, V_SW
+     - 0.30 V, each through 10 kOhm
+   * - V_CM
+     - 0.90 V through 10 kOhm
+   * - CLK_REF
+     - 3.2 MHz, duty 40 to 60%, 1 ns edges
+   * - CODE
+     - 16 to 64 specified; 0 to 15 act as 16
+   * - loads
+     - TRI_P and TRI_N: the PWM comparator's input pair (two nfet_01v8 gates of 2 um by 1 um);
+       SQ: one minimum inverter
+
 Blocks
 ------
 
@@ -226,6 +252,176 @@ The V-to-I term carries the wiring capacitance of the drawn C_REF halves, about 
 term moves most between corners. About 11% is in no measured ratio; a probe at tt on the
 schematic core found the charge current within 0.1% of ten times M8's current in the running
 circuit, so the mirror is not where it goes.
+
+Model
+-----
+
+``model/cicada_ramp.sv`` is a real-number SystemVerilog model with the ports of the top level
+(CODE as a 7-bit bus, VDD, VSS, V_REF, V_SW, V_CM, TRI_P and TRI_N as reals). It reads like its
+equations::
+
+    f = I / (4 C V_swing) * (1 + s_vdd (VDD - vdd0))
+    I = k_mirror I_REF,  I_REF = g_vi M c_u V_REF F_REF,  C = (N + e_units) c_arr,  V_swing = r_swing V_SW
+
+N is CODE with codes below 16 taken as 16, M is 8, and F_REF comes from the last CLK_REF period.
+One node ramps from v_base - V_swing to v_base + V_swing while the other holds v_base, so
+TRI_P - TRI_N is the triangle, and SQ is high while it rises. EN low takes both nodes to VSS and
+SQ low; the first full cycle after EN ends t_first later. A clock idle for two periods stops the
+ramp, as it stops the SC resistor. V_CM is not used. The model has no temperature input: a
+parameter file belongs to one corner and temperature, and its supply dependence is a line
+through the corner's supply.
+
+The model bench (``benches/model.py``, bench ``model``) simulates the blocks at the corner that
+signoff gives and writes ``model.params`` into its run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - simulation
+   * - k_mirror
+     - I / I_REF
+     - ramp_core alone at DC, reference at I_REF, timing nodes and drains held at v_base
+   * - g_vi, c_u
+     - I_REF / (M c_u V_REF F_REF); one cap_mim_m3_1 unit
+     - the circuit with the timing nodes and drains held still, I_REF averaged over 11 clock
+       periods from 16 us; a unit on a 0.1 V/us ramp
+   * - e_units, c_arr, r_swing, v_base
+     - E; the array's unit as the ramp sees it; swing / V_SW; mean level of a timing node
+     - the timing core with M8 fed from a DC source of that I_REF (M7's drain held at its level),
+       codes 32, 16 and 64
+   * - s_vdd
+     - relative frequency slope with VDD
+     - the core (fed from I_REF at that supply) and the V-to-I converter at the other end of the
+       supply range: 1.98 V at tt and ss_cold, 1.62 V at ff_hot
+   * - t_first
+     - EN to the end of the first settled cycle
+     - the whole circuit at code 32, the one parameter taken from it
+
+With A = 48 / (1/f64 - 1/f16) from the core, c_arr = k_mirror I_REF / (4 A V_swing), where
+V_swing is half the peak-to-peak of TRI_P - TRI_N at code 32. The bench then runs the model in
+Icarus at every code from 16 to 64 (mean of 20 periods of SQ each) and prints
+``model.fn_spread_pct``, and ``model.freq_error_pct`` against the whole circuit at code 32
+(mean of 10 periods from 16 us) at the same corner. It stops with an error when a simulation,
+a measure or a parse fails.
+
+The parameters and results below come from ``make model-curves`` of 2026-12-20 (five runs of
+the model bench, on the extracted core; the tt, ss_cold and ff_hot runs are the same
+simulations that signoff runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - tt
+     - ss_cold
+     - ff_hot
+     - tt, -40 C
+     - tt, 125 C
+   * - k_mirror
+     - 10.04
+     - 9.95
+     - 10.20
+     - 10.00
+     - 10.11
+   * - g_vi
+     - 1.105
+     - 1.092
+     - 1.119
+     - 1.105
+     - 1.105
+   * - c_u
+     - 206.0 fF
+     - 234.1 fF
+     - 180.0 fF
+     - 206.0 fF
+     - 206.0 fF
+   * - c_arr
+     - 233.6 fF
+     - 269.1 fF
+     - 204.0 fF
+     - 230.9 fF
+     - 228.0 fF
+   * - e_units
+     - 0.12
+     - 0.90
+     - 0.87
+     - 0.17
+     - 0.90
+   * - r_swing
+     - 1.014
+     - 0.862
+     - 0.963
+     - 1.015
+     - 1.007
+   * - s_vdd
+     - -2.5 %/V
+     - -37.2 %/V
+     - +4.9 %/V
+     - -5.7 %/V
+     - +3.2 %/V
+   * - v_base
+     - 1.024 V
+     - 1.177 V
+     - 0.820 V
+     - 1.146 V
+     - 0.849 V
+   * - t_first
+     - 10.3 us
+     - 11.5 us
+     - 7.9 us
+     - 10.7 us
+     - 9.5 us
+   * - f at code 32, model
+     - 1.923 MHz
+     - 2.130 MHz
+     - 2.035 MHz
+     - 1.932 MHz
+     - 1.948 MHz
+   * - f at code 32, whole circuit
+     - 1.913 MHz
+     - 2.145 MHz
+     - 2.020 MHz
+     - 1.918 MHz
+     - 1.937 MHz
+   * - model_agreement (at most 2%)
+     - 0.54%
+     - 0.69%
+     - 0.74%
+     - 0.73%
+     - 0.60%
+   * - code_linearity_model (at most 4%)
+     - 0.56%
+     - 4.06%
+     - 3.90%
+     - 0.81%
+     - 4.04%
+
+The array's unit as the ramp sees it, c_arr, is 13 to 15% above the bare unit, while the C_REF halves
+carry 9 to 12% (g_vi). That difference is what the decomposition above leaves in no measured
+ratio. The spread from 16 to 64 follows E alone; it passes 4% where E passes about 0.85, at
+ss_cold and at 125 C.
+
+.. image:: model_codes.png
+
+Frequency against code from the model at each corner (lines, codes 0 to 127), with the timing
+core's points at codes 16, 32 and 64 (circles) and the whole circuit at code 32 (crosses).
+
+.. image:: model_supply_temp.png
+
+Frequency at code 32 against VDD (the model's line through each corner's supply; at tt it runs
+through 1.8 and 1.98 V, so it leaves out the fall below 1.8 V that the supply bench finds, 3.15%
+from 1.62 to 1.98 V) and against temperature at tt.
+
+.. image:: model_ripple.png
+
+Largest period deviation from the clean period under a 100 mVpp sine on VDD, over one ripple
+cycle and at least 20 periods, from 10 kHz to 20 MHz. The model holds only the static slope
+s_vdd, so this is the slow-ripple limit (0.13% at tt, 1.9% at ss_cold); the supply edges' kicks
+through the array switches, which set the transistor ripple rows (5.1% at tt), are not in it.
+
+No jitter figure is given: none was estimated, neither from ``.noise`` nor otherwise.
 
 Layout
 ------

@@ -866,3 +866,23 @@ windows, or the clock phase swept, before their figures can be read to the limit
 The first clean-clone run with the fixed order read clock_duty 0.40%, 0.033% and 0.023%,
 ripple_period 5.14%, 2.67% and 6.15% and turn_step 29.2, 35.1 and 15.8 mV at tt, ss_cold and
 ff_hot.
+
+First model fault stopped the bench
+-----------------------------------
+The first planted circuit fault for the model labelled the gates of bit 5's output inverter in
+code_logic CODE5, so that one device of each bit-5 switch always conducts and codes 16 and 64
+carry 32 units more. The model bench at tt stopped with an error (five periods between 19.5 and
+22.5 us, where the code-16 reading needs ten), and a bench that stops catches nothing. The
+planted fault is now bit 0's gate fed from CODE4 (``tests/faults/code_bit0_input.patch``), which
+adds one unit at code 16 only: at tt the bench read E = 1.81, a spread of 7.82% and a model
+error of 2.40% (signoff sim on a patched copy), against 0.12, 0.56% and 0.54% clean.
+
+The eleven percent in no measured ratio
+---------------------------------------
+The model bench measures the array's unit as the ramp sees it (wiring, switch junctions and
+bottom plate included), c_arr, from the core's frequencies
+at codes 16 and 64 with the charge current known: 233.6, 269.1 and 204.0 fF at tt, ss_cold and
+ff_hot, 13 to 15% above the bare unit on a ramp. The decomposition divides by the bare unit in
+the V-to-I term (which carries the C_REF halves' wiring, 9 to 12%) and by nothing for the
+array, so the array's share is the 11% that it leaves. With c_arr in place the model meets the
+whole circuit at code 32 within 0.54, 0.69 and 0.74% (``make model-curves`` of 2026-12-20).
