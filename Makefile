@@ -5,7 +5,7 @@ CELLS := bias_gen clock_gen code_logic ota_p ota_n sc_network ramp_core core_ctl
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/cicada_ramp.toml
 
-.PHONY: all setup netlist layout layout-plot main test signoff clean decompose crossings mirror-mc
+.PHONY: all setup netlist layout layout-plot main test signoff clean decompose crossings mirror-mc flow flow-plot
 
 all: netlist
 
@@ -75,6 +75,14 @@ crossings: netlist
 # dc monte carlo of m8 and the charge sources, 200 samples at tt and ss_cold
 mirror-mc: build/cells/ramp_core.spice
 	$(PYTHON) benches/mirror_mc.py --corner tt --corner ss_cold
+
+# the counter through ORFS on sky130hd to detailed route, timed at the slow and fast corners
+flow:
+	bash flow/run.sh
+
+# the routed counter's picture in doc/, from the last make flow
+flow-plot:
+	klayout -zz -rd gds=build/flow/orfs/results/sky130hd/ramp_counter/base/6_final.gds -rd png=doc/ramp_counter_layout.png -r layout/plot.py
 
 signoff: netlist layout
 	for config in signoff/cicada_ramp.toml signoff/ramp_core.toml; do signoff run $$config || exit 1; done
