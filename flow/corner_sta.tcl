@@ -1,4 +1,3 @@
-# one corner per openroad session: env CORNER_LIB, CORNER_RCX, FINAL_ODB, FLOW_SDC, CORNER_OUT
 foreach name {CORNER_LIB CORNER_RCX FINAL_ODB FLOW_SDC CORNER_OUT} {
   if { ![info exists ::env($name)] || ![file readable $::env($name)] } {
     puts "corner_sta: $name missing or unreadable"

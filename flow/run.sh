@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# ORFS on the counter to detailed route, then each Liberty corner timed alone.
-# Prints setup_slack_ns, hold_slack_ns and route_violations; exits 1 on any missing step or figure.
 set -uo pipefail
 
 fail() { echo "flow: $*" >&2; exit 1; }
