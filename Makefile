@@ -5,7 +5,7 @@ CELLS := bias_gen clock_gen code_logic ota_p ota_n sc_network ramp_core core_ctl
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/cicada_ramp.toml
 
-.PHONY: all setup netlist layout layout-plot main test signoff clean decompose crossings mirror-mc flow flow-plot
+.PHONY: all setup netlist layout layout-plot main test signoff clean decompose crossings mirror-mc
 
 all: netlist
 
@@ -77,6 +77,7 @@ mirror-mc: build/cells/ramp_core.spice
 	$(PYTHON) benches/mirror_mc.py --corner tt --corner ss_cold
 
 # the counter through ORFS on sky130hd to detailed route, timed at the slow and fast corners
+.PHONY: flow flow-plot
 flow:
 	bash flow/run.sh
 
