@@ -86,6 +86,15 @@ crossings: netlist
 mirror-mc: build/cells/ramp_core.spice
 	$(PYTHON) benches/mirror_mc.py --corner tt --corner ss_cold
 
+# the counter through ORFS on sky130hd to detailed route, timed at the slow and fast corners
+.PHONY: flow flow-plot
+flow:
+	bash flow/run.sh
+
+# the routed counter's picture in doc/, from the last make flow
+flow-plot:
+	klayout -zz -rd gds=build/flow/orfs/results/sky130hd/ramp_counter/base/6_final.gds -rd png=doc/ramp_counter_layout.png -r layout/plot.py
+
 signoff: netlist layout
 	for config in signoff/cicada_ramp.toml signoff/ramp_core.toml; do signoff run $$config || exit 1; done
 
