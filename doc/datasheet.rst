@@ -199,8 +199,8 @@ The frequency at code 32 is the product of four measured ratios and what they le
 (``make decompose``, bench ``decompose``): the mirror's ratio I / (K I_REF), measured at DC with the
 timing nodes held at their mid-ramp level; the V-to-I converter's I_REF / (M C_u V_REF F_REF);
 the swing loop's V_SW / swing; and the fixed error's N / (N + E), with E from codes 16 and 64. The
-figures below come from ``make decompose`` of 2026-12-20 on the extracted core, run before the
-present ota_n (whose offset does not enter these nominal figures) was merged.
+figures below come from ``make decompose`` of 2026-12-20 on the extracted core and the present
+circuit; the last row is c_u / c_arr from ``make model-curves`` of the same day (see Model).
 
 .. list-table::
    :header-rows: 1
@@ -212,13 +212,13 @@ present ota_n (whose offset does not enter these nominal figures) was merged.
      - tt, -40 C
      - tt, 125 C
    * - f at code 32
-     - 1.904 MHz
-     - 2.140 MHz
-     - 2.026 MHz
-     - 1.924 MHz
-     - 1.941 MHz
+     - 1.927 MHz
+     - 2.142 MHz
+     - 2.021 MHz
+     - 1.934 MHz
+     - 1.933 MHz
    * - mirror
-     - 1.004
+     - 1.005
      - 0.995
      - 1.020
      - 1.000
@@ -230,28 +230,35 @@ present ota_n (whose offset does not enter these nominal figures) was merged.
      - 1.104
      - 1.102
    * - swing
-     - 0.974
-     - 1.166
-     - 1.039
-     - 0.976
-     - 0.995
+     - 0.988
+     - 1.163
+     - 1.043
+     - 0.989
+     - 0.984
    * - fixed error (E)
-     - 0.992 (0.25)
-     - 0.969 (1.02)
-     - 0.973 (0.87)
-     - 0.991 (0.31)
-     - 0.972 (0.91)
+     - 0.990 (0.32)
+     - 0.969 (1.01)
+     - 0.971 (0.97)
+     - 0.993 (0.22)
+     - 0.973 (0.90)
    * - left by the four
      - 0.889
-     - 0.873
-     - 0.880
-     - 0.901
-     - 0.901
+     - 0.876
+     - 0.877
+     - 0.893
+     - 0.906
+   * - c_u / c_arr (model bench)
+     - 0.882
+     - 0.870
+     - 0.882
+     - 0.892
+     - 0.904
 
-The V-to-I term carries the wiring capacitance of the drawn C_REF halves, about 10%. The swing
-term moves most between corners. About 11% is in no measured ratio; a probe at tt on the
-schematic core found the charge current within 0.1% of ten times M8's current in the running
-circuit, so the mirror is not where it goes.
+The V-to-I term carries the wiring of the drawn C_REF halves, about 10%. What the four ratios
+leave is the array's unit as the ramp sees it against the bare unit: c_u / c_arr from the model
+bench matches it within 0.7% at every corner. The swing term moves most between corners, and at
+ss_cold it is the swing's fall at 1.62 V. E here is read from the whole circuit; the model bench
+reads it from the core fed from a DC reference, 0.12, 0.90 and 0.87 at tt, ss_cold and ff_hot.
 
 Model
 -----

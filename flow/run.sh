@@ -6,6 +6,9 @@ fail() { echo "flow: $*" >&2; exit 1; }
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${SIGNOFF_DIR:-$root/build/flow}
 rtl=${COUNTER_RTL:-$root/rtl/ramp_counter.sv}
+PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+export PDK_ROOT FLOW_HOME
 [[ -s $rtl ]] || fail "no counter RTL at $rtl"
 rtl=$(realpath "$rtl")
 [[ -n ${FLOW_HOME:-} && -f $FLOW_HOME/Makefile ]] || fail "FLOW_HOME does not hold ORFS"
