@@ -19,7 +19,7 @@ module counter_tb;
   );
 
   logic clk_test = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n = 1'b1;
   logic start = 1'b0;
   logic [15:0] window = '0;
   logic [19:0] count;
@@ -193,6 +193,8 @@ module counter_tb;
 
   initial begin
     if (!$value$plusargs("params=%s", params)) $fatal(1, "no +params=PATH given");
+    // an initial value gives no negedge, so reset is driven low here, before SQ runs
+    #1 rst_n = 1'b0;
     en = 1'b1;
     repeat (4) @(negedge clk_test);
     rst_n = 1'b1;

@@ -13,13 +13,14 @@ fail() {
     exit 1
 }
 
+# the model's SQ edges fall on its turns whatever its step, and 100 ns keeps the 320 ms overflow case short
 case $mode in
-    bench) sources=("$rtl" "$model" tests/counter/counter_tb.sv); figure=failures; args=(+params="$params") ;;
-    reset) sources=("$rtl" tests/counter/reset_tb.sv); figure=unknown_outputs; args=() ;;
+    bench) sources=("$rtl" "$model" tests/counter/counter_tb.sv); inputs=("$params"); figure=failures; args=(+params="$params" +step_ns=100) ;;
+    reset) sources=("$rtl" tests/counter/reset_tb.sv); inputs=(); figure=unknown_outputs; args=() ;;
     *) echo "usage: tests/counter/run.sh bench|reset [RTL]" >&2; exit 1 ;;
 esac
 
-for file in "${sources[@]}" "${args[@]#+params=}"; do
+for file in "${sources[@]}" "${inputs[@]}"; do
     [ -f "$file" ] || fail "missing file $file"
 done
 command -v iverilog >/dev/null && command -v vvp >/dev/null || fail "iverilog or vvp not found"
