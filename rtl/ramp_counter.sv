@@ -74,7 +74,7 @@ module ramp_counter (
   assign win_close = win_open ? (WINDOW == 16'd0) : (win_q && left_q == 16'd1);
   assign read_open = open_q[RD-1];
   assign read_close = close_q[RD-1];
-  assign sum = {1'b0, COUNT} + step;
+  assign sum = {1'b0, COUNT} + {9'd0, step};
 
   always_ff @(posedge CLK_TEST or negedge rst_n)
     if (!rst_n) begin

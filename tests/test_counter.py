@@ -58,3 +58,9 @@ def test_garbled_rtl_fails(tmp_path):
 def test_unknown_mode_fails(tmp_path):
     result = run("other", RTL, tmp_path)
     assert result.returncode != 0
+
+
+def test_yosys_reads_rtl():
+    result = subprocess.run(["yosys", "-q", "-p", "read_slang rtl/ramp_counter.sv; synth -top ramp_counter; check -assert"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
