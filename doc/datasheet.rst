@@ -430,6 +430,227 @@ through the array switches, which set the transistor ripple rows (5.1% at tt), a
 
 No jitter figure is given: none was estimated, neither from ``.noise`` nor otherwise.
 
+Production-test counter
+-----------------------
+
+``rtl/ramp_counter.sv`` measures the frequency of SQ against the tester's clock CLK_TEST over
+WINDOW CLK_TEST periods. A 12-bit Gray counter runs on SQ's rising edge, its output straight from
+flops, and leaves reset through a two-flop synchroniser in the SQ domain. It is never cleared:
+each measurement is a difference of readings, so a stopped SQ reads 0. In the CLK_TEST domain the
+Gray word passes a two-flop synchroniser and is decoded to binary every cycle. Between the two
+readings the counter adds each cycle's difference of that value to COUNT. The sum saturates at
+all ones and sets OVERFLOW once the count reaches 2^20.
+
+A rising START while idle opens the window and latches WINDOW. The window closes WINDOW cycles
+later, or at once when WINDOW is 0. Both window edges pass the same two-stage delay line, so each
+reading is taken two CLK_TEST cycles after its edge, and COUNT is the SQ edges in exactly WINDOW
+CLK_TEST periods: COUNT = f_SQ WINDOW T_TEST within one count. DONE falls at the start and rises
+with the second reading, WINDOW + 2 cycles after the edge that saw START rise, whether SQ runs or
+not. COUNT and OVERFLOW hold until the next start. START while a measurement runs is ignored. The
+CLK_TEST domain leaves reset through a two-flop synchroniser of its own. The SQ domain leaves it on
+the second SQ edge, and those two edges are not counted.
+
+Each cycle's step must stay below 2^12, so f_SQ / f_TEST must stay below 4093. A full count of
+2^20 needs f_SQ / f_TEST above 16 at the largest WINDOW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - CLK_TEST
+     - in
+     - tester clock, slower than SQ in use
+   * - RST_N
+     - in
+     - reset, active low, asynchronous assert; each domain releases it through two flops
+   * - START
+     - in
+     - CLK_TEST domain; a rising edge while idle starts a measurement
+   * - WINDOW[15:0]
+     - in
+     - window length in CLK_TEST periods, latched at the start
+   * - COUNT[19:0]
+     - out
+     - SQ rising edges in the window; all ones with OVERFLOW
+   * - DONE
+     - out
+     - low from the start until the second reading; 0 after reset
+   * - OVERFLOW
+     - out
+     - the count reached 2^20
+   * - SQ
+     - in
+     - square output of the ramp generator
+
+The bench ``tests/counter/counter_tb.sv`` drives the counter from the real-number model with
+``tests/cases/model_tt.params``. CLK_TEST is 1201 ns, or 20011 ns for the overflow case. Each
+expected value is f_SQ WINDOW T_TEST, with f_SQ measured from the model's SQ edges over the
+window, widened to 10 us for short windows. DONE rose in every case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - code
+     - WINDOW
+     - f_SQ (MHz)
+     - expected
+     - COUNT
+   * - code16_w100
+     - 16
+     - 100
+     - 3.8316
+     - 460.17
+     - 461
+   * - code16_w2000
+     - 16
+     - 2000
+     - 3.8316
+     - 9203.42
+     - 9204
+   * - code64_w100
+     - 64
+     - 100
+     - 0.9633
+     - 115.69
+     - 115
+   * - code64_w2000
+     - 64
+     - 2000
+     - 0.9633
+     - 2313.80
+     - 2314
+   * - window_0
+     - 64
+     - 0
+     - 0.9633
+     - 0
+     - 0
+   * - window_1, window_1_code16
+     - 64, 16
+     - 1
+     - 0.9633, 3.8316
+     - 1.16, 4.60
+     - 1, 4
+   * - start_while_busy (second START with WINDOW 40)
+     - 16
+     - 300
+     - 3.8316
+     - 1380.51
+     - 1380
+   * - sq_stops_mid (EN falls mid-window)
+     - 16
+     - 200
+     - stops
+     - 416 to 462 edges
+     - 462
+   * - en_low, clk_ref_stopped
+     - 16
+     - 100
+     - 0
+     - 0
+     - 0
+   * - after_restart
+     - 16
+     - 100
+     - 3.8316
+     - 460.17
+     - 461
+   * - overflow
+     - 16
+     - 16000
+     - 3.8316
+     - 1226775.75
+     - 1048575, OVERFLOW 1
+
+The reset test ``tests/counter/reset_tb.sv`` holds RST_N low with every other input unknown, then
+random, releases it and runs one measurement; it counts each output (COUNT bits, DONE, OVERFLOW:
+22) that is ever unknown from the assertion on. It misses a reset removed from the busy flag
+(Icarus takes an unknown condition as false, so the counter stays idle and clean); the counter
+bench catches that one, with no DONE in any case.
+
+Physical design
+~~~~~~~~~~~~~~~
+
+The counter is synthesised, placed and routed by the stock OpenROAD-flow-scripts on sky130hd
+(``make flow``, script ``flow/run.sh``, settings ``flow/config.mk``, constraints
+``flow/ramp_counter.sdc``). The flow repairs both corners at once, with 0.1 ns hold and setup
+margins and seed 1. The routed design is then timed one corner at a time, with parasitics
+extracted by the kit's calibre rules and a 5% derate (early 0.95, late 1.05). The Liberty corners
+are those of the cell library (ss 100 C 1.60 V, ff -40 C 1.95 V); it has no ff 125 C view.
+
+CLK_TEST and SQ are asynchronous. The crossing from the SQ-domain Gray register to the first
+synchroniser flop has no hold check and a maximum delay of one CLK_TEST period, ignoring clock
+latency. The other direction, RST_N into the SQ reset synchroniser, is bounded the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - period
+     - basis
+   * - CLK_TEST
+     - 20 ns
+     - tester clock, 50 MHz at most
+   * - SQ
+     - 200 ns
+     - SQ is at most 4.5 MHz (222 ns) at any corner; 10% margin
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - timing
+   * - RST_N, START, WINDOW[15:0]
+     - CLK_TEST, input delay 0.2 to 4.0 ns
+   * - COUNT[19:0], DONE, OVERFLOW
+     - CLK_TEST, output delay 0 to 4.0 ns, 10 fF load
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Liberty
+     - RC
+     - worst setup slack
+     - worst hold slack
+   * - slow
+     - ss_100C_1v60
+     - max calibre
+     - 7.1153 ns
+     - 0.1809 ns
+   * - fast
+     - ff_n40C_1v95
+     - min calibre
+     - 14.6072 ns
+     - 0.0893 ns
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - cells after synthesis
+     - 567
+   * - routed logic cells
+     - 633 (98 sequential, 407 combinational, 48 inverters, 68 repair buffers, 12 clock buffers)
+   * - die
+     - 126.0 x 126.0 um, design area 6,570 um2 (50%)
+   * - detailed-route violations
+     - 0
+   * - flow wall time
+     - 3 min on 2 cores
+
+The worst hold check is the removal of the SQ-domain reset onto the Gray register at the fast
+corner. No DRC, LVS, equivalence check or gate-level simulation of the routed counter was run.
+
+.. image:: ramp_counter_layout.png
+
+The routed counter, from ``make flow-plot`` (``layout/plot.py`` draws neither metal 5 nor the
+pins).
+
 Layout
 ------
 

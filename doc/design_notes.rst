@@ -886,3 +886,36 @@ ff_hot, 13 to 15% above the bare unit on a ramp. The decomposition divides by th
 the V-to-I term (which carries the C_REF halves' wiring, 9 to 12%) and by nothing for the
 array, so the array's share is the 11% that it leaves. With c_arr in place the model meets the
 whole circuit at code 32 within 0.54, 0.69 and 0.74% (``make model-curves`` of 2026-12-20).
+
+Counter read unknown with the model
+-----------------------------------
+The first counter bench around the model read COUNT as unknown in every case with a window. The
+bench set RST_N low by an initial value, which gives no falling edge, and the model's SQ starts
+only about 10 us after EN, when RST_N had already risen. The SQ-domain flops therefore never saw
+a reset. A stand-in with SQ running from time zero had hidden this, because SQ edges under a low
+RST_N reset the flops. The bench now drives RST_N low at 1 ns.
+
+Reset test counted every output unknown
+---------------------------------------
+The first reset test counted all 22 outputs unknown on the clean counter. RST_N started low by
+an initial value, so no reset event occurred before the first sample. RST_N now starts unknown
+and is driven low at 10 ns.
+
+Counter bench too slow at the model's default step
+--------------------------------------------------
+At the model's default step of 5 ns the 320 ms overflow case ran for minutes. SQ's edges fall on
+the model's turns, whatever the step, so the bench passes +step_ns=100 and runs in about 90 s.
+
+Counter flow: route violations at the die edge
+----------------------------------------------
+With the flow's default core margin of 1 um, output pins on metal 3 at the die edge came too close
+to VDD on metal 3 (metal spacing, for example VDD against COUNT[17]). The detailed router took 21
+iterations and 7 min 43 s to clear them. With ``CORE_MARGIN = 5`` the router reaches 0 violations
+in three iterations, and the whole flow takes about 3 minutes.
+
+Counter flow: violation count not read
+--------------------------------------
+The first run stopped with "no violation count in 5_2_route.log". The router prints
+"Number of violations = 0." with a full stop, and the script's pattern expected the number at the
+end of the line. The script now reads the number after "= " and still checks it against the count
+in ``5_route_drc.rpt``.

@@ -67,10 +67,13 @@ signed off: the run ends SIGNOFF OPEN, and `signoff/pending` lists every miss.
 | vi_loop_stability | at least 45 deg | 62.2 deg | 70.1 deg | 53.4 deg | met |
 | replica_loop_stability | at least 45 deg | 70.7 deg | 70.1 deg | 76.4 deg | met |
 | bias_startup | at most 5 us | 1.38 us | 1.22 us | 1.12 us | met |
-| model_agreement | at most 2% | | | | pending, model not built |
-| code_linearity_model | at most 4% | | | | pending, model not built |
-| counter_bench, counter_reset | 0 | | | | pending, counter not built |
-| counter_setup_slack, counter_hold_slack, counter_route | 0 ns, 0 ns, 0 | | | | pending, counter not built |
+| model_agreement | at most 2% | 0.54% | 0.69% | 0.74% | met |
+| code_linearity_model | at most 4% | 0.56% | 4.06% | 3.90% | pending |
+| counter_bench | 0 failed checks | 0 | | | met |
+| counter_reset | 0 unknown outputs | 0 | | | met |
+| counter_setup_slack | at least 0 ns | 7.12 ns (slow and fast Liberty) | | | met |
+| counter_hold_slack | at least 0 ns | 0.089 ns (slow and fast Liberty) | | | met |
+| counter_route | 0 violations | 0 | | | met |
 
 The project's own rows answer the design review (`doc/design_review.rst`):
 
@@ -113,12 +116,16 @@ Other targets:
 | `make decompose` | the frequency error decomposition at every corner and at -40 and 125 C at typical (`make -j5` runs them side by side) |
 | `make mirror-mc` | DC Monte Carlo of M8 and the charge sources, 200 samples at tt and ss_cold |
 | `make crossings` | every block bench once at the crossed corners |
+| `make model-curves` | the model bench at every corner and at -40 and 125 C at typical, then the model's curves (`doc/model_*.png`) |
+| `make flow` | the counter through the stock OpenROAD flow on sky130hd, with its slack and route figures |
+| `make flow-plot` | the routed counter's picture, `doc/ramp_counter_layout.png` |
 
 CI (`.ci/run`) runs `make test` and `make layout`, then `signoff run` whole on every configuration
 in `signoff/` (`cicada_ramp.toml` and `ramp_core.toml`), and prints `signoff/pending`.
 
 The project needs these tools, which it does not install itself: `signoff` (the sign-off
-command), ngspice, xschem, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. Python
+command), ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. Python
 packages come from `requirements.txt`. Only a `signoff run` whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -129,8 +136,11 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff
 | `cells/` | leaf cells as xschem schematics and symbols |
 | `spice/` | the levels above the leaves: `vi_conv`, `replica`, `cicada_ramp` |
 | `layout/` | Magic Tcl scripts that draw and extract ramp_core |
-| `benches/` | ngspice decks of every row, `harness.sp` around the whole circuit, `measure.py` for the figures |
+| `benches/` | ngspice decks of every row, `harness.sp` around the whole circuit, `measure.py` for the figures, `model.py` (the model bench) |
+| `model/` | the real-number model `cicada_ramp.sv`, its sweep bench and `curves.py` for the datasheet |
+| `rtl/` | the production-test counter `ramp_counter.sv` |
+| `flow/` | the counter's OpenROAD flow: script, settings, constraints and per-corner timing |
 | `benches/blocks/` | block benches used while designing the leaves, and `crossings.sh` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | tests of `benches/measure.py`, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement code and the model, the counter's benches in `tests/counter/`, test inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design notes, plots |
