@@ -97,6 +97,16 @@ module counter_tb;
     check(done === 1'b0, "done_not_low");
   endtask
 
+  // a fresh case: clear its record, wait, and start one measurement
+  task automatic new_case(input int win);
+    case_fail = 0;
+    notes = "";
+    edges.delete();
+    #5000;
+    launch(win);
+    start = 1'b0;
+  endtask
+
   task automatic wait_done(input int win);
     while (done !== 1'b1 && cycles - open_cycle < win + 20) begin
       @(posedge clk_test);
@@ -124,12 +134,7 @@ module counter_tb;
   // count against f_sq * WINDOW * T_TEST, f_sq from the edges over the window, widened to 10 us
   task automatic measure(input string name, input int win);
     real t_close, mid, half, f, expected;
-    case_fail = 0;
-    notes = "";
-    edges.delete();
-    #5000;
-    launch(win);
-    start = 1'b0;
+    new_case(win);
     wait_done(win);
     #5000;
     t_close = t_open + win * t_test;
@@ -143,12 +148,7 @@ module counter_tb;
   // a second START mid-window with another WINDOW, held high past DONE
   task automatic busy_start(input string name, input int win, input int win2);
     real t_close, f, expected;
-    case_fail = 0;
-    notes = "";
-    edges.delete();
-    #5000;
-    launch(win);
-    start = 1'b0;
+    new_case(win);
     repeat (win / 3) @(negedge clk_test);
     window = win2;
     start = 1'b1;
@@ -168,12 +168,7 @@ module counter_tb;
   task automatic stop_mid(input string name, input int win);
     real t_stop;
     int lo, hi;
-    case_fail = 0;
-    notes = "";
-    edges.delete();
-    #5000;
-    launch(win);
-    start = 1'b0;
+    new_case(win);
     repeat (win / 2) @(negedge clk_test);
     en = 1'b0;
     t_stop = $realtime;
