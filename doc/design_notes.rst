@@ -875,7 +875,10 @@ carry 32 units more. The model bench at tt stopped with an error (five periods b
 22.5 us, where the code-16 reading needs ten), and a bench that stops catches nothing. The
 planted fault is now bit 0's gate fed from CODE4 (``tests/faults/code_bit0_input.patch``), which
 adds one unit at code 16 only: at tt the bench read E = 1.81, a spread of 7.82% and a model
-error of 2.40% (signoff sim on a patched copy), against 0.12, 0.56% and 0.54% clean.
+error of 2.40% (signoff sim on a patched copy), against 0.12, 0.56% and 0.54% clean. It was first
+aimed at code_linearity_model, but that row already fails at ss_cold (4.06%) without the fault,
+so signoff's fault check (clean-clone ``.ci/run`` of 2026-12-20) refused it as able to catch
+nothing; it is now aimed at model_agreement, which the clean circuit meets at every corner.
 
 The eleven percent in no measured ratio
 ---------------------------------------
