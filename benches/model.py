@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Model bench: block simulations give the model's parameters, Icarus runs the model.
 
-Stage 1: the whole circuit at code 32; the V-to-I converter with the timing cell held still, at
-the corner's supply and at the other end of the supply range; one MIM unit. Stage 2: the timing
-core with the V-to-I converter's current replaced by a DC source of the value that stage 1
-measured, at codes 32, 16 and 64, and at code 32 at the other supply. Stage 3: the charge mirror
-alone at DC, its reference at that current and the timing nodes at their mean level.
+Beside it all, the whole circuit at code 32. First the V-to-I converter with the timing cell held
+still, and one MIM unit. Then the timing core with the V-to-I converter's current replaced by a
+DC source of the value measured, at codes 32, 16 and 64, and at code 32 at the other end of the
+supply range. Last the charge mirror alone at DC, its reference at that current and the timing
+nodes at their mean level.
 """
 import argparse
 import os
@@ -186,8 +186,11 @@ wrdata {name} v(tri_p) v(tri_n) v(sq)
 """, {"iref": iref, "vdrain": vdrain, "xmid": MIRROR_LEVEL_DEFAULT}, vdd, top=core_top(root))
 
 
-def run_all(folder, decks):
-    """Runs the decks side by side, one ngspice thread each; any failed run is an error."""
+STARTED = []
+
+
+def start(folder, decks):
+    """Starts the decks side by side, one ngspice thread each."""
     running = []
     for name, text in decks.items():
         with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
@@ -195,6 +198,12 @@ def run_all(folder, decks):
         log = open(os.path.join(folder, f"{name}.log"), "w")
         running.append((name, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                                     stderr=subprocess.STDOUT)))
+    STARTED.extend(process for _, _, process in running)
+    return running
+
+
+def finish(folder, running):
+    """Waits for the runs; any failed run is an error."""
     failed = []
     for name, log, process in running:
         code = process.wait()
@@ -210,6 +219,10 @@ def run_all(folder, decks):
         raise MeasureError("simulation failed: " + "; ".join(failed))
 
 
+def run_all(folder, decks):
+    finish(folder, start(folder, decks))
+
+
 def mean_level(time, value, edges):
     """Mean of a node over the whole periods between the first and last edge."""
     inside = (time >= edges[0]) & (time <= edges[-1])
@@ -218,10 +231,10 @@ def mean_level(time, value, edges):
     return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def parameters(vi, vi_alt, core, core_alt, icharge, whole, vdd, vdd_alt, vref, vsw):
+def parameters(vi, core, core_alt, icharge, whole, vdd, vdd_alt, vref, vsw):
     """The model's parameters from the block figures; see model/cicada_ramp.sv for their equations."""
     iref, unit = vi["iref"], vi["unit"]
-    if min(iref, vi_alt["iref"], unit, icharge, vref, vsw, core["swing"]) <= 0:
+    if min(iref, unit, icharge, vref, vsw, core["swing"]) <= 0:
         raise MeasureError("a current, capacitance or voltage of the blocks is not positive")
     f32, f16, f64 = core["f32"], core["f16"], core["f64"]
     e_units = e_from_codes(FIRST_CODE, f16, LAST_CODE, f64)
@@ -294,22 +307,24 @@ def figures(folder, root, vdd):
     vref, vsw = harness_sources(root)
     names = ["iref", "iref_first", "v_iref", "unit"]
 
-    run_all(folder, {"whole": whole_deck(root, vdd), "vi": vi_deck(root, vdd, "vi.txt"),
-                     "vi_alt": vi_deck(root, vdd_alt, "vi_alt.txt")})
+    whole_run = start(folder, {"whole": whole_deck(root, vdd)})
+    run_all(folder, {"vi": vi_deck(root, vdd, "vi.txt")})
     vi = dict(zip(names, read_printed(os.path.join(folder, "vi.txt"), names)))
-    vi_alt = dict(zip(names, read_printed(os.path.join(folder, "vi_alt.txt"), names)))
-    for block in (vi, vi_alt):
-        if abs(block["iref_first"] / block["iref"] - 1) > 2e-3:
-            raise MeasureError(f"the V-to-I current still moves by {100 * (block['iref_first'] / block['iref'] - 1):.2f}% in its window")
+    if abs(vi["iref_first"] / vi["iref"] - 1) > 2e-3:
+        raise MeasureError(f"the V-to-I current still moves by {100 * (vi['iref_first'] / vi['iref'] - 1):.2f}% in its window")
 
-    time, waves = read_wave(os.path.join(folder, "whole.txt"), TRIANGLE)
-    whole = {"f32": frequency(time, waves, SETTLE), "t_first": first_settled_cycle(time, waves, ENABLE)}
-
-    run_all(folder, {
+    # I_REF moves by 0.2% at most over the supply range, so the other supply keeps it; M7's drain follows VDD
+    core_run = start(folder, {
         "core": core_deck(root, vdd, vi["iref"], vi["v_iref"],
                           "pwl(0 32 19.5u 32 19.501u 16 22.5u 16 22.501u 64)", "30u", "core.txt"),
-        "core_alt": core_deck(root, vdd_alt, vi_alt["iref"], vi_alt["v_iref"], "32", "23.5u", "core_alt.txt"),
+        "core_alt": core_deck(root, vdd_alt, vi["iref"], vi["v_iref"] + vdd_alt - vdd, "32", "19.5u",
+                              "core_alt.txt"),
     })
+    finish(folder, whole_run)
+    time, waves = read_wave(os.path.join(folder, "whole.txt"), TRIANGLE)
+    whole = {"f32": frequency(time, waves, SETTLE), "t_first": first_settled_cycle(time, waves, ENABLE)}
+    finish(folder, core_run)
+
     time, waves = read_wave(os.path.join(folder, "core.txt"), TRIANGLE)
     f32, f16, f64 = segment_frequencies(time, waves, microseconds(DECOMPOSE_SEGMENTS))
     window = (time >= DECOMPOSE_SEGMENTS[0][0] * 1e-6) & (time <= DECOMPOSE_SEGMENTS[0][1] * 1e-6)
@@ -324,14 +339,14 @@ def figures(folder, root, vdd):
     run_all(folder, {"mirror": mirror})
     (icharge,) = read_printed(os.path.join(folder, "values.txt"), ["icharge"])
 
-    params = parameters(vi, vi_alt, core, core_alt, icharge, whole, vdd, vdd_alt, vref, vsw)
+    params = parameters(vi, core, core_alt, icharge, whole, vdd, vdd_alt, vref, vsw)
     params_path = os.path.join(folder, "model.params")
     write_params(params_path, params, (
         f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd} V, temp {os.environ.get('SIGNOFF_TEMP', '?')} C\n"
         f"k_mirror: charge mirror at DC (mirror.sp), X and Y at v_base\n"
         f"g_vi, c_u: V-to-I converter with the timing cell held (vi.sp), one MIM unit on a ramp\n"
         f"c_arr, e_units, r_swing, v_base: timing core from a DC reference at codes 32, 16 and 64 (core.sp)\n"
-        f"s_vdd: timing core and V-to-I converter at {vdd_alt} V (core_alt.sp, vi_alt.sp)\n"
+        f"s_vdd: timing core at {vdd_alt} V from the same DC reference (core_alt.sp)\n"
         f"t_first: whole circuit at code 32 (whole.sp)\n"))
     codes, found = run_model(root, folder, params_path, vdd)
     f_model = found[codes.index(32)]
@@ -369,6 +384,10 @@ def main(argv=None):
     except (MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    finally:
+        for process in STARTED:
+            if process.poll() is None:
+                process.kill()
     return 0
 
 

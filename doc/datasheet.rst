@@ -300,8 +300,10 @@ signoff gives and writes ``model.params`` into its run folder.
        codes 32, 16 and 64
    * - s_vdd
      - relative frequency slope with VDD
-     - the core (fed from I_REF at that supply) and the V-to-I converter at the other end of the
-       supply range: 1.98 V at tt and ss_cold, 1.62 V at ff_hot
+     - the core at the other end of the supply range (1.98 V at tt and ss_cold, 1.62 V at ff_hot)
+       from the same DC reference; I_REF itself moves by 0.03, 0.22 and 0.07% at tt, ss_cold and
+       ff_hot over that step (first version of the bench, clean-clone ``.ci/run`` of 2026-12-20),
+       which the model leaves out
    * - t_first
      - EN to the end of the first settled cycle
      - the whole circuit at code 32, the one parameter taken from it

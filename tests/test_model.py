@@ -28,8 +28,7 @@ def test_parameters_give_back_a_known_core():
     vi = blocks()
     core = core_at(60e6, 0.5)
     icharge = 10.0 * vi["iref"]
-    params = model.parameters(vi, blocks(1.7e-6), core, {"f32": core["f32"] * 1.02}, icharge, {"t_first": 9e-6},
-                              1.8, 1.98, 0.3, 0.3)
+    params = model.parameters(vi, core, {"f32": core["f32"] * 1.02}, icharge, {"t_first": 9e-6}, 1.8, 1.98, 0.3, 0.3)
     assert params["e_units"] == pytest.approx(0.5, rel=1e-9)
     assert params["k_mirror"] == pytest.approx(10.0)
     assert params["g_vi"] == pytest.approx(1.6e-6 / (8 * 2e-13 * 0.3 * 3.2e6))
@@ -42,15 +41,13 @@ def test_parameters_give_back_a_known_core():
 
 def test_parameters_sign_of_the_supply_slope():
     core = core_at(60e6, 0.5)
-    params = model.parameters(blocks(), blocks(), core, {"f32": core["f32"] * 0.98}, 16e-6, {"t_first": 1e-6},
-                              1.98, 1.62, 0.3, 0.3)
+    params = model.parameters(blocks(), core, {"f32": core["f32"] * 0.98}, 16e-6, {"t_first": 1e-6}, 1.98, 1.62, 0.3, 0.3)
     assert params["s_vdd"] == pytest.approx(0.02 / 0.36)
 
 
 def test_parameters_reject_a_dead_block():
     with pytest.raises(MeasureError):
-        model.parameters(blocks(iref=0.0), blocks(), core_at(60e6, 0.5), {"f32": 1e6}, 16e-6, {"t_first": 1e-6},
-                         1.8, 1.98, 0.3, 0.3)
+        model.parameters(blocks(iref=0.0), core_at(60e6, 0.5), {"f32": 1e6}, 16e-6, {"t_first": 1e-6}, 1.8, 1.98, 0.3, 0.3)
 
 
 def test_other_supply():
