@@ -73,9 +73,10 @@ MODEL_RUNS := $(DECOMPOSE)
 model-curves: $(MODEL_RUNS:%=build/model/%.txt)
 	$(PYTHON) model/curves.py $(foreach run,$(MODEL_RUNS),--run $(run)=build/model/$(run)) --out doc
 
+# signoff sim exits 1 on a missed row too; only a run that gave no value stops here
 build/model/%.txt: netlist
 	@mkdir -p build/model
-	signoff sim $(CONFIG) model $(DECOMPOSE_$*) --out build/model/$* > $@
+	signoff sim $(CONFIG) model $(DECOMPOSE_$*) --out build/model/$* > $@ || { grep -q '^row .* missed' $@ && ! grep -q 'not measured' $@; }
 
 # every block bench once at the crossings of process, supply, temperature and passives beyond the locked corners
 crossings: netlist

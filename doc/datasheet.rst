@@ -157,9 +157,270 @@ Only the total supply power is measured (power bench); the blocks' own currents 
 Results
 -------
 
-The table of rows, with the figure at each corner, is the README's. It comes from the clean-clone
-``.ci/run`` of 2026-12-20 with ramp_core extracted from its layout (capacitance only) and every
-other block as a schematic. The main operating points from the same run are below.
+Every row below ran in the clean-clone ``.ci/run`` of 2026-12-20 on commit 1909a69 (29.6 minutes
+on 8 cores, exit 0, SIGNOFF OPEN for both configurations with every planted fault caught). The source of each figure is one of:
+
+- W: the whole circuit in ngspice, ramp_core extracted from its layout (capacitance only) and
+  every other block as a schematic;
+- M: the real-number model in Icarus, its parameters from block simulations on the same netlists
+  at that corner, against the whole circuit at code 32 (see Model);
+- R: the counter's RTL in Icarus, driven by the model's SQ;
+- F: the routed counter from OpenROAD, timed at the cell library's slow and fast corners;
+- C: ramp_core alone, extracted, with V_G held by the bench (``signoff/ramp_core.toml``).
+
+Rows up to counter_route are the specification's; the rest answer the design review. Rows marked
+pending are listed with their attempts in ``signoff/pending`` and ``doc/design_notes.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - source
+     - status
+   * - function_typical
+     - 19 to 28 cycles in 12 us
+     - 23
+     -
+     -
+     - W
+     - met
+   * - function_corners
+     - 19 to 28 cycles in 12 us
+     - 23
+     - 25
+     - 24
+     - W
+     - met
+   * - frequency_code32
+     - 1.90 to 2.10 MHz
+     - 1.894 to 1.924 MHz
+     - 2.132 to 2.165 MHz
+     - 1.982 to 2.046 MHz
+     - W, 8 mismatch samples
+     - pending
+   * - supply_step
+     - at most 1.5%
+     - 3.15%
+     - 12.8%
+     - 1.83%
+     - W
+     - pending
+   * - ripple_period
+     - at most 2%
+     - 5.14%
+     - 2.67%
+     - 6.15%
+     - W
+     - pending
+   * - slope_linearity
+     - at most 1.5% of swing
+     - 2.54%
+     - 12.9%
+     - 3.29%
+     - W
+     - pending
+   * - code_linearity_transistors
+     - at most 4%
+     - 2.25%
+     -
+     -
+     - W
+     - met
+   * - startup
+     - at most 20 us
+     - 10.5 us
+     - 12.4 us
+     - 8.49 us
+     - W
+     - met
+   * - power
+     - at most 0.9 mW
+     - 0.170 mW
+     -
+     -
+     - W
+     - met
+   * - tempco (stretch)
+     - at most 300 ppm/C
+     - 76 ppm/C
+     -
+     -
+     - W
+     - met, gates nothing
+   * - vi_loop_stability
+     - at least 45 deg
+     - 62.2 deg
+     - 70.1 deg
+     - 53.4 deg
+     - W, ac
+     - met
+   * - replica_loop_stability
+     - at least 45 deg
+     - 70.7 deg
+     - 70.1 deg
+     - 76.4 deg
+     - W, ac
+     - met
+   * - bias_startup
+     - at most 5 us
+     - 1.38 us
+     - 1.22 us
+     - 1.12 us
+     - W
+     - met
+   * - model_agreement
+     - at most 2%
+     - 0.54%
+     - 0.69%
+     - 0.74%
+     - M
+     - met
+   * - code_linearity_model
+     - at most 4%
+     - 0.56%
+     - 4.06%
+     - 3.90%
+     - M
+     - pending
+   * - counter_bench
+     - 0 failed checks
+     - 0
+     -
+     -
+     - R
+     - met
+   * - counter_reset
+     - 0 unknown outputs
+     - 0
+     -
+     -
+     - R
+     - met
+   * - counter_setup_slack
+     - at least 0 ns
+     - 7.12 ns
+     -
+     -
+     - F
+     - met
+   * - counter_hold_slack
+     - at least 0 ns
+     - 0.089 ns
+     -
+     -
+     - F
+     - met
+   * - counter_route
+     - 0 violations
+     - 0
+     -
+     -
+     - F
+     - met
+   * - node_window_top
+     - at least 0.1 V
+     - 0.310 V
+     - 0.212 V
+     - 0.524 V
+     - W at 1.62 V
+     - met
+   * - node_window_on_device
+     - at least 0.1 V
+     - 0.424 V
+     - 0.592 V
+     - 0.211 V
+     - W at 1.62 V
+     - met
+   * - node_window_bottom
+     - at least 0.2 V
+     - 0.813 V
+     - 1.031 V
+     - 0.642 V
+     - W at 1.62 V
+     - met
+   * - capacitor_swing
+     - 0.285 to 0.315 V
+     - 0.298 V
+     - 0.259 V
+     - 0.294 V
+     - W at 1.62 V
+     - pending
+   * - fixed_error
+     - -0.25 to 0.25
+     - 0.156
+     - 0.979
+     - 0.847
+     - W
+     - pending
+   * - clock_duty
+     - at most 0.1%
+     - 0.40%
+     - 0.033%
+     - 0.023%
+     - W
+     - pending
+   * - codes_below_16
+     - at most 1%
+     - 0.26%
+     - 0.45%
+     - 0.49%
+     - W
+     - met
+   * - recovery_code_step
+     - at most 20 us
+     - 1.19 us
+     - 1.38 us
+     - 1.43 us
+     - W
+     - met
+   * - recovery_code_back
+     - at most 20 us
+     - 0.41 us
+     - 0.47 us
+     - 0.32 us
+     - W
+     - met
+   * - recovery_enable
+     - at most 20 us
+     - 10.2 us
+     - 6.83 us
+     - 7.54 us
+     - W
+     - met
+   * - recovery_clock
+     - at most 20 us
+     - 15.8 us
+     - 15.6 us
+     - 10.8 us
+     - W
+     - met
+   * - ripple_detuned_code
+     - at most 2%
+     - 8.01%
+     - 1.58%
+     - 3.09%
+     - W
+     - pending
+   * - turn_step
+     - at most 10 mV
+     - 29.2 mV
+     - 35.1 mV
+     - 15.8 mV
+     - W
+     - pending
+   * - core_frequency (ramp_core)
+     - 1.6 to 2.8 MHz
+     - 1.76 MHz
+     - 1.33 MHz
+     - 2.65 MHz
+     - C
+     - pending
+
+The main operating points from the same run are below.
 
 .. list-table::
    :header-rows: 1
@@ -316,8 +577,12 @@ Icarus at every code from 16 to 64 (mean of 20 periods of SQ each) and prints
 a measure or a parse fails.
 
 The parameters and results below come from ``make model-curves`` of 2026-12-20 (five runs of
-the model bench, on the extracted core; the tt, ss_cold and ff_hot runs are the same
-simulations that signoff runs).
+the model bench, on the extracted core); at tt, ss_cold and ff_hot they equal those of the
+clean-clone ``.ci/run`` of the same day digit for digit. s_vdd is read from five periods at each
+supply, and the period scatters with the oscillator's phase against the clock by up to about 1%
+(R15 of the review), so the slope at tt and ff_hot is known only to a few %/V: the first version
+of the bench, whose runs differed only in M7's drain level and the run's length, read -2.5, -37.2,
++4.9, -5.7 and +3.2 %/V.
 
 .. list-table::
    :header-rows: 1
@@ -365,11 +630,11 @@ simulations that signoff runs).
      - 1.015
      - 1.007
    * - s_vdd
-     - -2.5 %/V
-     - -37.2 %/V
-     - +4.9 %/V
-     - -5.7 %/V
-     - +3.2 %/V
+     - -7.3 %/V
+     - -37.3 %/V
+     - +2.8 %/V
+     - -4.9 %/V
+     - +1.1 %/V
    * - v_base
      - 1.024 V
      - 1.177 V
@@ -420,14 +685,14 @@ core's points at codes 16, 32 and 64 (circles) and the whole circuit at code 32 
 .. image:: model_supply_temp.png
 
 Frequency at code 32 against VDD (the model's line through each corner's supply; at tt it runs
-through 1.8 and 1.98 V, so it leaves out the fall below 1.8 V that the supply bench finds, 3.15%
-from 1.62 to 1.98 V) and against temperature at tt.
+through 1.8 and 1.98 V and gives 2.6% from 1.62 to 1.98 V, where the supply bench finds 3.15%)
+and against temperature at tt.
 
 .. image:: model_ripple.png
 
 Largest period deviation from the clean period under a 100 mVpp sine on VDD, over one ripple
 cycle and at least 20 periods, from 10 kHz to 20 MHz. The model holds only the static slope
-s_vdd, so this is the slow-ripple limit (0.13% at tt, 1.9% at ss_cold); the supply edges' kicks
+s_vdd, so this is the slow-ripple limit (0.36% at tt, 1.9% at ss_cold); the supply edges' kicks
 through the array switches, which set the transistor ripple rows (5.1% at tt), are not in it.
 
 No jitter figure is given: none was estimated, neither from ``.noise`` nor otherwise.

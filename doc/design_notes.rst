@@ -922,3 +922,14 @@ The first run stopped with "no violation count in 5_2_route.log". The router pri
 "Number of violations = 0." with a full stop, and the script's pattern expected the number at the
 end of the line. The script now reads the number after "= " and still checks it against the count
 in ``5_route_drc.rpt``.
+
+Model supply slope moved with the bench
+---------------------------------------
+When the model bench stopped simulating the V-to-I converter at the other supply (its current
+moves by 0.03 to 0.22% over the range) and fed the other supply's core from the measured I_REF,
+with M7's drain moved by the supply step and the run cut to 19.5 us, s_vdd moved from -2.5 to
+-7.3 %/V at tt and from +4.9 to +2.8 %/V at ff_hot, while ss_cold stayed at -37 %/V. The slope
+comes from five periods at each supply, and a period scatters by up to about 1% with the
+oscillator's phase against the clock (R15), which over a 0.18 V step is about 5 %/V. Not fixed:
+no row reads s_vdd, and the datasheet gives both readings. Ten periods at each supply would
+halve the scatter at the cost of about 4 us more at both supplies.
