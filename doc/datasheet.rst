@@ -677,6 +677,61 @@ carry 9 to 12% (g_vi). That difference is what the decomposition above leaves in
 ratio. The spread from 16 to 64 follows E alone; it passes 4% where E passes about 0.85, at
 ss_cold and at 125 C.
 
+The longer records that CI does not run on transistors come from the same five parameter sets
+(``make model-curves``, its table printed by ``model/curves.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - model record
+     - tt
+     - ss_cold
+     - ff_hot
+     - tt, -40 C
+     - tt, 125 C
+   * - f at codes 0 to 16
+     - 3.832 MHz
+     - 4.146 MHz
+     - 3.966 MHz
+     - 3.843 MHz
+     - 3.793 MHz
+   * - f at code 64
+     - 0.963 MHz
+     - 1.080 MHz
+     - 1.031 MHz
+     - 0.969 MHz
+     - 0.988 MHz
+   * - f at code 127
+     - 0.486 MHz
+     - 0.548 MHz
+     - 0.523 MHz
+     - 0.489 MHz
+     - 0.501 MHz
+   * - spread of N f, codes 16 to 127
+     - 0.65%
+     - 4.72%
+     - 4.53%
+     - 0.94%
+     - 4.69%
+   * - f(1.98 V) / f(1.62 V) - 1, code 32
+     - -2.6%
+     - -13.4%
+     - +1.0%
+     - -1.8%
+     - +0.4%
+   * - period deviation, 100 mVpp sine at 20 MHz
+     - 0.011%
+     - 0.061%
+     - 0.003%
+     - 0.007%
+     - 0.001%
+   * - period deviation, worst from 10 kHz to 20 MHz
+     - 0.36%
+     - 1.9%
+     - 0.14%
+     - 0.25%
+     - 0.06%
+
 .. image:: model_codes.png
 
 Frequency against code from the model at each corner (lines, codes 0 to 127), with the timing

@@ -43,16 +43,15 @@ The plot is the last 3 us of the function bench at tt and code 32 on the extract
 
 ## Results
 
-Every row ran in the clean-clone `.ci/run` of 2026-12-20 on commit 1909a69 (29.6 minutes on 8
-cores, exit 0): the transistor rows on
-the whole circuit with the extracted core (capacitance only) and the other blocks as schematics,
-the model rows on the real-number model whose parameters come from block simulations at the same
-corner, the counter rows on its RTL in Icarus and on the routed counter from OpenROAD. The
-datasheet's results table names the source of each figure. The extraction's capacitors come in a
-fixed order, so a run repeats exactly; figures that depend on the oscillator's phase against the
-clock (clock_duty, the ripple rows, the turn step) moved by up to a factor of 5 between two runs
-made before that fix (see `doc/design_notes.rst`). Frequency at code 32 is the range of its 8
-mismatch samples. No row is signed off: the run ends SIGNOFF OPEN, and `signoff/pending` lists
+Every row ran in the clean-clone `.ci/run` of 2026-12-20 on commit 1909a69 (29.6 minutes on 8 cores,
+exit 0): the transistor rows on the whole circuit with the extracted core (capacitance only) and the
+other blocks as schematics, the model rows on the real-number model whose parameters come from block
+simulations at the same corner, the counter rows on its RTL in Icarus and on the routed counter from
+OpenROAD. The datasheet's results table names the source of each figure. The extraction's capacitors
+come in a fixed order, so a run repeats exactly; figures that depend on the oscillator's phase
+against the clock (clock_duty, the ripple rows, the turn step) moved by up to a factor of 5 between
+two runs made before that fix (see `doc/design_notes.rst`). Frequency at code 32 is the range of its
+8 mismatch samples. No row is signed off: the run ends SIGNOFF OPEN, and `signoff/pending` lists
 every miss.
 
 | row | limit | tt | ss_cold | ff_hot | status |
