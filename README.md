@@ -108,7 +108,7 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | command | what it does |
 |---|---|
 | `make main` | netlists the schematics, draws and extracts the timing core, runs the whole ramp generator at typical and code 32, prints its frequency and writes `build/cicada_ramp_tt.png` |
-| `make test` | netlists the schematics and runs the tests of the project's own measurement code |
+| `make test` | netlists the schematics and runs the project's tests: the measurement code, the model, the model bench's parameter code, the counter's reset test and the flow script's readings |
 
 Other targets:
 
