@@ -30,6 +30,10 @@ def test_reset_clean(tmp_path):
     ("OVERFLOW <= 1'b0;", ""),
     ("COUNT <= '0;", ""),
     ("if (!sq_rst_n) gray_q <= '0;", "if (!sq_rst_n) gray_q <= gray_q;"),
+    # a listed miss: Icarus takes the unknown busy flag's test as false, so the counter stays idle
+    # and clean; the counter bench catches this one (no DONE in any case)
+    pytest.param("      busy_q <= 1'b0;\n      win_q", "      win_q", marks=pytest.mark.xfail(
+        strict=True, reason="the reset test misses a reset removed from the busy flag")),
 ])
 def test_reset_catches_missing_reset(tmp_path, old, new):
     text = open(RTL).read()
