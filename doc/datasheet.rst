@@ -581,8 +581,8 @@ the model bench, on the extracted core); at tt, ss_cold and ff_hot they equal th
 clean-clone ``.ci/run`` of the same day digit for digit. s_vdd is read from five periods at each
 supply, and the period scatters with the oscillator's phase against the clock by up to about 1%
 (R15 of the review), so the slope at tt and ff_hot is known only to a few %/V: the first version
-of the bench, whose runs differed only in M7's drain level and the run's length, read -2.5, -37.2,
-+4.9, -5.7 and +3.2 %/V.
+of the bench, whose other-supply run differed in its reference current (then measured at that
+supply), M7's drain level and its length, read -2.5, -37.2, +4.9, -5.7 and +3.2 %/V.
 
 .. list-table::
    :header-rows: 1
@@ -674,7 +674,7 @@ of the bench, whose runs differed only in M7's drain level and the run's length,
 
 The array's unit as the ramp sees it, c_arr, is 13 to 15% above the bare unit, while the C_REF halves
 carry 9 to 12% (g_vi). That difference is what the decomposition above leaves in no measured
-ratio. The spread from 16 to 64 follows E alone; it passes 4% where E passes about 0.85, at
+ratio. The spread from 16 to 64 follows E alone; it passes 4% where E passes about 0.89, at
 ss_cold and at 125 C.
 
 The longer records that CI does not run on transistors come from the same five parameter sets
