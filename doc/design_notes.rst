@@ -933,3 +933,16 @@ comes from five periods at each supply, and a period scatters by up to about 1% 
 oscillator's phase against the clock (R15), which over a 0.18 V step is about 5 %/V. Not fixed:
 no row reads s_vdd, and the datasheet gives both readings. Ten periods at each supply would
 halve the scatter at the cost of about 4 us more at both supplies.
+
+CI past its 30 minutes
+----------------------
+The architecture asks CI to finish within 30 minutes on 8 cores. Before the model and the counter
+it took 21.5 minutes (spec step 1055 s). With them, four clean-clone runs of ``.ci/run`` on this
+machine took 31.2, 29.6, 35.0 and 37.6 minutes (spec step 1369, 1306, 1588 and 1694 s on
+circuits that give the same figures, faults step 354 to 443 s), so the machine's own speed moved
+by about 30% between runs. In the last run the model bench ran 6.8 minutes at its slowest corner
+and held two to three ngspice runs for most of it; the freq bench's 24 mismatch runs remain the
+largest share. The model bench already dropped its V-to-I run at the other supply (about 2 CPU
+minutes a corner). Not fixed: the model bench's V-to-I run could start beside the core from the
+design value of I_REF, and the counter bench's overflow case could run the model at a coarser
+step, which together would save about 3 minutes.
