@@ -17,16 +17,15 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (DECOMPOSE_SEGMENTS, ENABLE, F_REF, M_REF, SETTLE, MeasureError, code_spread,  # noqa: E402
-                     differential, e_from_codes, first_settled_cycle, frequency, half_swing, microseconds,
-                     period_edges, read_printed, read_wave, segment_frequencies)
+from measure import (DECOMPOSE_SEGMENTS, ENABLE, F_REF, M_REF, SETTLE, TRIANGLE, MeasureError,  # noqa: E402
+                     code_spread, differential, e_from_codes, first_settled_cycle, frequency, half_swing,
+                     microseconds, period_edges, read_printed, read_wave, segment_frequencies)
 
 CELLS = ["bias_gen", "clock_gen", "code_logic", "ota_p", "ota_n", "sc_network", "ramp_core", "core_ctl",
          "comparator", "ref_hold"]
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 PARAMS = ["k_mirror", "g_vi", "c_u", "c_arr", "e_units", "r_swing", "s_vdd", "vdd0", "v_base", "t_first"]
 FIRST_CODE, LAST_CODE = 16, 64
-TRIANGLE = ["tri_p", "tri_n", "sq"]
 
 # the V-to-I current is averaged over whole clock periods after the core's one-shot has ended
 IREF_FROM, IREF_PERIODS = 16.0e-6, 11
@@ -284,21 +283,31 @@ def read_sweep(path, kind, first, last):
     return codes, found
 
 
-def run_model(root, folder, params_path, vdd):
+def compile_model(root, binary):
+    """The model and its sweep bench, compiled by Icarus into binary."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MeasureError(f"{tool} is not installed")
-    binary = os.path.join(folder, "sweep.vvp")
     sources = [os.path.join(root, "model", name) for name in ("cicada_ramp.sv", "sweep_tb.sv")]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog failed: {compiled.stderr.strip()}")
-    out = os.path.join(folder, "codes.txt")
-    ran = subprocess.run(["vvp", "-n", binary, f"+params={params_path}", "+mode=codes", f"+first={FIRST_CODE}",
-                          f"+last={LAST_CODE}", f"+vdd={vdd}", f"+out={out}"], capture_output=True, text=True,
-                         cwd=folder)
+
+
+def run_sweep(binary, params_path, mode, out, *extra):
+    """One sweep of the model into out; a stop of the model or the simulator is an error."""
+    command = ["vvp", "-n", binary, f"+params={os.path.abspath(params_path)}", f"+mode={mode}",
+               f"+out={os.path.abspath(out)}"] + list(extra)
+    ran = subprocess.run(command, capture_output=True, text=True)
     if ran.returncode != 0 or "FATAL" in ran.stdout or "ERROR" in ran.stdout:
         raise MeasureError(f"the model failed: {(ran.stdout + ran.stderr).strip()}")
+
+
+def run_model(root, folder, params_path, vdd):
+    binary = os.path.join(folder, "sweep.vvp")
+    compile_model(root, binary)
+    out = os.path.join(folder, "codes.txt")
+    run_sweep(binary, params_path, "codes", out, f"+first={FIRST_CODE}", f"+last={LAST_CODE}", f"+vdd={vdd}")
     return read_sweep(out, "code", FIRST_CODE, LAST_CODE)
 
 

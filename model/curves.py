@@ -7,17 +7,17 @@ whose model.params, printed figures and core.txt it reads.
 import argparse
 import glob
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from measure import DECOMPOSE_SEGMENTS, MeasureError, microseconds, read_wave, segment_frequencies  # noqa: E402
-from model import TRIANGLE, read_sweep  # noqa: E402
+from measure import DECOMPOSE_SEGMENTS, TRIANGLE, MeasureError, microseconds, read_wave, segment_frequencies  # noqa: E402
+from model import compile_model, read_sweep, run_sweep  # noqa: E402
 
 TEMPERATURES = {"tt_cold": -40.0, "tt": 27.0, "tt_hot": 125.0}
+LINE_KIND = {"supply": "vdd", "ripple": "ripple"}
 
 
 def run_folder(folder):
@@ -46,17 +46,18 @@ def printed(folder):
 
 
 def sweep(binary, params, mode, out, *extra):
-    ran = subprocess.run(["vvp", "-n", binary, f"+params={params}", f"+mode={mode}", f"+out={out}"] + list(extra),
-                         capture_output=True, text=True)
-    if ran.returncode != 0 or "FATAL" in ran.stdout:
-        raise MeasureError(f"the model failed: {(ran.stdout + ran.stderr).strip()}")
+    """Rows (x, y) of one sweep of the model."""
+    run_sweep(binary, params, mode, out, *extra)
     rows = []
     with open(out) as handle:
         for line in handle:
             words = line.split()
-            if len(words) != 3:
+            if len(words) != 3 or words[0] != LINE_KIND[mode]:
                 raise MeasureError(f"{out}: unparsed line {line.strip()!r}")
-            rows.append((float(words[1]), float(words[2])))
+            try:
+                rows.append((float(words[1]), float(words[2])))
+            except ValueError:
+                raise MeasureError(f"{out}: unparsed line {line.strip()!r}") from None
     if not rows:
         raise MeasureError(f"{out}: empty sweep")
     return np.array(rows)
@@ -87,28 +88,26 @@ def main(argv=None):
         work = os.path.join(ROOT, "build", "model_curves")
         os.makedirs(work, exist_ok=True)
         binary = os.path.join(work, "sweep.vvp")
-        sources = [os.path.join(ROOT, "model", name) for name in ("cicada_ramp.sv", "sweep_tb.sv")]
-        subprocess.run(["iverilog", "-g2012", "-o", binary] + sources, check=True)
+        compile_model(ROOT, binary)
 
-        table, codes, supply, ripple = [], {}, {}, {}
+        table, codes, supply, ripple = {}, {}, {}, {}
         for name, folder in runs.items():
             params = os.path.join(folder, "model.params")
             figures = printed(folder)
             vdd = figures["vdd0"]
-            codes[name] = sweep(binary, params, "codes", os.path.join(work, f"{name}_codes.txt"), "+first=0",
-                                "+last=127", f"+vdd={vdd}")
-            read_sweep(os.path.join(work, f"{name}_codes.txt"), "code", 0, 127)
+            out = os.path.join(work, f"{name}_codes.txt")
+            run_sweep(binary, params, "codes", out, "+first=0", "+last=127", f"+vdd={vdd}")
+            codes[name] = np.array(read_sweep(out, "code", 0, 127), dtype=float).T
             supply[name] = sweep(binary, params, "supply", os.path.join(work, f"{name}_supply.txt"))
             ripple[name] = sweep(binary, params, "ripple", os.path.join(work, f"{name}_ripple.txt"), f"+vdd={vdd}")
-            table.append((name, figures, core_points(folder)))
+            table[name] = (figures, core_points(folder))
 
         fig, axis = plt.subplots(figsize=(6.5, 4))
         for name, data in codes.items():
             line, = axis.plot(data[:, 0], data[:, 1] / 1e6, label=f"model, {name}")
-            points = next(t for t in table if t[0] == name)
-            core = points[2]
+            figures, core = table[name]
             axis.plot(list(core), [value / 1e6 for value in core.values()], "o", color=line.get_color(), mfc="none")
-            axis.plot([32], [points[1]["circuit_f32_mhz"]], "x", color=line.get_color())
+            axis.plot([32], [figures["circuit_f32_mhz"]], "x", color=line.get_color())
         axis.set_xlabel("CODE")
         axis.set_ylabel("f (MHz)")
         axis.set_xlim(0, 127)
@@ -145,7 +144,7 @@ def main(argv=None):
         fig.tight_layout()
         fig.savefig(os.path.join(args.out, "model_ripple.png"), dpi=80)
 
-        for name, figures, core in table:
+        for name, (figures, core) in table.items():
             n = codes[name]
             inside = (n[:, 0] >= 16) & (n[:, 0] <= 64)
             product = n[inside, 0] * n[inside, 1]
@@ -154,7 +153,7 @@ def main(argv=None):
                   f"f16 {n[n[:, 0] == 16][0, 1] / 1e6:.4g} MHz, f127 {n[-1, 1] / 1e6:.4g} MHz, "
                   f"supply 1.62-1.98 V {100 * (supply[name][-1, 1] / supply[name][0, 1] - 1):.3g}%, "
                   f"ripple worst {ripple[name][:, 1].max():.3g}% at {ripple[name][np.argmax(ripple[name][:, 1]), 0]:.3g} Hz")
-    except (MeasureError, OSError, subprocess.CalledProcessError) as error:
+    except (MeasureError, OSError) as error:
         print(f"curves: {error}", file=sys.stderr)
         return 1
     return 0
