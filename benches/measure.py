@@ -292,17 +292,188 @@ def bench_startup(folder, vdd):
     figure("first_cycle_us", 1e6 * first_settled_cycle(time, waves, ENABLE))
 
 
+RIPPLE_NAMES = TRIANGLE + ["a", "b", "supply"]
+RIPPLE_ON = 26e-6
+KICK_STEP = 0.1
+# an edge is single when the supply has been still this long, by which time an earlier kick has fallen to a few percent
+KICK_GAP = 90e-9
+# two clean half periods aligned at one level differ by several mV in the last few ns before a turn, where the off device turns on
+KICK_GUARD = 10e-9
+KICK_SHORTEST = 2e-9
+KICK_MID = (0.4, 0.6)
+KICK_LATE = (5e-9, 40e-9)
+KICK_CLASSES = ["rise_mid", "rise_late", "fall_mid", "fall_late"]
+
+
+def supply_moves(time, supply, stop, tolerance=1e-5):
+    """(begin, end, step) of each change of the supply before stop."""
+    inside = time < stop
+    time, supply = time[inside], supply[inside]
+    moving = np.abs(np.diff(supply)) > tolerance
+    if not moving.any():
+        return []
+    starts = np.nonzero(moving & ~np.concatenate([[False], moving[:-1]]))[0]
+    ends = np.nonzero(moving & ~np.concatenate([moving[1:], [False]]))[0] + 1
+    return [(time[first], time[last], supply[last] - supply[first]) for first, last in zip(starts, ends)]
+
+
+def half_periods(time, waves, start):
+    """(begin, end, drain, node) for each half period between turns of A - B from start: the high drain and the rising timing node."""
+    turn = waves["a"] - waves["b"]
+    turns = np.sort(np.concatenate([crossings(time, turn), crossings(time, turn, rising=False)]))
+    turns = turns[turns >= start]
+    halves = []
+    for begin, end in zip(turns[:-1], turns[1:]):
+        middle = begin + (end - begin) / 2
+        drain = "a" if np.interp(middle, time, waves["a"]) > np.interp(middle, time, waves["b"]) else "b"
+        early, late = begin + 0.3 * (end - begin), begin + 0.9 * (end - begin)
+        rise = {node: np.interp(late, time, waves[node]) - np.interp(early, time, waves[node]) for node in ("tri_p", "tri_n")}
+        halves.append((begin, end, drain, max(rise, key=rise.get)))
+    return halves
+
+
+def level_time(time, signal, reference, level, near):
+    """Time nearest to near at which signal falls through level on the ramp of the reference half period.
+
+    None for a level below the whole ramp, which the clean half period reaches only past its turn.
+    """
+    begin, end = reference[:2]
+    inside = (time >= begin + 0.2 * (end - begin)) & (time <= end)
+    found = crossings(time[inside], signal[inside], level, rising=False)
+    if found.size:
+        return found[np.argmin(np.abs(found - near))]
+    if level < np.min(signal[inside]):
+        return None
+    raise MeasureError(f"level {level:.4f} V is above the ramp of the clean half period from {begin * 1e6:.4f} us")
+
+
+def kick_between(time, signal, edge, span, reference, matched):
+    """Largest move of signal from edge over span against reference from matched, each taken from its value there."""
+    after = time[(time > edge) & (time < edge + span)]
+    sample = np.concatenate([[edge], after, [edge + span]])
+    moved = np.interp(sample, time, signal) - np.interp(edge, time, signal)
+    clean = np.interp(matched + sample - edge, time, reference) - np.interp(matched, time, reference)
+    return np.max(np.abs(moved - clean))
+
+
+def supply_kicks(time, waves, start, stop):
+    """Largest move of (on-side drain minus ramping node) after single supply edges, by sign and place, and the floor of the method.
+
+    Each edge is compared with the last clean half period of the same direction, aligned where that
+    one passed the level at which the edge found the ramp, up to the next supply move, KICK_GUARD
+    before the clean turn, or the cell's own turn if the edge brings it earlier. Its place is read
+    against the clean turn. The floor is the same comparison between the reference and the clean
+    half period before it.
+    """
+    moves = supply_moves(time, waves["supply"], stop)
+    if not moves:
+        raise MeasureError("no supply edges before the ripple")
+    halves = half_periods(time, waves, start)
+    clean = [half for half in halves if half[1] <= moves[0][0]]
+    signals, references = {}, {}
+    for direction in {half[2:] for half in halves}:
+        same = [half for half in clean if half[2:] == direction]
+        if len(same) < 2:
+            raise MeasureError(f"fewer than 2 clean half periods with {direction[0].upper()} high before the first supply edge")
+        references[direction] = same[-1], same[-2]
+        signals[direction] = waves[direction[0]] - waves[direction[1]]
+    starts = np.array([move[0] for move in moves])
+    kicks = {name: [] for name in KICK_CLASSES}
+    floor = 0.0
+    for edge, end, step in moves:
+        if abs(abs(step) - KICK_STEP) > 0.1 * KICK_STEP or end - edge > 2e-9:
+            continue
+        earlier = starts[starts < edge]
+        if earlier.size and edge - earlier[-1] < KICK_GAP:
+            continue
+        later = starts[starts > edge]
+        following = later[0] if later.size else stop
+        half = next((half for half in halves if half[0] <= edge < half[1]), None)
+        if half is None:
+            continue
+        reference, partner = references[half[2:]]
+        if edge - half[0] < 0.3 * (reference[1] - reference[0]):
+            continue
+        signal = signals[half[2:]]
+        matched = level_time(time, signal, reference, np.interp(edge, time, signal), reference[0] + edge - half[0])
+        if matched is None:
+            continue
+        clean_turn = edge + reference[1] - matched
+        if KICK_MID[0] <= (edge - half[0]) / (clean_turn - half[0]) <= KICK_MID[1]:
+            place = "mid"
+        elif KICK_LATE[0] <= clean_turn - edge <= KICK_LATE[1]:
+            place = "late"
+        else:
+            continue
+        span = min(following - edge, half[1] - edge, reference[1] - KICK_GUARD - matched)
+        if span < KICK_SHORTEST:
+            continue
+        kicks[("rise" if step > 0 else "fall") + "_" + place].append(kick_between(time, signal, edge, span, signal, matched))
+        pseudo = partner[0] + edge - half[0]
+        again = level_time(time, signal, reference, np.interp(pseudo, time, signal), reference[0] + edge - half[0])
+        if again is None:
+            continue
+        span = min(span, partner[1] - pseudo, reference[1] - KICK_GUARD - again)
+        if span >= KICK_SHORTEST:
+            floor = max(floor, kick_between(time, signal, pseudo, span, signal, again))
+    empty = [name for name, found in kicks.items() if not found]
+    if empty:
+        counts = ", ".join(f"{name} {len(found)}" for name, found in kicks.items())
+        raise MeasureError(f"no single supply edge in class {' and '.join(empty)} (edges per class: {counts}); move or space the edges")
+    return {name: max(found) for name, found in kicks.items()}, floor, sum(len(found) for found in kicks.values())
+
+
 def bench_ripple(folder, vdd):
-    time, waves = wave(folder)
-    clean = periods(time, waves, SETTLE, 10, 26e-6)
+    """The supply kick is printed when it can be measured; one that cannot is reported and leaves the ripple figures standing."""
+    time, waves = wave(folder, names=RIPPLE_NAMES)
+    edges = period_edges(time, waves, SETTLE, RIPPLE_ON)
+    clean = periods(time, waves, SETTLE, 10, RIPPLE_ON)
+    moves = supply_moves(time, waves["supply"], RIPPLE_ON)
+    if moves and moves[0][0] <= edges[10]:
+        raise MeasureError(f"the supply moves at {moves[0][0] * 1e6:.3f} us, inside the clean periods that end at {edges[10] * 1e6:.3f} us")
+    settled = waves["supply"][(time >= SETTLE) & (time < RIPPLE_ON)]
+    if abs(settled[-1] - settled[0]) > 1e-4:
+        raise MeasureError(f"the supply is {1e3 * (settled[-1] - settled[0]):.1f} mV off its clean level when the ripple starts")
     rippled = []
     for phase in range(4):
-        edges = period_edges(time, waves, 26e-6 + 5e-6 * phase, 31e-6 + 5e-6 * phase)
+        edges = period_edges(time, waves, RIPPLE_ON + 5e-6 * phase, RIPPLE_ON + 5e-6 * (phase + 1))
         if edges.size < 5:
             raise MeasureError(f"only {max(edges.size - 1, 0)} periods at ripple phase {phase}")
         rippled.extend(np.diff(edges))
     figure("clean_period_ns", 1e9 * clean.mean())
     figure("period_dev_pct", worst_deviation(rippled, clean))
+    try:
+        kicks, floor, count = supply_kicks(time, waves, SETTLE, RIPPLE_ON)
+    except MeasureError as error:
+        print(f"measure: supply kick: {error}", file=sys.stderr)
+        return
+    for name, value in kicks.items():
+        figure(f"kick_{name}_mv", 1e3 * value)
+    figure("kick_mv", 1e3 * max(kicks.values()))
+    figure("kick_floor_mv", 1e3 * floor)
+    figure("kick_edges", count)
+
+
+STANDBY_START = 1e-6
+
+
+def standby_current(time, current, clock, vdd, start, least=8):
+    """Mean current drawn from the supply over whole clock periods from start, and the change of that mean from the first half of the periods to the second."""
+    edges = crossings(time, clock, vdd / 2)
+    edges = edges[edges >= start]
+    if edges.size < least + 1:
+        raise MeasureError(f"only {max(edges.size - 1, 0)} whole clock periods from {start * 1e6:.2f} us, {least} needed")
+    middle = edges[(edges.size - 1) // 2]
+    drawn = [-window_mean(time, current, first, last) for first, last in ((edges[0], edges[-1]), (edges[0], middle), (middle, edges[-1]))]
+    return drawn[0], drawn[2] - drawn[1]
+
+
+def bench_standby(folder, vdd):
+    time, waves = wave(folder, "standby.txt", ["i_vdd", "clk"])
+    drawn, drift = standby_current(time, waves["i_vdd"], waves["clk"], vdd, STANDBY_START)
+    if abs(drift) > max(0.01 * abs(drawn), 20e-9):
+        raise MeasureError(f"the supply current still moves by {drift * 1e6:.3f} uA between the halves of the window")
+    figure("standby_ua", 1e6 * drawn)
 
 
 CODES = [16, 17, 18, 20, 24, 31, 32, 33, 48, 63, 64]
@@ -672,6 +843,7 @@ BENCHES = {
     "supply": bench_supply,
     "startup": bench_startup,
     "ripple": bench_ripple,
+    "standby": bench_standby,
     "ripple_paths": bench_ripple_paths,
     "precharge": bench_precharge,
     "codes": bench_codes,

@@ -442,3 +442,202 @@ def test_modes_prints_what_it_can_and_fails_on_the_rest(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "code_step_us" in printed and "clk_restart_us" in printed
     assert "en_toggle_us" not in printed
+
+
+KICK_CLASSES = ["rise_mid", "rise_late", "fall_mid", "fall_late"]
+
+
+def kick_case(values, pick=0, stray=0.0, partner_bump=0.0, early=None, first=22.3e-6, last=25.8e-6, gap=101e-9, half=250e-9, turn=15.82e-6):
+    """Ramps with single supply edges; each edge kicks the on-side drain by its class's value (the pick-th edge of a class fully, the others by half), other edges by 20 mV.
+
+    stray kicks the off-side drain and the timing node that does not ramp; partner_bump puts a bump
+    185 ns after the turn into the clean half period of each direction before the reference; edges
+    of the class early turn the cell 3 ns after them.
+    """
+    time = np.concatenate([np.arange(15.9e-6, 26.2e-6, 0.5e-9), np.arange(26.2e-6, 46.2e-6, 2e-9)])
+    edges = first + gap * np.arange(int((last - first) / gap) + 1)
+    edges = edges[edges < last - 5e-9]
+    classes, turns = [None] * len(edges), [turn]
+    while turns[-1] < time[-1]:
+        begin = turns[-1]
+        end = begin + half
+        for index in np.nonzero((edges >= begin) & (edges < end))[0]:
+            place = "mid" if 0.4 <= (edges[index] - begin) / half <= 0.6 else "late" if 5e-9 <= end - edges[index] <= 40e-9 else None
+            if place:
+                classes[index] = ("rise" if index % 2 == 0 else "fall") + "_" + place
+            if early and classes[index] == early:
+                end = edges[index] + 3e-9
+        turns.append(end)
+    turns = np.array(turns)
+    count = np.searchsorted(turns, time, side="right") - 1
+    a_high = count % 2 == 0
+    rising = 0.8 + 0.5 * (time - turns[count]) / half
+    waves = {"tri_p": np.where(a_high, 1.0, rising), "tri_n": np.where(a_high, rising, 1.0),
+             "a": np.where(a_high, 0.57, 0.0), "b": np.where(a_high, 0.0, 0.57)}
+    waves["sq"] = np.where(a_high, 0.0, VDD)
+    points = [(0.0, 0.0), (first - gap, 0.0), (first - gap + 1e-9, -0.05)]
+    for index, edge in enumerate(edges):
+        level = 0.05 if index % 2 == 0 else -0.05
+        points += [(edge, -level), (edge + 1e-9, level)]
+    points += [(last, points[-1][1]), (last + 1e-9, 0.0), (time[-1], 0.0)]
+    waves["supply"] = VDD + np.interp(time, *zip(*points))
+    for index, (edge, name) in enumerate(zip(edges, classes)):
+        members = [other for other, label in enumerate(classes) if label == name]
+        if name is None:
+            size = 0.02
+        else:
+            size = values[name] * (1.0 if members.index(index) == (pick if pick == 0 else len(members) - 1) else 0.5)
+        after = time >= edge
+        shape = np.zeros_like(time)
+        shape[after] = np.minimum((time[after] - edge) / 1e-9, 1.0) * np.exp(-np.maximum(time[after] - edge - 3e-9, 0.0) / 5e-9)
+        sign = 1.0 if index % 2 == 0 else -1.0
+        high = np.interp(edge, time, waves["a"]) > 0.3
+        waves["a" if high else "b"] += sign * size * shape
+        waves["b" if high else "a"] += sign * stray * shape
+        waves["tri_p" if high else "tri_n"] += sign * stray * shape
+    if partner_bump:
+        clean = np.nonzero(turns[1:] <= first - gap)[0]
+        for partner in clean[-4:-2]:
+            bump = np.exp(-(((time - turns[partner] - 185e-9) / 2e-9) ** 2))
+            waves["a" if partner % 2 == 0 else "b"] += partner_bump * bump
+    return time, waves, classes
+
+
+KICK_VALUES = dict(zip(KICK_CLASSES, [1e-3, 2e-3, 3e-3, 4e-3]))
+
+
+def test_kick_case_fills_every_class():
+    classes = kick_case(KICK_VALUES)[2]
+    for name in KICK_CLASSES:
+        assert classes.count(name) >= 1
+
+
+def test_supply_kicks_per_class_both_orders():
+    for values in (KICK_VALUES, dict(zip(KICK_CLASSES, [4e-3, 3e-3, 2e-3, 1e-3]))):
+        for pick in (0, -1):
+            time, waves, _ = kick_case(values, pick=pick)
+            kicks, floor, count = measure.supply_kicks(time, waves, measure.SETTLE, measure.RIPPLE_ON)
+            for name in KICK_CLASSES:
+                assert kicks[name] == pytest.approx(values[name], rel=0.02)
+            assert max(kicks.values()) == pytest.approx(4e-3, rel=0.02)
+            assert floor < 1e-5
+            assert count >= 4
+
+
+def test_supply_kicks_follow_the_on_side_drain_and_the_ramping_node():
+    time, waves, _ = kick_case(KICK_VALUES, stray=9e-3)
+    kicks = measure.supply_kicks(time, waves, measure.SETTLE, measure.RIPPLE_ON)[0]
+    for name in KICK_CLASSES:
+        assert kicks[name] == pytest.approx(KICK_VALUES[name], rel=0.02)
+    time, waves, _ = kick_case(KICK_VALUES)
+    rising = np.where(waves["a"] > 0.3, "tri_n", "tri_p")
+    for node in ("tri_p", "tri_n"):
+        waves[node] = waves[node] + np.where(rising == node, waves["a"] + waves["b"] - 0.57, 0.0)
+    waves["a"], waves["b"] = np.where(waves["a"] > 0.3, 0.57, 0.0), np.where(waves["b"] > 0.3, 0.57, 0.0)
+    kicks = measure.supply_kicks(time, waves, measure.SETTLE, measure.RIPPLE_ON)[0]
+    for name in KICK_CLASSES:
+        assert kicks[name] == pytest.approx(KICK_VALUES[name], rel=0.02)
+
+
+def test_supply_kick_floor_from_two_clean_half_periods():
+    time, waves, _ = kick_case(KICK_VALUES, partner_bump=1.5e-3)
+    kicks, floor, _ = measure.supply_kicks(time, waves, measure.SETTLE, measure.RIPPLE_ON)
+    assert floor == pytest.approx(1.5e-3, rel=0.03)
+    for name in KICK_CLASSES:
+        assert kicks[name] == pytest.approx(KICK_VALUES[name], rel=0.02)
+
+
+def test_supply_kick_of_an_edge_that_turns_the_cell_counts_to_the_turn():
+    time, waves, _ = kick_case(KICK_VALUES, early="fall_late")
+    kicks = measure.supply_kicks(time, waves, measure.SETTLE, measure.RIPPLE_ON)[0]
+    assert kicks["fall_late"] > 0.1
+    for name in KICK_CLASSES[:3]:
+        assert kicks[name] == pytest.approx(KICK_VALUES[name], rel=0.02)
+
+
+def test_supply_kicks_fail_without_edges_or_with_an_empty_class():
+    time, waves, _ = kick_case(KICK_VALUES)
+    with pytest.raises(measure.MeasureError, match="no supply edges"):
+        measure.supply_kicks(time, {**waves, "supply": np.full_like(time, VDD)}, measure.SETTLE, measure.RIPPLE_ON)
+    time, waves, classes = kick_case(KICK_VALUES, last=22.55e-6)
+    with pytest.raises(measure.MeasureError, match="no single supply edge in class"):
+        measure.supply_kicks(time, waves, measure.SETTLE, measure.RIPPLE_ON)
+
+
+def write_ripple(folder, time, waves):
+    write_wave(folder / "wave.txt", time, [waves[name] for name in measure.RIPPLE_NAMES])
+
+
+def test_ripple_prints_the_kick_and_keeps_its_figures_when_the_kick_fails(tmp_path, capsys):
+    time, waves, _ = kick_case(KICK_VALUES)
+    write_ripple(tmp_path, time, waves)
+    assert measure.main(["ripple", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["period_dev_pct"] < 0.1
+    assert found["kick_mv"] == pytest.approx(4.0, rel=0.02)
+    assert found["kick_rise_mid_mv"] == pytest.approx(1.0, rel=0.02)
+    assert found["kick_floor_mv"] < 0.01
+    time, waves, _ = kick_case(KICK_VALUES, last=22.55e-6)
+    write_ripple(tmp_path, time, waves)
+    assert measure.main(["ripple", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    assert "period_dev_pct" in captured.out and "kick_mv" not in captured.out
+    assert "supply kick: no single supply edge in class" in captured.err
+
+
+def test_ripple_refuses_edges_in_its_clean_periods_or_a_supply_left_off(tmp_path, capsys):
+    time, waves, _ = kick_case(KICK_VALUES, first=20.0e-6)
+    write_ripple(tmp_path, time, waves)
+    assert measure.main(["ripple", str(tmp_path)]) == 1
+    assert "inside the clean periods" in capsys.readouterr().err
+    time, waves, _ = kick_case(KICK_VALUES)
+    waves["supply"] = np.where(time > 25.9e-6, VDD + 0.05, waves["supply"])
+    write_ripple(tmp_path, time, waves)
+    assert measure.main(["ripple", str(tmp_path)]) == 1
+    assert "off its clean level" in capsys.readouterr().err
+    write_wave(tmp_path / "wave.txt", time, [waves[name] for name in measure.TRIANGLE])
+    assert measure.main(["ripple", str(tmp_path)]) == 1
+
+
+def standby_case(folder, base, pulse=0.0, drift=0.0, clock=True, stop=4.5e-6):
+    time = np.arange(0.0, stop, 0.5e-9)
+    period = 1 / 3.2e6
+    cycle = (time - 50e-9) % period
+    current = -base - pulse * np.exp(-(((cycle - 7e-9) / 2e-9) ** 2)) - drift * np.exp(-time / 2e-6)
+    clk = np.where((cycle < period / 2) & (time >= 50e-9), VDD, 0.0) if clock else np.zeros_like(time)
+    write_wave(folder / "standby.txt", time, [current, clk])
+
+
+def test_standby_over_whole_clock_periods(tmp_path, capsys):
+    for base, pulse in ((137e-6, 0.0), (137e-6, 1e-3), (5e-6, 2e-3)):
+        standby_case(tmp_path, base, pulse)
+        assert measure.main(["standby", str(tmp_path)]) == 0
+        expected = 1e6 * (base + pulse * 2e-9 * np.sqrt(np.pi) * 3.2e6)
+        assert figures(capsys.readouterr().out)["standby_ua"] == pytest.approx(expected, rel=2e-3)
+    standby_case(tmp_path, -3e-6)
+    assert measure.main(["standby", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["standby_ua"] == pytest.approx(-3.0, rel=2e-3)
+
+
+def test_standby_fails_unsettled_clockless_or_missing(tmp_path, capsys):
+    standby_case(tmp_path, 5e-6, drift=20e-6)
+    assert measure.main(["standby", str(tmp_path)]) == 1
+    assert "still moves" in capsys.readouterr().err
+    standby_case(tmp_path, 5e-6, clock=False)
+    assert measure.main(["standby", str(tmp_path)]) == 1
+    assert "whole clock periods" in capsys.readouterr().err
+    standby_case(tmp_path, 5e-6, stop=3e-6)
+    assert measure.main(["standby", str(tmp_path)]) == 1
+    (tmp_path / "standby.txt").write_text("0 1e-6 0\n1e-9 2e-6 0\n")
+    assert measure.main(["standby", str(tmp_path)]) == 1
+    assert measure.main(["standby", str(tmp_path / "none")]) == 1
+
+
+def test_level_time_on_the_clean_ramp():
+    time = np.arange(0.0, 300e-9, 1e-9)
+    signal = -0.25 - 2e6 * time
+    reference = (0.0, 270e-9)
+    assert measure.level_time(time, signal, reference, -0.45, 90e-9) == pytest.approx(100e-9)
+    assert measure.level_time(time, signal, reference, -0.8, 0.0) is None
+    with pytest.raises(measure.MeasureError):
+        measure.level_time(time, signal, reference, -0.2, 0.0)
