@@ -101,3 +101,8 @@ signoff: netlist layout
 
 clean:
 	rm -rf build
+
+# charge per path from one supply edge, schematic core
+.PHONY: kick-paths
+kick-paths: netlist
+	$(PYTHON) benches/kick_paths.py --corner tt --corner ss_cold --corner ff_hot
