@@ -4,7 +4,7 @@ G {}
 V {}
 S {}
 E {}
-B 4 -80 -10 80 660 {}
+B 4 -80 -10 80 700 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=VDD dir=inout}
 T {VDD} -70 4 0 0 0.2 0.2 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=VSS dir=inout}
@@ -71,4 +71,8 @@ B 5 77.5 627.5 82.5 632.5 {name=PG dir=inout}
 T {PG} 70 624 0 1 0.2 0.2 {}
 B 5 77.5 647.5 82.5 652.5 {name=PD dir=inout}
 T {PD} 70 644 0 1 0.2 0.2 {}
-T {@symname} -40 665 0 0 0.2 0.2 {}
+B 5 -82.5 667.5 -77.5 672.5 {name=VQW dir=inout}
+T {VQW} -70 664 0 0 0.2 0.2 {}
+B 5 -82.5 687.5 -77.5 692.5 {name=ENBL dir=in}
+T {ENBL} -70 684 0 0 0.2 0.2 {}
+T {@symname} -40 705 0 0 0.2 0.2 {}
