@@ -6,6 +6,9 @@ rsupply vdd_src vdd 0.5
 * enable, the loads' gate and the references through their source impedances
 ven en_src 0 pwl(0 0 0.1u 0 0.101u {vdd})
 ren en_src en 1k
+* the y side released 5 ns after the x side
+venbl enbl_src 0 pwl(0 {vdd} 0.105u {vdd} 0.106u 0)
+renbl enbl_src enbl 1k
 vvg vg_src 0 {vg}
 rvg vg_src vg 10k
 vsw sw_src 0 {vsw}
@@ -39,7 +42,7 @@ rdb4 hi_src db4 1k
 rdb5 low_src db5 1k
 rdb6 hi_src db6 1k
 
-xdut vdd 0 en pre preb vbn v_sw vg sb sc ca cb iref d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 x y a b pg pd ramp_core
+xdut vdd 0 en pre preb vbn v_sw vg sb sc ca cb iref d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 x y a b pg pd vdd enbl ramp_core
 
 .control
 save v(x) v(y)
