@@ -28,12 +28,13 @@ build/layout/ramp_core.gds: layout/ramp_core.tcl
 	$(MAGIC) layout/ramp_core.tcl </dev/null >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -s $@
 
-# the ports of the flat extraction are put in the schematic's order, which the decks use
+# the ports of the flat extraction are put in the schematic's order, which the decks use;
+# xschem continues a long .subckt line on + lines, which are joined here
 build/layout/ramp_core.pex.spice: build/layout/ramp_core.gds layout/ramp_core_pex.tcl layout/order_caps.py build/cells/ramp_core.spice
 	@rm -f $@ build/layout/ramp_core_flat.spice
 	$(MAGIC) layout/ramp_core_pex.tcl </dev/null >build/layout_pex.log 2>&1 || { tail -20 build/layout_pex.log; exit 1; }
 	@grep -q '^\.subckt ramp_core_flat$$' build/layout/ramp_core_flat.spice || { echo "flat extraction has no .subckt line"; exit 1; }
-	sed -e "s/^\.subckt ramp_core_flat$$/$$(grep '^\.subckt ramp_core ' build/cells/ramp_core.spice)/" -e 's/^\.ends$$/.ends ramp_core/' build/layout/ramp_core_flat.spice > $@
+	sed -e "s/^\.subckt ramp_core_flat$$/$$(awk '/^\.subckt ramp_core /{l=$$0; c=1; next} c && /^\+/{l=l substr($$0, 2); next} c{exit} END{print l}' build/cells/ramp_core.spice)/" -e 's/^\.ends$$/.ends ramp_core/' build/layout/ramp_core_flat.spice > $@
 	$(PYTHON) layout/order_caps.py $@
 
 # the layout picture of the datasheet
