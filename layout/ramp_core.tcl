@@ -157,7 +157,7 @@ proc bycx {rects} { lsort -real -index 0 $rects }
 # a MOS cell with its shapes: stripes (diffusion contacts), pads (poly contacts)
 # sorted by x, the ring's lower metal bar and the outline
 proc mos {type w l nf args} {
-    set dev [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    set dev sky130_fd_pr__[dict get {n nfet_01v8 p pfet_01v8 pl pfet_01v8_lvt} $type]
     set vg [expr {[dict exists $args viagt] ? {} : {viagb 100}}]
     set g [gen $dev w $w l $l nf $nf guard 1 {*}$vg {*}$args]
     set dc [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
@@ -558,9 +558,9 @@ foreach n $bus_nets {
 }
 
 # MOS rows with channels
-# devs: {type wf l nf S D G ?B?}; drains and gates rise to the buses above the row,
-# sources and the ring (the body, S unless B is given) go down to the buses below it.
-# Returns the buses: net -> {y x1 x2}
+# devs: {type wf l nf S D G ?B?}, type n, p or pl (low threshold); drains and gates rise
+# to the buses above the row, sources and the ring (the body, S unless B is given) go
+# down to the buses below it. Returns the buses: net -> {y x1 x2}
 proc mrow {x0 ybar devs above below {gap 1.6}} {
     set x $x0
     set placed {}
@@ -587,6 +587,13 @@ proc mrow {x0 ybar devs above below {gap 1.6}} {
     foreach p $placed {
         lassign $p d ox oy S D G B
         set st [dict get $d stripes]
+        # a short gate has poly contacts below the channel too
+        set top {}
+        set bot {}
+        foreach q [dict get $d pads] {
+            set q [at $q $ox $oy]
+            if {[lindex $q 1] > $oy} { lappend top $q } else { lappend bot $q }
+        }
         set i 0
         foreach s $st {
             lassign [at $s $ox $oy] a b c e
@@ -598,8 +605,13 @@ proc mrow {x0 ybar devs above below {gap 1.6}} {
                 vl m2 $sx $sy $yb 0.26
                 v2 $sx $yb
                 set buses [busext $buses a/$D $sx]
-            } elseif {$B eq $S} {
+            } elseif {$B eq $S && ![llength $bot]} {
                 r m1 [expr {$sx-0.115}] [expr {$b-0.06}] [expr {$sx+0.115}] [expr {$ybar}]
+            } elseif {$B eq $S} {
+                set sy [expr {$b + 0.2}]
+                v1 $sx $sy
+                vl m2 $sx $sy $ybar 0.26
+                v1 $sx $ybar
             } else {
                 set sy [expr {$b + 0.2}]
                 v1 $sx $sy
@@ -610,15 +622,20 @@ proc mrow {x0 ybar devs above below {gap 1.6}} {
             }
             incr i
         }
-        # gate bar over the poly contacts, up on metal 1 past the ring and left
-        set pads {}
-        foreach q [dict get $d pads] { lappend pads [at $q $ox $oy] }
-        lassign [bbox $pads] a b c e
-        r m1 [expr {$a-0.06}] [expr {$b-0.03}] [expr {$c+0.06}] [expr {$e+0.03}]
-        lassign [lindex [bycx $pads] 0] pa - pc -
+        # gate bars over the poly contacts, those below joined on the left; up on metal 1
+        # past the ring and left
+        set xj [expr {[lindex [at [lindex $st 0] $ox $oy] 0] - 0.525}]
+        foreach grp [list $bot $top] {
+            if {![llength $grp]} continue
+            lassign [bbox $grp] a b c e
+            if {[llength $bot]} { set a [expr {$xj + 0.06}] }
+            r m1 [expr {$a-0.06}] [expr {$b-0.03}] [expr {$c+0.06}] [expr {$e+0.03}]
+        }
+        if {[llength $bot]} { r m1 $xj [expr {[lindex [bbox $bot] 1] - 0.03}] [expr {$xj + 0.3}] [expr {$e + 0.03}] }
+        lassign [lindex [bycx $top] 0] pa - pc -
         set px [expr {($pa+$pc)/2.0}]
         set gy [expr {$oy + [lindex [dict get $d box] 3] + 0.35}]
-        set gx [expr {$px - 0.6}]
+        set gx [expr {[llength $bot] ? $xj + 0.15 : $px - 0.6}]
         vl m1 $px $e $gy 0.23
         hl m1 $gy $gx $px 0.3
         v1 $gx $gy
