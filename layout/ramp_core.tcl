@@ -17,7 +17,7 @@ set unit_nf 2
 set unit_rl 170.0
 set unit_rseg 9
 set units {M8 2 MSX 20 MSY 20 MPD 53}
-set unit_drain {M8 IREF MSX X MSY Y MPD PD}
+set unit_drain {M8 IREF MSX CX MSY CY MPD PD}
 set unit_gate {M8 GL MSX PG MSY PG MPD PD}
 set unit_cols 16
 # replica sources, rail filter, gate line
@@ -43,13 +43,18 @@ set mls_l 1.0
 set mln_w 16.0
 set mln_l 2.0
 set cir_w 27.0
-set pair_w 52.0
-set pair_l 0.35
-set pair_nf 4
-# replica: M3d, M3b, M3c (W, fingers)
-set m3d {13.0 1}
-set m3b {52.0 4}
-set m3c {13.0 1}
+# pair and replica: W, L, fingers
+lassign {52.0 0.35 4} pair_w pair_l pair_nf
+set m3d {13.0 0.35 1}
+set m3b {52.0 0.35 4}
+set m3c {13.0 0.35 1}
+# cascodes: MKX and MKY, MKD and MKC; their bias MKB, MKN, CKC and RCB
+set mkx {80.0 0.5 8}
+set mkd {40.0 0.5 4}
+set mkb {12.0 0.5 1}
+set mkn {4.0 2.0 1}
+set ckc {10.0 10.0 1}
+set rcb_l 220.0
 set load_w 1.5
 set load_l 2.0
 set load_m 4
@@ -106,11 +111,11 @@ proc v12 {x y} { v1 $x $y; v2 $x $y }
 proc mc {x y} { sq li $x $y 0.2; sq m1 $x $y 0.2; sq viali $x $y 0.085 }
 proc v23 {x y} { v2 $x $y; v3 $x $y; sq m3 $x $y 0.25 }
 proc v123 {x y} { v1 $x $y; v2 $x $y; v3 $x $y; sq m3 $x $y 0.25 }
-proc lab {name layer x y} {
+proc tag {name layer x y} {
     box values [f $x]um [f $y]um [f $x]um [f $y]um
     label $name FreeSans 0.3um 0 0 0 c $layer
-    port make
 }
+proc lab {name layer x y} { tag $name $layer $x $y; port make }
 
 # generated cells, and their shapes read back from the saved cell
 set gcache [dict create]
@@ -189,7 +194,7 @@ load ramp_core
 snap internal
 
 # spine: one metal 4 line per net between the array and the core
-set spine_nets {X SD SC SB IREF PD PG PF GL SSD SSC A B AR AM BM ARM VG VSW EN ENB PRE PREB VBN VDDC Y VSS VDD}
+set spine_nets {X SD CD SC CC SB IREF PD PG PF GL SSD SSC A B AR AM BM ARM VG VSW EN ENB ENBL PRE PREB VBN VCAS CBS VDDC Y VQW VSS VDD}
 set spine_x0 192.0
 set spine_ext {}
 proc spx {net} {
@@ -483,7 +488,7 @@ foreach row $sw_rows {
         if {![dict exists $gtop $gn$k] || [dict get $gtop $gn$k] < $ym} { dict set gtop $gn$k $ym }
     }
     # ring bars joined along the row
-    set sn [expr {$type eq "n" ? "VSS" : "VDD"}]
+    set sn [expr {$type eq "n" ? "VSS" : "VQW"}]
     hl m1 $ybar $xl [spx $sn] 0.23
     v123 [spx $sn] $ybar
     spad $sn $ybar
@@ -666,6 +671,9 @@ proc mrow {x0 ybar devs above below {gap 1.6}} {
     dict set buses _ytop $ytop
     return $buses
 }
+# a device of mrow from its size {W L fingers}
+proc fingers {size} { lassign $size w l nf; list [expr {$w / $nf}] $l $nf }
+proc dv {type size args} { list $type {*}[fingers $size] {*}$args }
 proc busext {buses n x} {
     lassign [dict get $buses $n] y a b
     dict set buses $n [list $y [expr {min($a,$x)}] [expr {max($b,$x)}]]
@@ -706,7 +714,10 @@ foreach q [lsort -real -index 0 [shp $ur xpolycontact]] {
 set rw [expr {$ry2 - $ry1}]
 set rh [expr {$rx2 - $rx1}]
 set upx [expr {max($ubx2 - $ubx1, $rw) + 1.5}]
-set ux0 [expr {[spx VDD] + 6.0}]
+# the cascodes of X and Y stand between the spine and the units
+lassign [dict get [mos pl {*}[fingers $mkx] topc 1 botc 0] box] kbx1 - kbx2 -
+set kx0 [expr {[spx VDD] + 2.0}]
+set ux0 [expr {$kx0 + $kbx2 - $kbx1 + 3.0}]
 set u_right [expr {$ux0 + $unit_cols * $upx}]
 set x_pg [expr {$u_right + 1.0}]
 set x_spd [expr {$x_pg + 1.0}]
@@ -870,27 +881,39 @@ set yb2 [expr {$yb3 + $chan}]
 set yb1 [expr {$yb2 + $hup + $hdn}]
 set yb0 [expr {$yb1 + $chan}]
 set ttop [expr {$yb0 + $hup}]
-# channel lines: IREF next to M8's row, X in the middle
-set cha [dict create IREF [expr {$yb0 - 0.9}] X [expr {$yb0 - 1.7}] Y [expr {$yb0 - 2.5}]]
-set chb [dict create Y [expr {$yb2 - 0.9}] X [expr {$yb2 - 1.7}] IREF [expr {$yb2 - 2.5}]]
+# channel lines: IREF next to M8's row, the side that leaves on the left in the middle
+set cha [dict create IREF [expr {$yb0 - 0.9}] CX [expr {$yb0 - 1.7}] CY [expr {$yb0 - 2.5}]]
+set chb [dict create CX [expr {$yb2 - 0.9}] CY [expr {$yb2 - 1.7}] IREF [expr {$yb2 - 2.5}]]
 set ua0 [urow [lindex $tblock 0] $yb0 1 $cha]
 set ua1 [urow [lindex $tblock 1] $yb1 -1 $cha]
 set ub0 [urow [lindex $tblock 2] $yb2 1 $chb]
 set ub1 [urow [lindex $tblock 3] $yb3 -1 $chb]
 set xmid [expr {$ux0 + 5.5 * $upx}]
-# X and Y cross between the channels in the middle column, 9 um either side of its centre
+# CX and CY cross between the channels in the middle column, 9 um either side of its centre
 set xlx [expr {$xmid - 9.0}]
 set xly [expr {$xmid + 9.0}]
-foreach {n ch ul x1} [list X $cha $ua0 $xlx Y $chb $ub0 $xly] {
-    lassign [dict get $ul $n] a b
-    track [dict get $ch $n] [expr {$ux0 - 0.1}] [expr {max($b, $x1)}]
-    att $n [expr {$ux0 - 0.3}] [dict get $ch $n]
+# each cascode at the left end of its channel, both the same way round; their source
+# buses 1.6 um below the channel's middle line, so that their lines to the spine pass
+# between the pads of the switches and the band
+foreach {n c ch ul x1} [list X CX $cha $ua0 $xlx Y CY $chb $ub0 $xly] {
+    set yc [dict get $ch $c]
+    set r [mrow $kx0 [expr {$yc - 0.7}] [list [dv pl $mkx $c $n VCAS VDDC]] [list $n VCAS] [list $c VDDC]]
+    foreach m [list $n VCAS VDDC] { rowatt $r $m }
+    lassign [dict get $r b/$c] yk xk1 xk2
+    set xj [expr {$ux0 - 1.0}]
+    hl m3 $yk $xk2 $xj 0.4
+    v2 $xj $yk
+    vl m2 $xj $yk $yc 0.4
+    v2 $xj $yc
+    lassign [dict get $ul $c] a b
+    track $yc $xj [expr {max($b, $x1)}]
+    tag $c m3 $xj $yc
 }
-foreach {n ch ul x1} [list X $chb $ub1 $xlx Y $cha $ua1 $xly] {
+foreach {n ch ul x1} [list CX $chb $ub1 $xlx CY $cha $ua1 $xly] {
     lassign [dict get $ul $n] a b
     track [dict get $ch $n] [expr {min($a, $x1)}] $b
 }
-foreach {n x} [list X $xlx Y $xly] {
+foreach {n x} [list CX $xlx CY $xly] {
     v3 $x [dict get $cha $n]
     v3 $x [dict get $chb $n]
     vl m4 $x [dict get $chb $n] [dict get $cha $n] 0.4
@@ -985,32 +1008,40 @@ proc widesplit {type w l nf S D G B} {
 set pwf [expr {$pair_w / $pair_nf}]
 set pnf [expr {$pair_nf / 2}]
 # the pair common-centroid, each half in its own well on its source, right below the
-# timing block, with the clear devices of X and Y on its timing lines
+# timing block, with the clear devices of X, Y, A and B on its lines
+set clr [list $clr_w $lg 1]
 addrow [list \
-    [list n $clr_w $lg 1 X VSS ENB VSS] \
-    [list n $clr_w $lg 1 Y VSS ENB VSS] \
-    [list p [expr {[lindex $m3d 0] / [lindex $m3d 1]}] $pair_l [lindex $m3d 1] SD AR VSS] \
+    [dv n $clr X VSS ENB VSS] \
+    [dv n $clr Y VSS ENBL VSS] \
+    [dv n $clr VSS A ENB] \
+    [dv n $clr VSS B ENBL] \
+    [dv p $m3d SD AR VSS] \
     [list p $pwf $pair_l $pnf X A B] \
     [list p $pwf $pair_l $pnf Y B A] \
     [list p $pwf $pair_l $pnf Y B A] \
     [list p $pwf $pair_l $pnf X A B] \
-    [list p [expr {[lindex $m3b 0] / [lindex $m3b 1]}] $pair_l [lindex $m3b 1] SB VSS AR] \
-    [list p [expr {[lindex $m3c 0] / [lindex $m3c 1]}] $pair_l [lindex $m3c 1] SC VSS VSW]] \
-    {AR VSS A B VSW ENB} {X SD SB SC Y VSS}
+    [dv p $m3b SB VSS AR] \
+    [dv p $m3c SC VSS VSW]] \
+    {AR VSS A B VSW ENB ENBL} {X SD SB SC Y VSS}
 
+# loads, enable inverter and the cascodes' bias
 addrow [list \
-    [list p $clr_w $lg 1 VDD B EN] \
     [list n $load_w $load_l $load_m VSS AM VG] \
     [list n $load_w $load_l $load_m VSS BM VG] \
     [list n $load_w $load_l $rep_load_m VSS ARM VG] \
     [list n $inv_wn $lg 1 VSS ENB EN] \
-    [list p $inv_wp $lg 1 VDD ENB EN]] \
-    {AM BM ARM VG ENB EN B} {VSS VDD}
+    [list p $inv_wp $lg 1 VDD ENB EN] \
+    [dv pl $mkb CBS VCAS VCAS VDDC] \
+    [dv n $mkn VSS VCAS VBN] \
+    [dv n $clr VSS VCAS ENB] \
+    [dv n $ckc VSS VSS VCAS]] \
+    {AM BM ARM VG ENB EN VCAS VBN VSS} {VSS VDD CBS VDDC}
 
 # poly resistors standing in a row, each end jogged to its own line; a width off
 # the kit's steps is drawn by the nearest generator held to that width. They stay
-# straight: a snake of two segments extracts 2% long, past the match's 1%.
-proc resgen {dev w l} { gen $dev w $w l $l wmin $w wmax $w }
+# straight but RCB, which is folded once to stand no taller than the rest; Magic
+# extracts the fold about 1 um longer than its two segments.
+proc resgen {dev w l nx} { gen $dev w $w l $l wmin $w wmax $w {*}[expr {$nx > 1 ? "nx $nx snake 1" : ""}] }
 set rlist {}
 foreach {top bot dev w l m} [list \
     A AM sky130_fd_pr__res_high_po_0p69 $res_w $res_l $res_m \
@@ -1024,16 +1055,18 @@ foreach {top bot dev w l m} [list \
     VDDC SSD sky130_fd_pr__res_high_po_5p73 {*}$rsd 1 \
     VDDC SSC sky130_fd_pr__res_high_po_5p73 {*}$rsc 1 \
     VDD VDDC sky130_fd_pr__res_high_po_5p73 $rdc_w $rdc_l 1] {
-    for {set k 0} {$k < $m} {incr k} { lappend rlist [list $dev $w $l $top $bot] }
+    for {set k 0} {$k < $m} {incr k} { lappend rlist [list $dev $w $l $top $bot 1] }
 }
+# RCB next to the resistor of MSC, whose VDDC line it shares
+set rlist [linsert $rlist end-1 [list sky130_fd_pr__res_high_po_0p69 $res_w [expr {($rcb_l - 1.0) / 2}] VDDC CBS 2]]
 set n [llength $rlist]
 if {$ylow > [lindex $keep_out 0]} { set ylow [lindex $keep_out 0] }
 set ytop_r [expr {$ylow - 2.0 - $n * 0.8}]
 set hmax 0
 foreach rr $rlist {
-    lassign $rr dev w l
+    lassign $rr dev w l - - nx
     set b {}
-    foreach {k v} [resgen $dev $w $l] { if {$k ni {name checkpaint}} { lappend b {*}$v } }
+    foreach {k v} [resgen $dev $w $l $nx] { if {$k ni {name checkpaint}} { lappend b {*}$v } }
     lassign [bbox $b] - by1 - by2
     set hmax [expr {max($hmax, $by2 - $by1)}]
 }
@@ -1044,8 +1077,8 @@ set rlow $ytop_r
 set line {}
 set prev {}
 foreach rr $rlist {
-    lassign $rr dev w l top bot
-    set g [resgen $dev $w $l]
+    lassign $rr dev w l top bot nx
+    set g [resgen $dev $w $l $nx]
     set b {}
     foreach {k v} $g { if {$k ni {name checkpaint}} { lappend b {*}$v } }
     lassign [bbox $b] bx1 by1 bx2 by2
@@ -1073,6 +1106,8 @@ foreach rr $rlist {
             set yj [expr {$ytop_r - $hmax - 1.0 - $k * 0.8}]
             set rlow [expr {min($rlow, $yj)}]
         }
+        # the generator leaves a snake's ends without metal
+        if {$nx > 1} { mc $xc $yc }
         v1 $xc $yc
         vl m2 $xc $yc $yj 0.26
         v2 $xc $yj
@@ -1082,11 +1117,12 @@ foreach rr $rlist {
     incr i
 }
 
-# the replica's sources, the filter and the rail capacitor below the resistors, so
-# that A and B, the pair's outputs, stay short
+# the replica's sources and their cascodes, the filter and the rail capacitor below
+# the resistors, so that A and B, the pair's outputs, stay short
 set ylow [expr {$rlow - 1.0}]
-addrow [widesplit p {*}$msd SSD SD PG VDDC] {SD PG} {SSD VDDC}
-addrow [widesplit p {*}$msc SSC SC PG VDDC] {SC PG} {SSC VDDC}
+foreach {ms s c d} [list $msd SSD CD SD $msc SSC CC SC] {
+    addrow [concat [widesplit p {*}$ms $s $c PG VDDC] [list [dv pl $mkd $c $d VCAS VDDC]]] [list $c PG $d VCAS] [list $s VDDC $c]
+}
 addrow [widesplit p [expr {$cpf_w * $cpf_m}] $cpf_l [expr {2 * $cpf_m}] VDDC VDDC PF VDDC] {VDDC PF} {VDDC}
 addrow [list \
     [list n $byp_w $lg 1 PF GL PRE VSS] \
@@ -1119,17 +1155,14 @@ att VDDC $xc [expr {$my2 + 2.0}]
 att IREF [expr {$ocx + $px1}] [expr {($my1 + $my2) / 2.0}]
 
 # spine and ports
-set ports {VDD VSS EN PRE PREB VBN VSW VG SB SC CA CB IREF X Y A B PG PD}
+set ports {VDD VSS EN PRE PREB VBN VSW VG SB SC CA CB IREF X Y A B PG PD VQW ENBL}
 dict for {n e} $spine_ext {
     lassign $e a b
     set w [expr {$n eq "VSS" || $n eq "VDD" ? 1.2 : 0.4}]
     vl m4 [spx $n] [expr {$a - 0.3}] [expr {$b + 0.3}] $w
     if {$n in $ports} { lab $n m4 [spx $n] [expr {$b + 0.1}] }
     # inner nets named for probes, not ports
-    if {$n in {GL PF VDDC}} {
-        box values [f [spx $n]]um [f [expr {$b + 0.1}]]um [f [spx $n]]um [f [expr {$b + 0.1}]]um
-        label $n FreeSans 0.3um 0 0 0 c m4
-    }
+    if {$n in {GL PF VDDC VCAS}} { tag $n m4 [spx $n] [expr {$b + 0.1}] }
 }
 # ports that the core leaves unconnected
 foreach n {PRE PREB VBN} {
