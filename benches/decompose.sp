@@ -8,7 +8,7 @@ vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n {duty/fref-1n} {1/fref})
 vcode codev 0 pwl(0 32 19.5u 32 19.501u 16 22.5u 16 22.501u 64)
 
 * charge mirror alone: i_ref from the bench, and x, y, a and b held at the mid-ramp level so that the pair is off
-xmir vdd 0 vdd 0 vdd vbn_mir v_sw vg_mir sb_mir sc_mir 0 0 iref_mir 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd 0 vdd x_mir y_mir a_mir b_mir pg_mir pd_mir ramp_core
+xmir vdd 0 vdd 0 vdd vbn_mir v_sw vg_mir sb_mir sc_mir 0 0 iref_mir 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd 0 vdd x_mir y_mir a_mir b_mir pg_mir pd_mir vdd 0 ramp_core
 vbn_mir vbn_mir 0 0.6
 vg_mir vg_mir 0 1.2
 imir iref_mir 0 {iref_dc}

@@ -1,4 +1,4 @@
-.param vdd=1.8 duty=0.5 fref=3.2e6 ten=0.2u vref=0.3 vsw=0.3 vcm=0.9
+.param vdd=1.8 duty=0.5 fref=3.2e6 ten=0.2u vref=0.25 vsw=0.25 vcm=0.9
 
 * supply source resistance and the load supply, kept apart so that power counts the ramp generator alone
 rsupply vdd_src vdd 0.5

@@ -7,7 +7,7 @@ import numpy as np
 
 SETTLE = 16e-6
 WINDOW = 12e-6
-SWING = 0.3
+SWING = 0.25
 ENABLE = 0.2e-6
 TRIANGLE = ["tri_p", "tri_n", "sq"]
 SETTLED = TRIANGLE + ["i_vdd", "a", "b"]

@@ -13,7 +13,7 @@ CORNERS = {
     "ss_cold": ("ss", "high", "high", "high", "high", -40, 1.62),
     "ff_hot": ("ff", "low", "low", "low", "low", 125, 1.98),
 }
-IREF = 1.536e-6
+IREF = 1.28e-6
 
 
 class MonteCarloError(Exception):
@@ -52,7 +52,7 @@ def kit_header(corner):
 
 def deck(lines, header, samples, drop):
     text = ["mirror ratio monte carlo", header, ".param MC_MM_SWITCH=1", ".option klu"]
-    text += [".subckt mirror VDDC VSS IREF GL PG X Y"] + lines + [".ends mirror", "vdd vddc 0 {vdd}"]
+    text += [".subckt mirror VDDC VSS IREF GL PG CX CY"] + lines + [".ends mirror", "vdd vddc 0 {vdd}"]
     # every sample is its own instance, so each unit draws its own mismatch
     for k in range(samples):
         text += [f"xs{k} vddc 0 ir{k} ir{k} ir{k} x{k} y{k} mirror", f"iin{k} ir{k} 0 {IREF}",

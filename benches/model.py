@@ -108,10 +108,10 @@ def core_top(root):
 
 
 def mirror_deck():
-    return """xmir vdd 0 vdd 0 vdd vbn_mir v_sw_mir vg_mir sb_mir sc_mir 0 0 iref_mir 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd 0 vdd x_mir y_mir a_mir b_mir pg_mir pd_mir ramp_core
+    return """xmir vdd 0 vdd 0 vdd vbn_mir v_sw_mir vg_mir sb_mir sc_mir 0 0 iref_mir 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd 0 vdd x_mir y_mir a_mir b_mir pg_mir pd_mir vdd 0 ramp_core
 vdd vdd 0 {vdd}
 vbn_mir vbn_mir 0 0.6
-vsw_mir v_sw_mir 0 0.3
+vsw_mir v_sw_mir 0 0.25
 vg_mir vg_mir 0 1.2
 imir iref_mir 0 {iref}
 vx_mir x_mir 0 {xmid}

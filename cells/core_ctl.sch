@@ -15,6 +15,9 @@ C {iopin.sym} -400 280 0 0 {name=p8 lab=SB}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=IREF}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=PG}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=PD}
+C {opin.sym} -400 440 0 0 {name=p12 lab=VQW}
+C {opin.sym} -400 480 0 0 {name=p13 lab=VQD}
+C {opin.sym} -400 520 0 0 {name=p14 lab=ENBL}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MPRE W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=l16 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 670 0 1 {name=l17 sig_type=std_logic lab=IREF}
@@ -185,3 +188,60 @@ C {lab_pin.sym} 2380 1440 0 0 {name=l406 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 2420 1470 0 1 {name=l407 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 1440 0 1 {name=l408 sig_type=std_logic lab=VSS}
 T {v-to-i one-shot, high} 2460 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 0 0 0 {name=RED W=0.69 L=105 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 -30 0 1 {name=l409 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 3000 30 0 1 {name=l410 sig_type=std_logic lab=ED}
+C {lab_pin.sym} 2980 0 0 0 {name=l411 sig_type=std_logic lab=VSS}
+T {enable delay, about 50 kOhm} 3060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 160 0 0 {name=CED W=4 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 130 0 1 {name=l412 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020 190 0 1 {name=l413 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2980 160 0 0 {name=l414 sig_type=std_logic lab=ED}
+C {lab_pin.sym} 3020 160 0 1 {name=l415 sig_type=std_logic lab=VSS}
+T {about 0.15 pF; with red the y side is released about 8 ns after the x side} 3060 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 320 0 0 {name=MEDP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 290 0 1 {name=l416 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3020 350 0 1 {name=l417 sig_type=std_logic lab=ENBL}
+C {lab_pin.sym} 2980 320 0 0 {name=l418 sig_type=std_logic lab=ED}
+C {lab_pin.sym} 3020 320 0 1 {name=l419 sig_type=std_logic lab=VDD}
+T {late enable, low once enabled} 3060 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 480 0 0 {name=MEDN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 450 0 1 {name=l420 sig_type=std_logic lab=ENBL}
+C {lab_pin.sym} 3020 510 0 1 {name=l421 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2980 480 0 0 {name=l422 sig_type=std_logic lab=ED}
+C {lab_pin.sym} 3020 480 0 1 {name=l423 sig_type=std_logic lab=VSS}
+T {late enable, low once enabled} 3060 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 640 0 0 {name=RQW W=0.69 L=800 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 610 0 1 {name=l424 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3000 670 0 1 {name=l425 sig_type=std_logic lab=VQW}
+C {lab_pin.sym} 2980 640 0 0 {name=l426 sig_type=std_logic lab=VSS}
+T {well rail filter, about 380 kOhm; the wells draw no dc current} 3060 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 800 0 0 {name=CQW W=40 L=8 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 770 0 1 {name=l427 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020 830 0 1 {name=l428 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2980 800 0 0 {name=l429 sig_type=std_logic lab=VQW}
+C {lab_pin.sym} 3020 800 0 1 {name=l430 sig_type=std_logic lab=VSS}
+T {about 2.7 pF to vss, 1 us with rqw} 3060 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 960 0 0 {name=MQW W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 930 0 1 {name=l431 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3020 990 0 1 {name=l432 sig_type=std_logic lab=VQW}
+C {lab_pin.sym} 2980 960 0 0 {name=l433 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 3020 960 0 1 {name=l434 sig_type=std_logic lab=VDD}
+T {well rail charged during the enable precharge} 3060 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 1120 0 0 {name=RQD W=0.69 L=315 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 1090 0 1 {name=l435 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3000 1150 0 1 {name=l436 sig_type=std_logic lab=VQD}
+C {lab_pin.sym} 2980 1120 0 0 {name=l437 sig_type=std_logic lab=VSS}
+T {driver rail filter, about 150 kOhm; the drivers are static} 3060 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1280 0 0 {name=CQD W=40 L=8 nf=1 mult=3 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1250 0 1 {name=l438 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020 1310 0 1 {name=l439 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2980 1280 0 0 {name=l440 sig_type=std_logic lab=VQD}
+C {lab_pin.sym} 3020 1280 0 1 {name=l441 sig_type=std_logic lab=VSS}
+T {about 8 pF, holds the switch gates through a code step} 3060 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1440 0 0 {name=MQD W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1410 0 1 {name=l442 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3020 1470 0 1 {name=l443 sig_type=std_logic lab=VQD}
+C {lab_pin.sym} 2980 1440 0 0 {name=l444 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 3020 1440 0 1 {name=l445 sig_type=std_logic lab=VDD}
+T {driver rail charged during the enable precharge} 3060 1430 0 0 0.2 0.2 {}

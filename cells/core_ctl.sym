@@ -4,7 +4,7 @@ G {}
 V {}
 S {}
 E {}
-B 4 -80 -10 80 250 {}
+B 4 -80 -10 80 310 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=VDD dir=inout}
 T {VDD} -70 4 0 0 0.2 0.2 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=VSS dir=inout}
@@ -27,5 +27,11 @@ B 5 -82.5 187.5 -77.5 192.5 {name=PG dir=inout}
 T {PG} -70 184 0 0 0.2 0.2 {}
 B 5 -82.5 207.5 -77.5 212.5 {name=PD dir=inout}
 T {PD} -70 204 0 0 0.2 0.2 {}
-T {@symname} -40 235 0 0 0.2 0.2 {}
+B 5 -82.5 227.5 -77.5 232.5 {name=VQW dir=out}
+T {VQW} -70 224 0 0 0.2 0.2 {}
+B 5 -82.5 247.5 -77.5 252.5 {name=VQD dir=out}
+T {VQD} -70 244 0 0 0.2 0.2 {}
+B 5 -82.5 267.5 -77.5 272.5 {name=ENBL dir=out}
+T {ENBL} -70 264 0 0 0.2 0.2 {}
+T {@symname} -40 295 0 0 0.2 0.2 {}
 T {@name} -40 -30 0 0 0.2 0.2 {}

@@ -9,6 +9,7 @@ set cap_l 10.0
 set bits 7
 set sw_w 2.0
 set sw_l 0.15
+set swp_l 0.35
 set sw_nf_max 8
 # charge mirror: equal units (W, L, fingers), each on its own source resistor
 set unit_w 20.0
@@ -16,14 +17,14 @@ set unit_l 10.0
 set unit_nf 2
 set unit_rl 170.0
 set unit_rseg 9
-set units {M8 2 MSX 20 MSY 20 MPD 53}
+set units {M8 2 MSX 22 MSY 22 MPD 53}
 set unit_drain {M8 IREF MSX CX MSY CY MPD PD}
 set unit_gate {M8 GL MSX PG MSY PG MPD PD}
 set unit_cols 16
 # replica sources, rail filter, gate line
 # MSD, MSC (W, L, fingers) and their source resistors (W, L)
-set msd {192.0 10.0 2}
-set msc {200.0 10.0 2}
+set msd {232.0 10.0 2}
+set msc {242.0 10.0 2}
 set rsd {5.73 146.9}
 set rsc {5.73 141.2}
 set rdc_w 6.0
@@ -44,10 +45,10 @@ set mln_w 16.0
 set mln_l 2.0
 set cir_w 27.0
 # pair and replica: W, L, fingers
-lassign {52.0 0.35 4} pair_w pair_l pair_nf
-set m3d {13.0 0.35 1}
-set m3b {52.0 0.35 4}
-set m3c {13.0 0.35 1}
+lassign {30.0 0.2 2} pair_w pair_l pair_nf
+set m3d {7.5 0.2 1}
+set m3b {30.0 0.2 2}
+set m3c {7.5 0.2 1}
 # cascodes: MKX and MKY, MKD and MKC; their bias MKB, MKN, CKC and RCB
 set mkx {80.0 0.5 8}
 set mkd {40.0 0.5 4}
@@ -380,7 +381,7 @@ for {set k 0} {$k < $bits} {incr k} {
     set nf [expr {min($nu, $sw_nf_max)}]
     set wf [expr {$sw_w * $nu / $nf}]
     dict set sw_dev n$k [mos n $wf $sw_l $nf]
-    dict set sw_dev p$k [mos p $wf $sw_l $nf]
+    dict set sw_dev p$k [mos pl $wf $swp_l $nf]
 }
 # column places: gate lines on the left, the device, then room
 set sw_cx {}
@@ -864,13 +865,14 @@ proc urow {devs ybar s tracks} {
 }
 proc track {y x1 x2} { hl m3 $y [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] 0.3 }
 
-# the timing block: M8's units at (0, 5) and (3, 5); its lines to the spine from the
-# trunks run below the lowest pad by which the switches join the spine
+# the timing block: M8's units at (0, 5) and (3, 5), both halves centred on column 5.5;
+# its lines to the spine from the trunks run below the lowest pad by which the switches
+# join the spine
 set tblock {
-    {MSX MSX MSX MSX MSX M8 MSY MSY MSY MSY MSY}
-    {MSX MSX MSX MSX MSX -  MSY MSY MSY MSY MSY}
-    {MSY MSY MSY MSY MSY -  MSX MSX MSX MSX MSX}
-    {MSY MSY MSY MSY MSY M8 MSX MSX MSX MSX MSX}
+    {MSX MSX MSX MSX MSX M8 MSY MSY MSY MSY MSY MSY}
+    {MSX MSX MSX MSX MSX MSX -  MSY MSY MSY MSY MSY}
+    {MSY MSY MSY MSY MSY MSY -  MSX MSX MSX MSX MSX}
+    {MSY MSY MSY MSY MSY M8 MSX MSX MSX MSX MSX MSX}
 }
 set hup [uheight 1]
 set hdn [uheight -1]
@@ -888,8 +890,22 @@ set ua0 [urow [lindex $tblock 0] $yb0 1 $cha]
 set ua1 [urow [lindex $tblock 1] $yb1 -1 $cha]
 set ub0 [urow [lindex $tblock 2] $yb2 1 $chb]
 set ub1 [urow [lindex $tblock 3] $yb3 -1 $chb]
-set xmid [expr {$ux0 + 5.5 * $upx}]
-# CX and CY cross between the channels in the middle column, 9 um either side of its centre
+set xmid [expr {$ux0 + 6.5 * $upx}]
+# drains of a net over both rows of its channel
+proc span {ul net} {
+    global ua0 ua1 ub0 ub1
+    set rows [expr {$ul eq $ua0 || $ul eq $ua1 ? [list $ua0 $ua1] : [list $ub0 $ub1]}]
+    set a 1e9
+    set b -1e9
+    foreach r $rows {
+        if {![dict exists $r $net]} continue
+        lassign [dict get $r $net] ra rb
+        set a [expr {min($a, $ra)}]
+        set b [expr {max($b, $rb)}]
+    }
+    list $a $b
+}
+# CX and CY cross between the channels in the empty column, 9 um either side of its centre
 set xlx [expr {$xmid - 9.0}]
 set xly [expr {$xmid + 9.0}]
 # each cascode at the left end of its channel, both the same way round; their source
@@ -905,12 +921,12 @@ foreach {n c ch ul x1} [list X CX $cha $ua0 $xlx Y CY $chb $ub0 $xly] {
     v2 $xj $yk
     vl m2 $xj $yk $yc 0.4
     v2 $xj $yc
-    lassign [dict get $ul $c] a b
+    lassign [span $ul $c] a b
     track $yc $xj [expr {max($b, $x1)}]
     tag $c m3 $xj $yc
 }
 foreach {n ch ul x1} [list CX $chb $ub1 $xlx CY $cha $ua1 $xly] {
-    lassign [dict get $ul $n] a b
+    lassign [span $ul $n] a b
     track [dict get $ch $n] [expr {min($a, $x1)}] $b
 }
 foreach {n x} [list CX $xlx CY $xly] {
