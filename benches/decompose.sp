@@ -9,7 +9,9 @@ vcode codev 0 pwl(0 32 19.5u 32 19.501u 16 22.5u 16 22.501u 64)
 
 * charge mirror alone: i_ref from the bench, and x, y, a and b held at the mid-ramp level so that the pair is off
 xmir vdd 0 vdd 0 vdd vbn_mir v_sw vg_mir sb_mir sc_mir 0 0 iref_mir 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd 0 vdd x_mir y_mir a_mir b_mir pg_mir pd_mir vdd 0 ramp_core
-vbn_mir vbn_mir 0 0.6
+* VBN as the bias generator makes it, 1 uA into a W = 2 um, L = 2 um diode, for the cascodes' bias
+ivbn_mir vdd vbn_mir 1u
+xvbn_mir vbn_mir vbn_mir 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
 vg_mir vg_mir 0 1.2
 imir iref_mir 0 {iref_dc}
 vx_mir x_mir 0 {xmid}

@@ -98,6 +98,19 @@ def ramps(time, waves, start, vdd):
     return list(zip(edges[:-1], edges[1:]))
 
 
+def turning_points(time, diff, waves, begin, end, vdd, guard):
+    """Times at which the ramp between two SQ edges starts and turns, and whether TRI_P - TRI_N rises on it."""
+    middle = begin + (end - begin) / 2
+    first = (time >= begin - guard) & (time <= middle)
+    second = (time >= middle) & (time <= end + guard)
+    if first.sum() < 4 or second.sum() < 4:
+        return None
+    rising = waves["sq"][(time >= begin) & (time <= end)].mean() > vdd / 2
+    pick = np.argmin if rising else np.argmax
+    other = np.argmax if rising else np.argmin
+    return time[first][pick(diff[first])], time[second][other(diff[second])], rising
+
+
 def slope_nonlinearity(time, waves, start, count, vdd, guard=20e-9):
     """Largest deviation of a ramp from its own line over the central 90% of its time, in percent of its swing.
 
@@ -107,16 +120,10 @@ def slope_nonlinearity(time, waves, start, count, vdd, guard=20e-9):
     diff = differential(waves)
     worst, done = 0.0, 0
     for begin, end in ramps(time, waves, start, vdd):
-        middle = begin + (end - begin) / 2
-        first = (time >= begin - guard) & (time <= middle)
-        second = (time >= middle) & (time <= end + guard)
-        if first.sum() < 4 or second.sum() < 4:
+        span = turning_points(time, diff, waves, begin, end, vdd, guard)
+        if span is None:
             continue
-        rising = waves["sq"][(time >= begin) & (time <= end)].mean() > vdd / 2
-        pick = np.argmin if rising else np.argmax
-        other = np.argmax if rising else np.argmin
-        low_time = time[first][pick(diff[first])]
-        high_time = time[second][other(diff[second])]
+        low_time, high_time, rising = span
         inside = (time >= low_time) & (time <= high_time)
         if inside.sum() < 8:
             continue
@@ -134,6 +141,40 @@ def slope_nonlinearity(time, waves, start, count, vdd, guard=20e-9):
         if done == count:
             return worst
     raise MeasureError(f"only {done} whole ramps from {start * 1e6:.2f} us, {count} needed")
+
+
+def ramp_top(time, waves, start, vdd, count, guard=20e-9):
+    """Slope change of TRI_P - TRI_N over the last tenth of each ramp against mid-ramp, in percent, and the least
+    V_SD of the ramping node's cascode and of its charge source with the degeneration, at the ramp top.
+
+    The last tenth stops 2% short of the turning point, where the off device starts to conduct. Returns the
+    change of largest size with its sign, the mean change, and the two voltages."""
+    diff = differential(waves)
+    changes, cascode, source = [], [], []
+    for begin, end in ramps(time, waves, start, vdd):
+        span = turning_points(time, diff, waves, begin, end, vdd, guard)
+        if span is None:
+            continue
+        low_time, high_time, rising = span
+        length = high_time - low_time
+        slopes = []
+        for first, last in ((0.45, 0.55), (0.88, 0.98)):
+            inside = (time >= low_time + first * length) & (time <= low_time + last * length)
+            if inside.sum() < 4:
+                raise MeasureError(f"too few points on the ramp from {begin * 1e6:.3f} us")
+            slopes.append(np.polyfit(time[inside], diff[inside], 1)[0])
+        if (slopes[0] > 0) != rising:
+            raise MeasureError(f"the ramp from {begin * 1e6:.3f} us runs against SQ")
+        changes.append(100.0 * (slopes[1] / slopes[0] - 1.0))
+        node, drain = ("tri_p", "cx") if rising else ("tri_n", "cy")
+        inside = (time >= low_time) & (time <= high_time)
+        peak = np.argmax(waves[node][inside])
+        cascode.append(waves[drain][inside][peak] - waves[node][inside][peak])
+        source.append(waves["vddc"][inside][peak] - waves[drain][inside][peak])
+        if len(changes) == count:
+            changes = np.array(changes)
+            return changes[np.argmax(np.abs(changes))], changes.mean(), min(cascode), min(source)
+    raise MeasureError(f"only {len(changes)} whole ramps from {start * 1e6:.2f} us, {count} needed")
 
 
 def turn_steps(time, waves, start, vdd, count, span=10e-9):
@@ -345,7 +386,7 @@ def bench_duty(folder, vdd):
 
 
 WINDOW_NAMES = TRIANGLE + ["a", "b", "vg", "sb", "sc", "fold_left", "fold_right", "cascode_source", "tail",
-                             "vdsat_input", "vdsat_tail", "vdsat_cascode_p", "vdsat_cascode_n"]
+                             "vdsat_input", "vdsat_tail", "vdsat_cascode_p", "vdsat_cascode_n", "cx", "cy", "vddc"]
 WINDOW_SUPPLIES = {"low": 1.62, "high": 1.98}
 
 
@@ -400,6 +441,11 @@ def bench_window(folder, vdd):
     figure("bottom_v", bottom)
     figure("swing_v", swing)
     figure("swing_high_v", node_window(*runs["high"], WINDOW_SUPPLIES["high"])[3])
+    worst, mean, cascode, source = ramp_top(time, waves, SETTLE, WINDOW_SUPPLIES["low"], 8)
+    figure("top_slope_pct", worst)
+    figure("top_slope_mean_pct", mean)
+    figure("cascode_vsd_top_v", cascode)
+    figure("source_vsd_top_v", source)
 
     output_room, input_room = [], []
     for tag in WINDOW_SUPPLIES:

@@ -110,7 +110,9 @@ def core_top(root):
 def mirror_deck():
     return """xmir vdd 0 vdd 0 vdd vbn_mir v_sw_mir vg_mir sb_mir sc_mir 0 0 iref_mir 0 0 0 0 0 vdd 0 vdd vdd vdd vdd vdd 0 vdd x_mir y_mir a_mir b_mir pg_mir pd_mir vdd 0 ramp_core
 vdd vdd 0 {vdd}
-vbn_mir vbn_mir 0 0.6
+* VBN as the bias generator makes it, 1 uA into a W = 2 um, L = 2 um diode, for the cascodes' bias
+ivbn_mir vdd vbn_mir 1u
+xvbn_mir vbn_mir vbn_mir 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)'
 vsw_mir v_sw_mir 0 0.25
 vg_mir vg_mir 0 1.2
 imir iref_mir 0 {iref}

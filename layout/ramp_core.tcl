@@ -54,7 +54,7 @@ set mkx {80.0 0.5 8}
 set mkd {40.0 0.5 4}
 set mkb {12.0 0.5 1}
 set mkn {4.0 2.0 1}
-set ckc {10.0 10.0 1}
+set ckc_w 25.0
 set rcb_l 220.0
 set load_w 1.5
 set load_l 2.0
@@ -1049,8 +1049,7 @@ addrow [list \
     [list p $inv_wp $lg 1 VDD ENB EN] \
     [dv pl $mkb CBS VCAS VCAS VDDC] \
     [dv n $mkn VSS VCAS VBN] \
-    [dv n $clr VSS VCAS ENB] \
-    [dv n $ckc VSS VSS VCAS]] \
+    [dv n $clr VSS VCAS ENB]] \
     {AM BM ARM VG ENB EN VCAS VBN VSS} {VSS VDD CBS VDDC}
 
 # poly resistors standing in a row, each end jogged to its own line; a width off
@@ -1169,6 +1168,20 @@ r m4 [expr {$xc - 1.0}] [expr {$ty2 - 0.5}] [expr {$xc + 1.0}] [expr {$my2 + 2.3
 v3 $xc [expr {$my2 + 2.0}]
 att VDDC $xc [expr {$my2 + 2.0}]
 att IREF [expr {$ocx + $px1}] [expr {($my1 + $my2) / 2.0}]
+
+# the cascode gate's bypass to VDDC, a second MIM below the first: top plate VCAS, bottom VDDC
+set ck [gen sky130_fd_pr__cap_mim_m3_1 w $ckc_w l $ckc_w nx 1 ny 1]
+lassign [bbox [shp $ck metal3]] qx1 qy1 qx2 qy2
+set okx [expr {$cx0 + 1.0 - $qx1}]
+set oky [expr {$ocy + $py1 - 6.0 - $qy2}]
+place $ck $okx $oky
+lassign [at [bbox [shp $ck mimcap]] $okx $oky] kx1 ky1 kx2 ky2
+lassign [at [bbox [shp $ck mimcapcontact]] $okx $oky] tx1 ty1 tx2 ty2
+set xc [expr {($tx1 + $tx2) / 2.0}]
+r m4 [expr {$xc - 1.0}] [expr {$ty2 - 0.5}] [expr {$xc + 1.0}] [expr {$ky2 + 2.3}]
+v3 $xc [expr {$ky2 + 2.0}]
+att VCAS $xc [expr {$ky2 + 2.0}]
+att VDDC [expr {$okx + $qx1}] [expr {($ky1 + $ky2) / 2.0}]
 
 # spine and ports
 set ports {VDD VSS EN PRE PREB VBN VSW VG SB SC CA CB IREF X Y A B PG PD VQW ENBL}
