@@ -184,7 +184,7 @@ def window_case(folder, drop_a, drop_b, right_low=1.45, right_high=1.75):
         time, waves = triangle(2.0e6, 0.3, 24e-6, step=2e-9)
         waves["sq"] = np.where(waves["sq"] > 0, supply, 0.0)
         flat = np.ones_like(time)
-        loop = [0.9, 1.27, 1.26, 1.40, fold_right, 0.30, 0.70, 0.05, 0.10, 0.10, 0.05]
+        loop = [0.9, 1.27, 1.26, 1.40, fold_right, 0.30, 0.70, 0.05, 0.10, 0.10, 0.05, 1.40, 1.40, 1.58]
         write_wave(folder / f"wave_{tag}.txt", time, [waves["tri_p"], waves["tri_n"], waves["sq"], waves["tri_p"] - drop_a,
                                                       waves["tri_n"] - drop_b] + [value * flat for value in loop])
 
@@ -398,6 +398,39 @@ def test_settled_from_known_time_and_sign():
         assert printed["swing_high_v"] == pytest.approx(0.3, abs=0.01)
         assert printed["top_margin_v"] == pytest.approx(1.62 - 1.15, abs=0.01)
         assert printed["bottom_v"] == pytest.approx(0.85, abs=0.01)
+
+
+def bent_ramps(rise_factor, fall_factor, stop=24e-6, half=250e-9, step=0.5e-9, swing=0.5):
+    """TRI_P - TRI_N whose slope in the last 12% of each rising or falling ramp is the given factor of its slope before."""
+    time = np.arange(0.0, stop, step)
+    phase = (time % (2 * half)) / half
+    rising = phase < 1.0
+    within = phase % 1.0
+    factor = np.where(within >= 0.88, np.where(rising, rise_factor, fall_factor), 1.0)
+    slope = np.where(rising, 1.0, -1.0) * factor * swing / half
+    diff = np.concatenate([[0.0], np.cumsum(slope[:-1]) * step]) - swing / 2
+    waves = {"tri_p": 1.0 + diff / 2, "tri_n": 1.0 - diff / 2, "sq": np.where(rising, VDD, 0.0),
+             "cx": np.full_like(time, 1.40), "cy": np.full_like(time, 1.45), "vddc": np.full_like(time, 1.58)}
+    return time, waves
+
+
+def test_ramp_top_slope_and_headroom():
+    time, waves = bent_ramps(0.9, 0.9)
+    worst, mean, cascode, source = measure.ramp_top(time, waves, 12e-6, VDD, 8)
+    assert worst == pytest.approx(-10.0, abs=1.0)
+    assert mean == pytest.approx(-10.0, abs=1.0)
+    top = waves["tri_p"][time > 12e-6].max()
+    assert cascode == pytest.approx(1.40 - top, abs=0.01)
+    assert source == pytest.approx(1.58 - 1.45, abs=1e-6)
+    straight = measure.ramp_top(*bent_ramps(1.0, 1.0), 12e-6, VDD, 8)[0]
+    assert abs(straight) < 0.5
+    for rise, fall in ((0.8, 0.95), (0.95, 0.8)):
+        worst, mean = measure.ramp_top(*bent_ramps(rise, fall), 12e-6, VDD, 8)[:2]
+        assert worst == pytest.approx(-20.0, abs=2.0)
+        assert mean == pytest.approx(-12.5, abs=2.0)
+    assert measure.ramp_top(*bent_ramps(1.1, 1.1), 12e-6, VDD, 8)[0] == pytest.approx(10.0, abs=1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_top(time, waves, 22e-6, VDD, 8)
 
 
 def test_window_loop_point(tmp_path, capsys):
