@@ -81,7 +81,7 @@ def test_top_variants_keep_the_top_level():
 
 
 def test_harness_sources():
-    assert model.harness_sources(ROOT) == (0.3, 0.3)
+    assert model.harness_sources(ROOT) == (0.25, 0.25)
 
 
 def write_sweep(tmp_path, lines):
