@@ -664,7 +664,7 @@ def bench_tempco(folder, vdd):
     figure("tc_ppm", 1e6 * (max(found) - min(found)) / found[1] / 165.0)
 
 
-K_MIRROR = 10
+K_MIRROR = 11
 M_REF = 8
 F_REF = 3.2e6
 DECOMPOSE_SEGMENTS = [(16.0, 19.5, 0, 5), (19.5, 22.5, 2, 8), (22.5, 30.0, 2, 4)]

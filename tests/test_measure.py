@@ -207,18 +207,18 @@ def test_window_figures_both_orders(tmp_path, capsys):
 
 def test_decomposition_of_known_ratios():
     iref, unit, vref, vsw = 1.6e-6, 200e-15, 0.3, 0.3
-    ideal = 10 * 8 * vref * 3.2e6 / (4 * vsw * 32)
+    ideal = 11 * 8 * vref * 3.2e6 / (4 * vsw * 32)
     f16, f64 = 64e6 / 16.5, 64e6 / 64.5
     fixed = 32 / 32.5
     f32 = ideal * 1.01 * (iref / (8 * unit * vref * 3.2e6)) * (vsw / 0.31) * fixed
-    found, terms = measure.decomposition(f32, f16, f64, 0.31, iref, 1.01 * 10 * iref, unit, vref, vsw)
-    assert found == pytest.approx(2.0e6)
+    found, terms = measure.decomposition(f32, f16, f64, 0.31, iref, 1.01 * 11 * iref, unit, vref, vsw)
+    assert found == pytest.approx(2.2e6)
     assert terms["mirror"] == pytest.approx(1.01)
     assert terms["vi"] == pytest.approx(1.6e-6 / (8 * 200e-15 * 0.3 * 3.2e6))
     assert terms["swing"] == pytest.approx(0.3 / 0.31)
     assert terms["fixed"] == pytest.approx(fixed)
     assert terms["other"] == pytest.approx(1.0)
-    _, doubled = measure.decomposition(f32, f16, f64, 0.31, iref, 2.02 * 10 * iref, unit, vref, vsw)
+    _, doubled = measure.decomposition(f32, f16, f64, 0.31, iref, 2.02 * 11 * iref, unit, vref, vsw)
     assert doubled["mirror"] == pytest.approx(2.02)
     assert doubled["other"] == pytest.approx(0.5)
 
