@@ -1154,34 +1154,27 @@ for {set i 0} {$i < $ndev} {incr i 2} {
     addrow [list [list n $cwf $cdc_l $cdc_nf VSS VSS VDDC] [list n $cwf $cdc_l $cdc_nf VSS VSS VDDC]] {VSS VDDC} {VSS}
 }
 
-# the reference's hold capacitor, one MIM below the last row: its top plate
-# reached above the capm, clear of it by more than capm.11 asks
-set cc [gen sky130_fd_pr__cap_mim_m3_1 w $cir_w l $cir_w nx 1 ny 1]
-lassign [bbox [shp $cc metal3]] px1 py1 px2 py2
-set ocx [expr {$cx0 + 1.0 - $px1}]
-set ocy [expr {$ylow - 4.0 - $py2}]
-place $cc $ocx $ocy
-lassign [at [bbox [shp $cc mimcap]] $ocx $ocy] mx1 my1 mx2 my2
-lassign [at [bbox [shp $cc mimcapcontact]] $ocx $ocy] tx1 ty1 tx2 ty2
-set xc [expr {($tx1 + $tx2) / 2.0}]
-r m4 [expr {$xc - 1.0}] [expr {$ty2 - 0.5}] [expr {$xc + 1.0}] [expr {$my2 + 2.3}]
-v3 $xc [expr {$my2 + 2.0}]
-att VDDC $xc [expr {$my2 + 2.0}]
-att IREF [expr {$ocx + $px1}] [expr {($my1 + $my2) / 2.0}]
-
-# the cascode gate's bypass to VDDC, a second MIM below the first: top plate VCAS, bottom VDDC
-set ck [gen sky130_fd_pr__cap_mim_m3_1 w $ckc_w l $ckc_w nx 1 ny 1]
-lassign [bbox [shp $ck metal3]] qx1 qy1 qx2 qy2
-set okx [expr {$cx0 + 1.0 - $qx1}]
-set oky [expr {$ocy + $py1 - 6.0 - $qy2}]
-place $ck $okx $oky
-lassign [at [bbox [shp $ck mimcap]] $okx $oky] kx1 ky1 kx2 ky2
-lassign [at [bbox [shp $ck mimcapcontact]] $okx $oky] tx1 ty1 tx2 ty2
-set xc [expr {($tx1 + $tx2) / 2.0}]
-r m4 [expr {$xc - 1.0}] [expr {$ty2 - 0.5}] [expr {$xc + 1.0}] [expr {$ky2 + 2.3}]
-v3 $xc [expr {$ky2 + 2.0}]
-att VCAS $xc [expr {$ky2 + 2.0}]
-att VDDC [expr {$okx + $qx1}] [expr {($ky1 + $ky2) / 2.0}]
+# MIMs below the last row, each top plate reached above the capm, clear of it by more than
+# capm.11 asks; returns the bottom edge of the metal 3 plate
+proc mim {w ytop top bottom} {
+    global cx0
+    set c [gen sky130_fd_pr__cap_mim_m3_1 w $w l $w nx 1 ny 1]
+    lassign [bbox [shp $c metal3]] px1 py1 px2 py2
+    set ox [expr {$cx0 + 1.0 - $px1}]
+    set oy [expr {$ytop - $py2}]
+    place $c $ox $oy
+    lassign [at [bbox [shp $c mimcap]] $ox $oy] mx1 my1 mx2 my2
+    lassign [at [bbox [shp $c mimcapcontact]] $ox $oy] tx1 ty1 tx2 ty2
+    set xc [expr {($tx1 + $tx2) / 2.0}]
+    r m4 [expr {$xc - 1.0}] [expr {$ty2 - 0.5}] [expr {$xc + 1.0}] [expr {$my2 + 2.3}]
+    v3 $xc [expr {$my2 + 2.0}]
+    att $top $xc [expr {$my2 + 2.0}]
+    att $bottom [expr {$ox + $px1}] [expr {($my1 + $my2) / 2.0}]
+    expr {$oy + $py1}
+}
+# the reference's hold capacitor, then the cascode gate's bypass to VDDC
+set ybot [mim $cir_w [expr {$ylow - 4.0}] VDDC IREF]
+mim $ckc_w [expr {$ybot - 6.0}] VCAS VDDC
 
 # spine and ports
 set ports {VDD VSS EN PRE PREB VBN VSW VG SB SC CA CB IREF X Y A B PG PD VQW ENBL}
