@@ -45,10 +45,10 @@ set mln_w 16.0
 set mln_l 2.0
 set cir_w 27.0
 # pair and replica: W, L, fingers
-lassign {30.0 0.2 2} pair_w pair_l pair_nf
-set m3d {7.5 0.2 1}
-set m3b {30.0 0.2 2}
-set m3c {7.5 0.2 1}
+lassign {37.5 0.25 2} pair_w pair_l pair_nf
+set m3d {9.4 0.25 1}
+set m3b {37.5 0.25 2}
+set m3c {9.4 0.25 1}
 # cascodes: MKX and MKY, MKD and MKC; their bias MKB, MKN, CKC and RCB
 set mkx {80.0 0.5 8}
 set mkd {40.0 0.5 4}
