@@ -1048,8 +1048,7 @@ addrow [list \
     [list n $inv_wn $lg 1 VSS ENB EN] \
     [list p $inv_wp $lg 1 VDD ENB EN] \
     [dv pl $mkb CBS VCAS VCAS VDDC] \
-    [dv n $mkn VSS VCAS VBN] \
-    [dv n $clr VSS VCAS ENB]] \
+    [dv n $mkn VSS VCAS VBN]] \
     {AM BM ARM VG ENB EN VCAS VBN VSS} {VSS VDD CBS VDDC}
 
 # poly resistors standing in a row, each end jogged to its own line; a width off
