@@ -5,15 +5,16 @@ Operation
 ---------
 
 Cicada-Ramp produces the PWM triangle of a buck controller. A cross-coupled pair of
-pfet_01v8 devices, M1 and M2, each in its own n-well tied to its source, charges a floating
-capacitor C = N C_u from two equal currents I. While M1 is on, X sits at V_SG(2I) and Y ramps
+pfet_01v8 devices, M1 and M2 (W = 37.5 um, L = 0.25 um), each in its own n-well tied to its source,
+charges a floating capacitor C = N C_u from two equal currents I. While M1 is on, X sits at V_SG(2I) and Y ramps
 up until M2 turns on, and then the roles change. TRI_P and TRI_N are the timing nodes X and
 Y, so TRI_P - TRI_N is a triangle of +-V_SW, and the frequency is
 
     f = I / (4 C V_SW) = K M V_REF F_REF / (4 V_SW N)
 
-with I = K I_REF and I_REF = M C_u V_REF F_REF. With K = 10, M = 8 and V_REF = V_SW the
-product f N is 64 MHz.
+with I = K I_REF and I_REF = M C_u V_REF F_REF. V_REF and V_SW are both 0.25 V. With M = 8 and
+K = 10 the product f N would be 64 MHz; K is 11, which takes up the swing's excess over V_SW and
+the fixed error E at typical (see Frequency error decomposition).
 
 The drains A and B of the pair go to loads of four units each. A unit is a res_high_po in series
 with an nfet_01v8 in triode, with a second res_high_po across the triode device so that the unit
@@ -24,9 +25,9 @@ The replica loop (ota_n) sets V_G. Device M3d copies the on device and a single 
 the on-state drain level A'. Device M3b, with its gate on A' and fed with I_sw / e from a PTAT
 cell, copies the switching point of the off device. Device M3c, with its gate on V_SW, copies the
 on node shifted by V_SW. The amplifier holds the sources of M3b and M3c equal, so the capacitor
-voltage turns at +-V_SW. The replica runs at a quarter of the cell's current, and its charge
-source is 4% under a quarter to allow for the current that the timing nodes' parasitics take at
-code 32. The PTAT cell's resistor copies a load unit, so I_sw tracks n U_T / R_L. At enable V_G
+voltage turns at +-V_SW. The replica's charge sources carry 11.6 and 12.1 mirror units against the cell's 22, a share
+found on the schematic at tt that sets the swing at V_SW there; the loads are not linear in
+current, so the share is a trim, not a quarter. The PTAT cell's resistor copies a load unit, so I_sw tracks n U_T / R_L. At enable V_G
 is precharged to the V_GS of a diode that tracks the load devices, inside the loop's window,
 for as long as the V-to-I converter's one-shot lasts. ota_n is a folded cascode whose PMOS tops
 run in triode from a local bias copy, for a random offset of about 1.1 mV at 3 sigma (block
@@ -36,9 +37,13 @@ The V-to-I converter (ota_p and sc_network) holds node N at V_REF through follow
 halves of C_REF (four units each) discharge N on alternate phases of the non-overlapping clock,
 and a 49 pF C_F3 smooths N. M7's drain current, through a level-shift follower, is the reference
 of the charge mirror. The mirror is built from equal units of W = 20 um, L = 10 um, each with a
-res_high_po of about 81 kOhm in its source: two units for M8, twenty for each charge source. The
-gate line has two RC sections. The charge sources, M8 and the replica's sources sit on VDDC, a
-rail filtered from VDD by 260 Ohm and about 200 pF (52 ns). The input pair of ota_p sits in its own
+res_high_po of about 81 kOhm in its source: two units for M8, twenty-two for each charge source.
+The gate line has two RC sections. The charge sources, M8 and the replica's sources sit on VDDC, a
+rail filtered from VDD by 260 Ohm and about 200 pF (52 ns). Each charge source reaches its timing
+node through a pfet_01v8_lvt cascode (W = 80 um, L = 0.5 um, well on VDDC), so the long devices
+keep a fixed V_SD up to the ramp top at 1.62 V. The cascodes' gate VCAS comes from a diode of the
+same kind under 220 um of res_high_po from VDDC and is bypassed to VDDC by 1.25 pF, so the
+cascodes' sources follow VDDC and the long devices' capacitance carries no ripple into X and Y. The input pair of ota_p sits in its own
 well tied to its tail, and V_REF, V_SW and V_CM are each held by 10 pF behind their pins. At
 enable one one-shot precharges M7's gate from a replica whose current is returned from the V_REF
 pin, and a second one, ending just after the first, the mirror gate line, through a diode of 53
@@ -48,7 +53,14 @@ ota_n).
 
 A two-stage comparator on A and B gives SQ, which is high while TRI_P - TRI_N rises.
 code_logic makes codes below 16 act as 16 and drives the transmission gates of the array (2 um a
-unit), which switch both plates of each bit, so deselected units float.
+unit, the pfet half pfet_01v8_lvt of L = 0.35 um), which switch both plates of each bit, so
+deselected units float. The low-threshold pfets keep the switch resistance, a 1/N term of the
+frequency, nearly independent of the supply. The switches' n-wells sit on VQW and code_logic runs
+from VQD, two rails filtered from VDD (1 us and 1.2 us) that carry no DC current and are switched
+to VDD during the enable precharge.
+
+With EN low, A, B, X and Y are held at VSS and every current is off. At enable the X side is
+released first and the Y side (ENBL) about 8 ns later, so the first ramp starts from a known side.
 
 Ports
 -----
@@ -64,7 +76,7 @@ Ports
      - 1.62 to 1.98 V; VSS is the substrate
    * - EN
      - in
-     - enable, active high; low turns every current off, discharges the capacitor and holds B high
+     - enable, active high; low turns every current off and holds A, B, X and Y at VSS
    * - CLK_REF
      - in
      - 3.2 MHz reference, CMOS levels, duty 40 to 60%
@@ -73,7 +85,7 @@ Ports
      - control word, specified from 16 to 64; codes below 16 act as 16
    * - V_REF, V_SW
      - in
-     - 0.30 V each, from the system bandgap
+     - 0.25 V each, from the system bandgap
    * - V_CM
      - in
      - 0.90 V, gate bias of the NMOS cascodes of both amplifiers
@@ -99,7 +111,7 @@ Operating conditions
    * - process corners benched
      - tt at 1.8 V and 27 C, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C
    * - V_REF, V_SW
-     - 0.30 V, each through 10 kOhm
+     - 0.25 V, each through 10 kOhm
    * - V_CM
      - 0.90 V through 10 kOhm
    * - CLK_REF
@@ -145,11 +157,13 @@ Only the total supply power is measured (power bench); the blocks' own currents 
      - 10 pF MIM behind V_REF, V_SW and V_CM
    * - core_ctl
      - schematic
-     - enable, precharge and start-up switches of the core, PTAT cell, V_G precharge diode
+     - enable, precharge and start-up switches of the core, PTAT cell, V_G precharge diode, the
+       late enable ENBL, the quiet rails VQW and VQD
    * - ramp_core
      - drawn
-     - timing pair, loads, replica devices, degenerated mirror, VDDC filter, gate-line filter,
-       C_REF units, 7-bit array with its switches and a ring of dummy units
+     - timing pair, loads, replica devices, degenerated mirror with its cascodes and their
+       bias, VDDC filter, gate-line filter, C_REF units, 7-bit array with its switches and a ring
+       of dummy units
    * - comparator
      - schematic
      - pfet_01v8_lvt pair, push-pull second stage, two inverters
@@ -157,8 +171,8 @@ Only the total supply power is measured (power bench); the blocks' own currents 
 Results
 -------
 
-Every row below ran in the clean-clone ``.ci/run`` of 2026-12-20 on commit 1909a69 (29.6 minutes
-on 8 cores, exit 0, SIGNOFF OPEN for both configurations with every planted fault caught). The source of each figure is one of:
+Every row below ran in the clean-clone ``.ci/run`` of 2026-12-20 on commit a9e99d1 (53 minutes in
+the spec step on 8 cores). The source of each figure is one of:
 
 - W: the whole circuit in ngspice, ramp_core extracted from its layout (capacitance only) and
   every other block as a schematic;
@@ -183,86 +197,86 @@ pending are listed with their attempts in ``signoff/pending`` and ``doc/design_n
      - status
    * - function_typical
      - 19 to 28 cycles in 12 us
-     - 23
+     - 24
      -
      -
      - W
      - met
    * - function_corners
      - 19 to 28 cycles in 12 us
-     - 23
-     - 25
      - 24
+     - 23
+     - 27
      - W
      - met
    * - frequency_code32
      - 1.90 to 2.10 MHz
-     - 1.894 to 1.924 MHz
-     - 2.132 to 2.165 MHz
-     - 1.982 to 2.046 MHz
+     - 1.996 to 2.107 MHz
+     - 1.849 to 2.035 MHz
+     - 2.245 to 2.402 MHz
      - W, 8 mismatch samples
      - pending
    * - supply_step
      - at most 1.5%
-     - 3.15%
-     - 12.8%
-     - 1.83%
+     - 0.47%
+     - 0.81%
+     - 1.57%
      - W
      - pending
    * - ripple_period
      - at most 2%
-     - 5.14%
-     - 2.67%
-     - 6.15%
+     - 3.63%
+     - 3.30%
+     - 1.62%
      - W
      - pending
    * - slope_linearity
      - at most 1.5% of swing
-     - 2.54%
-     - 12.9%
-     - 3.29%
+     - 2.41%
+     - 2.41%
+     - 3.35%
      - W
      - pending
    * - code_linearity_transistors
      - at most 4%
-     - 2.25%
+     - 3.24%
      -
      -
      - W
      - met
    * - startup
      - at most 20 us
-     - 10.5 us
-     - 12.4 us
-     - 8.49 us
+     - 11.6 us
+     - 12.1 us
+     - 9.47 us
      - W
      - met
    * - power
      - at most 0.9 mW
-     - 0.170 mW
+     - 0.165 mW
      -
      -
      - W
      - met
    * - tempco (stretch)
      - at most 300 ppm/C
-     - 76 ppm/C
+     - 312 ppm/C
      -
      -
      - W
-     - met, gates nothing
+     - missed, gates nothing
    * - vi_loop_stability
      - at least 45 deg
-     - 62.2 deg
-     - 70.1 deg
-     - 53.4 deg
+     - 60.3 deg
+     - 67.4 deg
+     - 51.2 deg
      - W, ac
      - met
    * - replica_loop_stability
      - at least 45 deg
-     - 70.7 deg
-     - 70.1 deg
-     - 76.4 deg
+     - 73.1 deg
+     - 70.6 deg
+     - 78.0 deg
      - W, ac
      - met
    * - bias_startup
@@ -274,16 +288,16 @@ pending are listed with their attempts in ``signoff/pending`` and ``doc/design_n
      - met
    * - model_agreement
      - at most 2%
+     - 0.50%
      - 0.54%
-     - 0.69%
-     - 0.74%
+     - 0.81%
      - M
      - met
    * - code_linearity_model
      - at most 4%
-     - 0.56%
-     - 4.06%
-     - 3.90%
+     - 2.85%
+     - 3.24%
+     - 6.80%
      - M
      - pending
    * - counter_bench
@@ -323,100 +337,114 @@ pending are listed with their attempts in ``signoff/pending`` and ``doc/design_n
      - met
    * - node_window_top
      - at least 0.1 V
-     - 0.310 V
-     - 0.212 V
-     - 0.524 V
+     - 0.411 V
+     - 0.255 V
+     - 0.656 V
      - W at 1.62 V
      - met
    * - node_window_on_device
      - at least 0.1 V
-     - 0.424 V
+     - 0.409 V
      - 0.592 V
-     - 0.211 V
+     - 0.187 V
      - W at 1.62 V
      - met
    * - node_window_bottom
      - at least 0.2 V
-     - 0.813 V
-     - 1.031 V
-     - 0.642 V
+     - 0.771 V
+     - 0.906 V
+     - 0.603 V
      - W at 1.62 V
      - met
    * - capacitor_swing
-     - 0.285 to 0.315 V
-     - 0.298 V
-     - 0.259 V
-     - 0.294 V
+     - 0.2375 to 0.2625 V
+     - 0.256 V
+     - 0.255 V
+     - 0.232 V
      - W at 1.62 V
      - pending
    * - fixed_error
      - -0.25 to 0.25
-     - 0.156
-     - 0.979
-     - 0.847
+     - 0.622
+     - 0.467
+     - 1.399
      - W
      - pending
    * - clock_duty
      - at most 0.1%
-     - 0.40%
-     - 0.033%
-     - 0.023%
+     - 0.229%
+     - 0.235%
+     - 0.208%
      - W
      - pending
    * - codes_below_16
      - at most 1%
-     - 0.26%
-     - 0.45%
-     - 0.49%
+     - 0.60%
+     - 1.90%
+     - 0.34%
      - W
-     - met
+     - pending
    * - recovery_code_step
      - at most 20 us
-     - 1.19 us
-     - 1.38 us
-     - 1.43 us
+     - 1.44 us
+     - 1.52 us
+     - 1.29 us
      - W
      - met
    * - recovery_code_back
      - at most 20 us
-     - 0.41 us
-     - 0.47 us
      - 0.32 us
+     - 0.41 us
+     - 0.27 us
      - W
      - met
    * - recovery_enable
      - at most 20 us
-     - 10.2 us
-     - 6.83 us
-     - 7.54 us
+     - 11.0 us
+     - 6.24 us
+     - 8.58 us
      - W
      - met
    * - recovery_clock
      - at most 20 us
-     - 15.8 us
-     - 15.6 us
-     - 10.8 us
+     - 15.0 us
+     - 17.1 us
+     - 10.4 us
      - W
      - met
    * - ripple_detuned_code
      - at most 2%
-     - 8.01%
-     - 1.58%
-     - 3.09%
+     - 1.54%
+     - 2.15%
+     - 1.67%
      - W
      - pending
    * - turn_step
      - at most 10 mV
-     - 29.2 mV
-     - 35.1 mV
-     - 15.8 mV
+     - 18.2 mV
+     - 26.3 mV
+     - 11.1 mV
      - W
      - pending
+   * - supply_kick
+     - at most 5 mV
+     - 28.8 mV
+     - 56.1 mV
+     - 10.5 mV
+     - W
+     - pending
+   * - standby_current
+     - at most 10 uA
+     - 0.74 uA
+     - 0.53 uA
+     - 2.49 uA
+     - W
+     - met
    * - core_frequency (ramp_core)
      - 1.6 to 2.8 MHz
-     - 1.76 MHz
-     - 1.33 MHz
-     - 2.65 MHz
+     - CORE_TT
+     - CORE_SS
+     - CORE_FF
      - C
      - pending
 
@@ -430,28 +458,80 @@ The main operating points from the same run are below.
      - ss_cold
      - ff_hot
    * - frequency at code 32 (function bench)
-     - 1.921 MHz
-     - 2.141 MHz
-     - 2.020 MHz
+     - 2.049 MHz
+     - 1.947 MHz
+     - 2.327 MHz
    * - frequency at code 16 and code 64 (e_factor bench)
-     - 3.825 and 0.963 MHz
-     - 4.149 and 1.084 MHz
-     - 3.973 and 1.032 MHz
+     - 4.049 and 1.042 MHz
+     - 3.842 and 0.981 MHz
+     - 4.491 and 1.195 MHz
    * - swing across the capacitor at 1.62 V and at 1.98 V (window bench)
-     - 0.298 and 0.308 V
-     - 0.259 and 0.319 V
-     - 0.294 and 0.289 V
+     - 0.256 and 0.261 V
+     - 0.255 and 0.270 V
+     - 0.232 and 0.228 V
    * - V_G at 1.62 V (window bench)
-     - 0.828 V
-     - 1.013 V
-     - 0.700 V
+     - 0.810 V
+     - 0.937 V
+     - 0.690 V
+   * - slope over the last tenth of each ramp against mid-ramp, worst and mean, at 1.62 V (window bench)
+     - -9.6% and -7.7%
+     - -14.0% and -10.9%
+     - -15.0% and -9.0%
+   * - V_SD of the ramping node's cascode and of its source with degeneration at the ramp top, 1.62 V (window bench)
+     - 0.195 and 0.203 V
+     - 0.099 and 0.138 V
+     - 0.330 and 0.313 V
+   * - supply current with EN low (standby bench)
+     - 0.74 uA
+     - 0.53 uA
+     - 2.49 uA
    * - supply power, code 32
-     - 0.170 mW
+     - 0.165 mW
      -
      -
 
-The swing at ss_cold falls at 1.62 V while the replica loop holds, which sets the supply step,
-the frequency at that corner and the capacitor_swing miss; ``doc/design_notes.rst`` has the probe.
+The cascodes hold the charge current to the ramp top at ss_cold and 1.62 V, where the slope of the
+landed circuit fell 21% over the last tenth of each ramp (probe on the schematic). What the window
+bench still reads over that tenth is the off device starting to conduct before the turn, which at
+ff_hot, with the cascode saturated by 0.33 V, is the largest. The swing at ff_hot sits 7% under
+V_SW, which sets the frequency, the capacitor_swing miss and part of code_linearity_model there
+(``doc/design_notes.rst``).
+
+Frequency budget at V_SW = 0.25 V
+---------------------------------
+
+The plan's budget at V_SW = V_REF = 0.25 V is 2.9% of PVT error (replica residual 1.2%, E spread
+over the corners 0.8%, SC settling, averaging and duty 0.4%, charge-source output resistance 0.3%,
+leakage at 125 C 0.2%) and 2.0% of mismatch at 3 sigma (mirror ratio 1.3%, capacitor ratio 0.1%,
+each amplifier's offset 0.6%, replica matching 1.2%), 4.9% in all. Measured on the circuit above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - budget
+     - measured
+     - run
+   * - replica residual (swing against V_SW, tt to ff_hot)
+     - 1.2%
+     - +2% at tt, -7% at ff_hot
+     - window bench, a9e99d1
+   * - E over the corners, E / 32
+     - 0.8%
+     - 2.9% (E 0.47 to 1.40)
+     - e_factor bench, a9e99d1
+   * - duty of CLK_REF, 40 to 60%
+     - 0.4% with settling
+     - 0.21 to 0.24%
+     - duty bench, a9e99d1
+   * - mismatch, 8 samples (half their range)
+     - 2.0% at 3 sigma
+     - 2.7% at tt, 4.8% at ss_cold, 3.4% at ff_hot
+     - freq bench, a9e99d1
+
+Both parts are over budget, the PVT part mostly through the swing at ff_hot and E, so the
+frequency at code 32 misses at every corner with its samples (row frequency_code32, pending). The
+mirror Monte Carlo (``make mirror-mc``) was not rerun with 22 units and the cascodes.
 
 Frequency error decomposition
 -----------------------------
@@ -460,8 +540,12 @@ The frequency at code 32 is the product of four measured ratios and what they le
 (``make decompose``, bench ``decompose``): the mirror's ratio I / (K I_REF), measured at DC with the
 timing nodes held at their mid-ramp level; the V-to-I converter's I_REF / (M C_u V_REF F_REF);
 the swing loop's V_SW / swing; and the fixed error's N / (N + E), with E from codes 16 and 64. The
-figures below come from ``make decompose`` of 2026-12-20 on the extracted core and the present
-circuit; the last row is c_u / c_arr from ``make model-curves`` of the same day (see Model).
+table below comes from ``make decompose`` of 2026-12-20 on the landed circuit before the cascodes
+(V_SW = 0.30 V, K = 10); its last row is c_u / c_arr from ``make model-curves`` of the same day (see
+Model). Neither target was rerun on the present circuit. Two runs of the bench on the present
+core with the pair at L = 0.2 um (``signoff sim ... decompose``, tt and ff_hot, K = 10 in the
+reading, so the mirror and left-over terms there carry the factor 1.1 between them) gave
+V_SW / swing of 0.951 and 1.053 and N / (N + E) of 0.986 and 0.961 (E 0.47 and 1.29).
 
 .. list-table::
    :header-rows: 1
@@ -982,11 +1066,14 @@ ramp_core is drawn by ``layout/ramp_core.tcl`` on the kit's device generators. T
 rows of sixteen 10 um by 10 um units inside a ring of shorted dummy units, with the C_REF halves
 among the array's units. The pair is laid out ABBA with each quarter in its own well on its source.
 Each mirror unit has its own source resistor. M8 and the charge sources form a block of four rows
-of eleven units beside the array's switches, MSX and MSY in crossed halves and M8's two units in
-the middle column of the outer rows; the precharge diode's units have rows of their own. The pair
-sits right below the block. The decks simulate the flat extraction of ``layout/ramp_core_pex.tcl``,
-in which parallel fingers and units are merged; with every finger as its own device a whole-circuit
-run took 9.5 minutes against 3.8 minutes. The extracted timing nodes carry 262 and 265 fF (3.1 fF
-between them), of which about 165 fF lie inside the devices; the first floorplan gave 478 and
-455 fF. The picture above is generated by ``layout/plot.py``
+of twelve places beside the array's switches, MSX and MSY in crossed halves with their centroids
+on the same column, M8's two units in the outer rows and two empty places in the inner rows. The
+cascodes MKX and MKY stand at the left ends of their channels, the same way round, and the
+replica's cascodes in the rows of their sources; the precharge diode's units have rows of their
+own. The pair sits right below the block. Below the last row are two MIMs, the reference's hold
+capacitor and VCAS's bypass to VDDC. The decks simulate the flat extraction of
+``layout/ramp_core_pex.tcl``, in which parallel fingers and units are merged; with every finger as
+its own device a whole-circuit run took 9.5 minutes against 3.8 minutes. The extracted timing
+nodes carry 175 and 182 fF (1.2 fF between them); the charge sources' drains now sit on CX and CY
+behind the cascodes, which took X and Y from 262 and 265 fF. The picture above is generated by ``layout/plot.py``
 (``make layout-plot``) from the drawn GDS.

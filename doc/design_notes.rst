@@ -946,3 +946,166 @@ largest share. The model bench already dropped its V-to-I run at the other suppl
 minutes a corner). Not fixed: the model bench's V-to-I run could start beside the core from the
 design value of I_REF, and the counter bench's overflow case could run the model at a coarser
 step, which together would save about 3 minutes.
+
+Charge current lost at the ramp top
+-----------------------------------
+Rows supply_step, slope_linearity and capacitor_swing at ss_cold. Probe: the supply bench's deck
+at ss_cold with X, Y, A, B, VDDC, V_G, SB, SC and PG saved (schematic core, code 32, copies of the
+run folder run with plain ngspice). At 1.62 V the slope of X - Y over the last tenth of each ramp
+(88 to 98% of the time between turning points) fell 20.8% below its mid-ramp slope (45 to 55%),
+against 0.5% at 1.98 V, and the supply step read 13.9%. SB and SC stayed within 0.5 mV at both
+supplies, so the replica holds; the current that leaves the capacitor near the top is taken by the
+charge sources themselves, whose V_SD falls to about 0.12 V there while their drain capacitance
+grows from 10 to 15 fF a unit to over 400 fF (single-device AC points, ss, -40 C).
+
+Each charge source now feeds its timing node through a pfet_01v8_lvt cascode (MKX, MKY: W = 80 um,
+L = 0.5 um, well on VDDC), whose gate VCAS is made by a diode of the same kind under 220 um of
+res_high_po from VDDC and a 2 uA sink from VBN. V_SW and V_REF moved to 0.25 V. Attempts, each the
+supply bench at ss_cold on the schematic core:
+
+1. Cascode, pair unchanged (W = 52 um, L = 0.35 um): 3.40%. The ramp top sits at 1.397 V
+   (V_SW + V_SG(2I), with V_SG(2I) = 1.13 V), which left the cascode 0.071 V at the top, and the
+   slope still fell 9.1% there.
+2. Less drop under VCAS (160 um of res_high_po): the cascode kept 0.122 V, but the long devices
+   were left about 0.06 V and the slope fell 9.5%. Not kept.
+3. Pair at L = 0.2 um (W = 30 um, two fingers; M3b, M3c and M3d scaled with it): 2.03%. DC
+   points of one device at 2I (25.6 uA, ss, -40 C) give V_SG = 1.116 V at W = 52 um,
+   L = 0.35 um, 1.055 V at a quarter of the current density (W = 208 um) and 1.042 V at
+   W = 30 um, L = 0.2 um. The short device keeps the on device above 0.1 V of V_SD at ff_hot
+   (its V_SG at I_sw is 0.381 V against V_SW = 0.25 V) and puts a seventh of the wide device's
+   gate on A and B. The top fell to 1.327 V, the cascode kept 0.133 V, and the slope over the
+   last tenth rose 1.3% above mid-ramp at 1.62 V. A pair at a quarter of the density was not
+   simulated: the netlist edit of that run changed only the finger count, which the probe copy
+   showed afterwards.
+
+The window bench now prints the slope change over the last tenth of each ramp (worst and mean) and
+the least V_SD of the ramping node's cascode (CX - X) and of its source with the degeneration
+(VDDC - CX) at the ramp top, at 1.62 V. The saturation voltages are not in the bench, because the
+extracted devices carry no names to save; a DC point of the schematic at the ss_cold top gives
+about 0.07 V for the cascode and 0.08 V for a source unit.
+
+Supply step from the array switches
+-----------------------------------
+With the cascode the ramp held its slope to the turn, yet the supply step stayed at 1.98% at
+ss_cold and 1.10% at tt (schematic core). At 1.62 V the new ramp stalled for about 50 ns after each
+turn, at 1.98 V it did not. DC points of one transmission gate (pfet_01v8 and nfet_01v8,
+W = 2 um, L = 0.15 um, well and gate drive at the supply) with both terminals near 1.05 V, where the
+on node sits at ss_cold, give 45.6 kOhm at 1.62 V and 10.2 kOhm at 1.98 V. The switch resistance
+is a 1/N term of the frequency, and it moved with the supply through the gate drive and the
+pfets' back gate. A pfet_01v8_lvt of W = 2 um, L = 0.35 um in the same place gives 6.5 and
+7.4 kOhm. With the pfet half of every switch made pfet_01v8_lvt (W = 2 um, L = 0.35 um), the
+supply step read 1.36% at ss_cold and 0.25% at tt (schematic core).
+
+Frequency re-centred with the mirror ratio
+------------------------------------------
+With the cascodes, the short pair and V_SW = 0.25 V the frequency at code 32 was 1.84 MHz at every
+corner (schematic core, 1.62 V), 8% low. Twenty-two units for each charge source (K = 11) alone
+left it at 1.82 MHz: the swing grew from 0.260 to 0.288 V (tt), because the on-side load then
+carries more than four times the replica's current and the loads are not linear in current. With
+the replica's sources also scaled to 11.6 and 12.1 units (MSD, MSC) the frequency read 2.009 MHz
+at tt and the swing 0.261 V. The charge-source block of the drawn core is now four rows of twelve
+places: 22 units on each node, M8's two units and two empty places in the middle columns.
+
+Cascode sources carried VDDC's ripple into X and Y
+--------------------------------------------------
+The edge probe (``make kick-paths``, schematic core, tt) with the cascodes in place gave 7.8 fC
+into each of X and Y through the charge-source path at every 100 mV edge, 31 mV on the on-side
+drain against the ramping node. VDDC carries 23.7 mV peak to peak of the 20 MHz ripple
+(``ripple_paths``), about five times the plan's 5 mV, and the long sources' drain capacitance
+(junction to the VDDC well and overlap to the gate line) couples it to CX and CY, which the
+cascode, a common-gate stage, passes on to X and Y. A larger VDDC filter was not possible: the
+drop is already 13 mV of its 15 mV at about 50 uA, and the rail's MOS capacitor is about 200 pF.
+VCAS is now bypassed to VDDC by a 1.25 pF MIM instead of to VSS, so the cascodes' sources follow
+VDDC and the sources' own capacitance carries no ripple. The charge through the source path fell
+to 1.4 fC and the drain minus the ramping node to 4.3 and 4.4 mV for the two signs (tt); the
+ripple row went from 3.31% to 2.82% at tt and from 5.20% to 2.11% at ff_hot (schematic core,
+the ripple deck before the single edges were added).
+
+Disabled circuit drew 75 to 206 uA
+----------------------------------
+With EN low X and Y went to VSS and B to VDD, so the drain junction of M2, in the well that Y ties
+to its source, was forward-biased: 137, 75 and 206 uA at tt, ss_cold and ff_hot (bench
+``standby`` on the landed circuit, schematic). A, B, X and Y now go to VSS; X and A are released
+by ENB, Y and B by ENBL, which core_ctl makes from EN through about 50 kOhm and 0.15 pF, so the Y
+side is released about 8 ns later and the first ramp starts from a known side. A first cut also
+held VCAS at VSS while disabled; that kept the cascode bias diode on through its 220 um resistor,
+and the disabled circuit drew 11.2, 7.4 and 17.4 uA (``standby``, whole circuit with the core's
+extraction, tt, ss_cold, ff_hot). A probe that gave each block its own supply source (DC point,
+EN low, tt) put 10.5 uA in the core and 0.66 uA in core_ctl, every other block under 11 nA. VCAS
+is now left to the diode while disabled and falls to its level in about 0.3 us at enable; the
+disabled circuit draws 0.74 uA at tt and 2.5 uA at ff_hot, and start-up at ss_cold reads 12.1 us.
+
+Quiet rails of the array switches
+---------------------------------
+The array switches' wells and gate drivers sat on VDD, and each supply edge put 51.5 fC into the
+ramping side through them (``make kick-paths``, tt, landed circuit). The switches' n-wells now sit
+on VQW, 380 kOhm and about 2.7 pF from VDD (1 us), and code_logic runs from VQD, 150 kOhm and about
+8 pF (1.2 us); neither carries DC current. Each rail is switched to VDD during the enable
+precharge, so it is at the supply when the core starts, and X and Y are held at VSS while EN is
+low. A probe of a 1 us supply ramp with EN tied to the supply (whole circuit with the core's
+extraction, tt and ff_hot) kept X and Y at most 2.6 and 11 mV above VQW while VQW lagged the
+supply by up to 1.0 V, so no switch junction is forward-biased while the rail comes up.
+
+On-device room at ff_hot with the short pair
+--------------------------------------------
+Row node_window_on_device. With the pair at L = 0.2 um the on device kept 0.099 V of V_SD at
+ff_hot and 1.62 V (window bench, whole circuit with the core's extraction), under the row's
+0.1 V: V_SD of the on device is V_SG(I_sw) - V_SW, and the short device's V_SG at I_sw is lower
+than the DC point of one device suggested. The pair and the replica's M3b, M3c and M3d are now at
+L = 0.25 um (M1, M2, M3b W = 37.5 um, two fingers; M3c, M3d W = 9.4 um): 0.179 V at ff_hot, and at
+ss_cold the cascode keeps 0.097 V at the ramp top (0.130 V at L = 0.2 um) and the supply step
+reads 0.44% (1.13%).
+
+Frequency high at ff_hot
+------------------------
+Row frequency_code32. With the replica's share trimmed at tt the frequency at code 32 reads about
+2.04 MHz at tt, 1.95 at ss_cold and 2.25 at ff_hot (L = 0.2 um; 2.29 MHz at ff_hot with
+L = 0.25 um). ``decompose`` at tt and ff_hot (whole circuit with the core's extraction, L =
+0.2 um) puts the difference in the swing: V_SW / swing is 0.951 at tt and 1.053 at ff_hot (0.263
+and 0.237 V), and N / (N + E) is 0.986 and 0.961 (E = 0.47 and 1.29). Probes of the schematic
+core split it: tt at 125 C runs 4 to 5% above tt at 27 C, ff at 27 C 1 to 2% above. SB - SC reads
+-3.0 mV at 1.62 V and -5.4 mV at 1.98 V at ff_hot in the transient, but DC points of ota_n alone at
+ff_hot with its output held at V_G give 17 and 13 uV, so that is not the amplifier's offset but
+the replica's nodes averaging the cell's turns. Over the last tenth of each ramp the slope falls
+11% at tt and 15% at ff_hot, with the cascode saturated at both, which is the off device
+conducting before the turn; at 125 C it starts earlier, so the cell turns below the replica's
+threshold. Not fixed; the row stays open.
+
+Drain level moves after a supply step
+-------------------------------------
+Row supply_kick. The ripple bench's single edges (about 100 ns apart, compared with the clean
+waveform up to the next edge or turn) read 39, 48 and 15 mV at tt, ss_cold and ff_hot (whole
+circuit with the core's extraction, L = 0.2 um), while the edge probe (``make kick-paths``, 10 ns
+after each edge) reads 4.3 and 4.4 mV at tt. The ramp's slope moves only 1 to 3% after an edge,
+but the on-side drain drifts by 12 to 17 mV within 60 ns of a 100 mV step, in the step's
+direction (per-edge reading of the ripple run at tt). Attempts on the kick:
+
+1. Quiet well and driver rails for the array switches and the cascodes (VCAS on VSS): the drain
+   minus the ramping node fell from 150 to 31 mV within 10 ns of an edge (``make kick-paths``,
+   schematic core, tt).
+2. VCAS bypassed to VDDC: 4.3 mV within 10 ns; 39 mV in the bench's comparison.
+3. A 9.6 kOhm and 5 pF filter between ota_n and V_G, against V_G's 5.5 mV of 20 MHz ripple:
+   25.6 mV in the bench and 3.25% on ripple_period at tt (3.46% without). The drain still drifted
+   by 13 to 17 mV after a falling edge, so V_G is not the path; not kept.
+
+What moves the drain has not been traced; the probe that would trace it saves the load devices'
+and the on device's currents through one edge.
+
+Replica loop settles slowly at ss_cold (open)
+---------------------------------------------
+Row codes_below_16 read 1.90% at ss_cold in the clean-clone run of a9e99d1 (0.45% before the
+cascodes). The frequencies at codes 16, 0, 1 and 15 (3.85, 3.81, 3.78 and 3.77 MHz) fall in the
+order of the bench's segments, and the function and start-up benches at ss_cold drift down by 2
+to 3% between 14 and 26 us too, so it is not the clamp. A probe of the function deck at ss_cold
+with the loop and bias nodes saved shows V_G rising from its precharge (0.83 V) to 0.951 V when
+the core's one-shot ends near 8 us and settling to 0.934 V only by 28 us, with SB - SC going from
+-3.2 mV at 14 us to zero; VQW, VQD, VCAS, VDDC, PG and IREF are flat from 12 us on. The slow pole
+is node SB, fed by the PTAT cell's small current. Not fixed.
+
+CI time with the new core
+-------------------------
+The clean-clone ``.ci/run`` of a9e99d1 spent 53 minutes in the spec step of ``cicada_ramp``
+(3183 s), against 22 to 28 minutes before, on the same 8 cores. A freq sample (23.5 us) took 4.2
+minutes and the function run (29.5 us) 5.7 minutes. The core gained four charge units, four
+cascodes, their bias, a MIM and the quiet rails' devices outside it, and the ripple deck saves A, B
+and the supply. The plan's 30 minutes is not met; nothing was cut to meet it.

@@ -247,3 +247,73 @@ and mirror matching answer these findings, and R25 came from the waveforms of ev
        tt. The remaining step and the slope at ff_hot are open (see the design notes).
      - bench ``linearity`` (turn step and drain peak); rows ``turn_step``, ``fixed_error``,
        ``slope_linearity``, every corner
+
+Review of the landed circuit and of the third plan
+--------------------------------------------------
+
+The landed circuit (corners, drawn core, model and counter) was probed at tt and ss_cold on the
+schematic core with device currents saved, and the sections on supply and clock ripple and on
+headroom at the ramp top that followed were read once more by a reviewer with no part in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R26
+     - One 100 mV, 1 ns supply edge kicked X and Y by 33 mV and the on-side drain by 161 mV. The
+       array switches' wells and gate drivers sat on VDD, and the charge that an edge pushes into
+       X or Y leaves through the on device into its drain, the gate of the off device.
+     - critical
+     - The switches' wells on VQW and code_logic on VQD, two rails filtered from VDD with no DC
+       current; charge-source cascodes whose gate is bypassed to VDDC. The charge per path before
+       and after is in the design notes.
+     - ``make kick-paths``; rows ``supply_kick``, ``ripple_period``, ``ripple_detuned_code``,
+       every corner
+   * - R27
+     - At ss_cold and 1.62 V the capacitor current fell from 16.5 to 14.0 uA before each turn,
+       and the cell turned early (supply step 12.8%, slope 12.9%).
+     - critical
+     - Cascoded charge sources, V_SW = V_REF = 0.25 V, the pair at L = 0.25 um, the array
+       switches' pfets of low threshold.
+     - bench ``window`` (slope over the last tenth of each ramp); rows ``supply_step``,
+       ``slope_linearity``, ``capacitor_swing``, every corner
+   * - R28
+     - With EN low, B was pulled to VDD in the well that Y ties to its source, and the disabled
+       circuit drew 137, 75 and 206 uA.
+     - major
+     - A, B, X and Y held at VSS; the Y side released about 8 ns after the X side.
+     - row ``standby_current``, every corner; row ``recovery_enable``
+   * - R29
+     - The current missing at the ramp top went into the long charge sources' channel
+       capacitance as they left saturation (51 fF at 0.25 V, over 400 fF at 0.13 V a unit), not
+       into junctions.
+     - critical
+     - A short low-threshold cascode holds the long devices at a fixed V_SD.
+     - bench ``window`` (slope change and the V_SD of cascode and source at the top)
+   * - R30
+     - The budget for degeneration and VDDC drop contradicted the mirror's own rule.
+     - major
+     - One room budget at ss_cold and 1.62 V. The room came from V_SW = 0.25 V and a shorter
+       pair (L = 0.25 um; 1.042 V of V_SG at 2I at L = 0.2 um against 1.116 V at 0.35 um, DC
+       points), not from a quarter of the density; L = 0.2 um left the on device 0.099 V at
+       ff_hot.
+     - bench ``window`` (``cascode_vsd_top_v``, ``source_vsd_top_v``)
+   * - R31
+     - Charge sources on a quiet well would see VDDC's ripple on the back gate, and M8 off VDDC
+       would see the rail's drop in the mirror ratio.
+     - major
+     - Only the array switches sit on the quiet well; the charge sources, M8 and the cascodes
+       stay on VDDC.
+     - row ``supply_kick``; ``make kick-paths``; row ``frequency_code32``
+   * - R32
+     - Separate limits on X, Y and the drain could not bind, and a continuous ripple run cannot
+       isolate one kick.
+     - major
+     - One row on the on-side drain minus the ramping node, from single edges of each sign at
+       mid-ramp and before a turn, against the clean waveform.
+     - row ``supply_kick``, every corner

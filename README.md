@@ -33,8 +33,11 @@ two halves of C_REF on alternate clock phases, so f N = K M V_REF F_REF / (4 V_S
 copies the on node, the switching node and the on node shifted by V_SW, and its loop sets the
 gate V_G of the loads so that the swing across the capacitor is V_SW. The switching current of
 the replica comes from a PTAT cell whose resistor copies a load unit. The charge mirror is built
-from degenerated units on a filtered rail VDDC. The timing core (ramp_core) is drawn in Magic, and
-every whole-circuit deck simulates its extraction. The design is described in `doc/datasheet.rst`.
+from degenerated units on a filtered rail VDDC, and each charge source reaches its timing node
+through a low-threshold cascode whose gate follows VDDC, so the sources keep their V_SD up to the
+ramp top and carry no supply ripple into X and Y. V_REF and V_SW are 0.25 V. The array switches'
+wells and drivers sit on two quiet rails filtered from VDD. The timing core (ramp_core) is drawn
+in Magic, and every whole-circuit deck simulates its extraction. The design is described in `doc/datasheet.rst`.
 
 ![TRI_P, TRI_N and SQ at typical](doc/cicada_ramp_tt.png)
 
@@ -43,34 +46,32 @@ The plot is the last 3 us of the function bench at tt and code 32 on the extract
 
 ## Results
 
-Every row ran in the clean-clone `.ci/run` of 2026-12-20 on commit 1909a69 (29.6 minutes on 8 cores,
-exit 0): the transistor rows on the whole circuit with the extracted core (capacitance only) and the
-other blocks as schematics, the model rows on the real-number model whose parameters come from block
-simulations at the same corner, the counter rows on its RTL in Icarus and on the routed counter from
-OpenROAD. The datasheet's results table names the source of each figure. The extraction's capacitors
-come in a fixed order, so a run repeats exactly; figures that depend on the oscillator's phase
-against the clock (clock_duty, the ripple rows, the turn step) moved by up to a factor of 5 between
-two runs made before that fix (see `doc/design_notes.rst`). Frequency at code 32 is the range of its
+Every row ran in the clean-clone `.ci/run` of 2026-12-20 on commit a9e99d1 (exit 0 with the
+pending list below; 53 minutes in the spec step of `cicada_ramp` on 8 cores): the transistor rows
+on the whole circuit with the extracted core (capacitance only) and the other blocks as schematics,
+the model rows on the real-number model whose parameters come from block simulations at the same
+corner, the counter rows on its RTL in Icarus and on the routed counter from OpenROAD. The
+datasheet's results table names the source of each figure. Frequency at code 32 is the range of its
 8 mismatch samples. No row is signed off: the run ends SIGNOFF OPEN, and `signoff/pending` lists
-every miss.
+every miss with its attempts.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical | 19 to 28 cycles in 12 us | 23 | | | met |
-| function_corners | 19 to 28 cycles in 12 us | 23 | 25 | 24 | met |
-| frequency_code32 | 1.90 to 2.10 MHz | 1.894 to 1.924 | 2.132 to 2.165 | 1.982 to 2.046 | pending |
-| supply_step | at most 1.5% | 3.15% | 12.8% | 1.83% | pending |
-| ripple_period | at most 2% | 5.14% | 2.67% | 6.15% | pending |
-| slope_linearity | at most 1.5% of swing | 2.54% | 12.9% | 3.29% | pending |
-| code_linearity_transistors | at most 4% | 2.25% | | | met |
-| startup | at most 20 us | 10.5 us | 12.4 us | 8.49 us | met |
-| power | at most 0.9 mW | 0.170 mW | | | met |
-| tempco (stretch) | at most 300 ppm/C | 76 ppm/C | | | met, gates nothing |
-| vi_loop_stability | at least 45 deg | 62.2 deg | 70.1 deg | 53.4 deg | met |
-| replica_loop_stability | at least 45 deg | 70.7 deg | 70.1 deg | 76.4 deg | met |
+| function_typical | 19 to 28 cycles in 12 us | 24 | | | met |
+| function_corners | 19 to 28 cycles in 12 us | 24 | 23 | 27 | met |
+| frequency_code32 | 1.90 to 2.10 MHz | 1.996 to 2.107 | 1.849 to 2.035 | 2.245 to 2.402 | pending |
+| supply_step | at most 1.5% | 0.47% | 0.81% | 1.57% | pending |
+| ripple_period | at most 2% | 3.63% | 3.30% | 1.62% | pending |
+| slope_linearity | at most 1.5% of swing | 2.41% | 2.41% | 3.35% | pending |
+| code_linearity_transistors | at most 4% | 3.24% | | | met |
+| startup | at most 20 us | 11.6 us | 12.1 us | 9.47 us | met |
+| power | at most 0.9 mW | 0.165 mW | | | met |
+| tempco (stretch) | at most 300 ppm/C | 312 ppm/C | | | missed, gates nothing |
+| vi_loop_stability | at least 45 deg | 60.3 deg | 67.4 deg | 51.2 deg | met |
+| replica_loop_stability | at least 45 deg | 73.1 deg | 70.6 deg | 78.0 deg | met |
 | bias_startup | at most 5 us | 1.38 us | 1.22 us | 1.12 us | met |
-| model_agreement | at most 2% | 0.54% | 0.69% | 0.74% | met |
-| code_linearity_model | at most 4% | 0.56% | 4.06% | 3.90% | pending |
+| model_agreement | at most 2% | 0.50% | 0.54% | 0.81% | met |
+| code_linearity_model | at most 4% | 2.85% | 3.24% | 6.80% | pending |
 | counter_bench | 0 failed checks | 0 | | | met |
 | counter_reset | 0 unknown outputs | 0 | | | met |
 | counter_setup_slack | at least 0 ns | 7.12 ns (slow and fast Liberty) | | | met |
@@ -81,19 +82,21 @@ The project's own rows answer the design review (`doc/design_review.rst`):
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| node_window_top | at least 0.1 V | 0.310 V | 0.212 V | 0.524 V | met |
-| node_window_on_device | at least 0.1 V | 0.424 V | 0.592 V | 0.211 V | met |
-| node_window_bottom | at least 0.2 V | 0.813 V | 1.031 V | 0.642 V | met |
-| capacitor_swing | 0.285 to 0.315 V | 0.298 V | 0.259 V | 0.294 V | pending |
-| fixed_error | -0.25 to 0.25 | 0.156 | 0.979 | 0.847 | pending |
-| turn_step | at most 10 mV | 29.2 mV | 35.1 mV | 15.8 mV | pending |
-| clock_duty | at most 0.1% | 0.40% | 0.033% | 0.023% | pending |
-| codes_below_16 | at most 1% | 0.26% | 0.45% | 0.49% | met |
-| recovery_code_step | at most 20 us | 1.19 us | 1.38 us | 1.43 us | met |
-| recovery_code_back | at most 20 us | 0.41 us | 0.47 us | 0.32 us | met |
-| recovery_enable | at most 20 us | 10.2 us | 6.83 us | 7.54 us | met |
-| recovery_clock | at most 20 us | 15.8 us | 15.6 us | 10.8 us | met |
-| ripple_detuned_code | at most 2% | 8.01% | 1.58% | 3.09% | pending |
+| node_window_top | at least 0.1 V | 0.411 V | 0.255 V | 0.656 V | met |
+| node_window_on_device | at least 0.1 V | 0.409 V | 0.592 V | 0.187 V | met |
+| node_window_bottom | at least 0.2 V | 0.771 V | 0.906 V | 0.603 V | met |
+| capacitor_swing | 0.2375 to 0.2625 V | 0.256 V | 0.255 V | 0.232 V | pending |
+| fixed_error | -0.25 to 0.25 | 0.622 | 0.467 | 1.399 | pending |
+| turn_step | at most 10 mV | 18.2 mV | 26.3 mV | 11.1 mV | pending |
+| clock_duty | at most 0.1% | 0.229% | 0.235% | 0.208% | pending |
+| codes_below_16 | at most 1% | 0.60% | 1.90% | 0.34% | pending |
+| recovery_code_step | at most 20 us | 1.44 us | 1.52 us | 1.29 us | met |
+| recovery_code_back | at most 20 us | 0.32 us | 0.41 us | 0.27 us | met |
+| recovery_enable | at most 20 us | 11.0 us | 6.24 us | 8.58 us | met |
+| recovery_clock | at most 20 us | 15.0 us | 17.1 us | 10.4 us | met |
+| ripple_detuned_code | at most 2% | 1.54% | 2.15% | 1.67% | pending |
+| supply_kick | at most 5 mV | 28.8 mV | 56.1 mV | 10.5 mV | pending |
+| standby_current | at most 10 uA | 0.74 uA | 0.53 uA | 2.49 uA | met |
 
 The drawn core is judged alone by `signoff run signoff/ramp_core.toml` (same run): DRC and LVS
 pass, its extraction is simulated, the planted layout fault fails LVS, and its block row
@@ -117,6 +120,7 @@ Other targets:
 | `make layout` | draws ramp_core in Magic into `build/layout/` and writes its merged flat extraction |
 | `make decompose` | the frequency error decomposition at every corner and at -40 and 125 C at typical (`make -j5` runs them side by side) |
 | `make mirror-mc` | DC Monte Carlo of M8 and the charge sources, 200 samples at tt and ss_cold |
+| `make kick-paths` | the charge that one 100 mV supply edge puts into X, Y, A and B through each path, schematic core, at every corner |
 | `make crossings` | every block bench once at the crossed corners |
 | `make model-curves` | the model bench at every corner and at -40 and 125 C at typical, then the model's curves (`doc/model_*.png`) |
 | `make flow` | the counter through the stock OpenROAD flow on sky130hd, with its slack and route figures |
