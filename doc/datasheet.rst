@@ -660,9 +660,12 @@ Icarus at every code from 16 to 64 (mean of 20 periods of SQ each) and prints
 (mean of 10 periods from 16 us) at the same corner. It stops with an error when a simulation,
 a measure or a parse fails.
 
-The parameters and results below come from ``make model-curves`` of 2026-12-20 (five runs of
-the model bench, on the extracted core); at tt, ss_cold and ff_hot they equal those of the
-clean-clone ``.ci/run`` of the same day digit for digit. s_vdd is read from five periods at each
+The parameters, results and plots below come from ``make model-curves`` of 2026-12-20 (five runs
+of the model bench, on the extracted core) on the landed circuit before the cascodes (V_SW =
+0.30 V, K = 10), and were not rerun on the present circuit; the present model rows are in the
+results table (model bench in the clean-clone run of a9e99d1: 2.061, 1.944 and 2.341 MHz at code
+32 at tt, ss_cold and ff_hot, agreement 0.50, 0.54 and 0.81%, code spread 2.85, 3.24 and
+6.80%). For the landed circuit they equalled those of its clean-clone ``.ci/run`` digit for digit. s_vdd is read from five periods at each
 supply, and the period scatters with the oscillator's phase against the clock by up to about 1%
 (R15 of the review), so the slope at tt and ff_hot is known only to a few %/V: the first version
 of the bench, whose other-supply run differed in its reference current (then measured at that

@@ -415,6 +415,10 @@ The same design reads 3.0% at tt, 5.4% at ss_cold and 0.75% at ff_hot at code 33
    7.55%, 1.61% and 2.78% at code 33. The clean periods at tt still scatter with the clock's
    phase, and the kick through the array switches is unchanged.
 
+5. to 7. Quiet rails, cascodes, VCAS on VDDC and a V_G filter: see Drain level moves after a
+   supply step. The clean-clone run of a9e99d1 read 3.63%, 3.30% and 1.62%, and 1.54%, 2.15% and
+   1.67% at code 33; the clean period spread at tt is 0.10% (``ripple_paths``, schematic).
+
 Mirror ratio sigma
 ------------------
 The first M8 had 48 um2 of gate, about 2% sigma. M8 is now two units and each charge source
@@ -432,6 +436,10 @@ precharge diode and the replica sources, which still run at 2I each, so it draws
 and drops 25 mV at tt, 31 mV at ss_cold and 25 mV at ff_hot (``precharge``), against 15 mV.
 At a quarter of the current in the replica sources, as the plan has it, the rail draws about
 55 uA and drops about 15 mV; the resistor and capacitor were sized for that.
+
+With the replica's sources at their present share the rail drops 13 mV at ss_cold and 1.62 V
+(probe of the supply deck, schematic core: 1.6068 V), inside the 15 mV; its 20 MHz ripple is 23.7 mV peak to
+peak at tt against the plan's 5 mV (see Cascode sources carried VDDC's ripple into X and Y).
 
 Code 127 decoded as 63 in the benches
 -------------------------------------
@@ -769,6 +777,10 @@ carries 0.4 uA only in the last 10 ns. The rest of the missing current has not b
    around 0.30 V, so the references stay at 0.30 V.
 
 In the signoff run of 2026-12-20 with the new ota_n the row read 3.15%, 12.9% and 1.97%.
+
+The cascodes, the shorter pair and the low-threshold array switches took the row to 0.47%, 0.81%
+and 1.57% (clean-clone run of a9e99d1); see the entries from Charge current lost at the ramp top
+on. It stays open at ff_hot.
 
 Frequency at code 32 and its decomposition (open)
 -------------------------------------------------
