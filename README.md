@@ -41,13 +41,15 @@ in Magic, and every whole-circuit deck simulates its extraction. The design is d
 
 ![TRI_P, TRI_N and SQ at typical](doc/cicada_ramp_tt.png)
 
-The plot is the last 3 us of the function bench at tt and code 32 on the extracted core, made by
-`make main` on 2026-12-20.
+The plot is the last 3 us of the function bench at tt and code 32 on the extracted core, drawn
+with `benches/measure.py function ... --plot` (as `make main` does) from the clean-clone run of
+b422c07 on 2026-12-20.
 
 ## Results
 
-Every row ran in the clean-clone `.ci/run` of 2026-12-20 on commit a9e99d1 (exit 0 with the
-pending list below; 53 minutes in the spec step of `cicada_ramp` on 8 cores): the transistor rows
+Every row ran in the clean-clone `.ci/run` of 2026-12-20 on commit a9e99d1 (53 minutes in the
+spec step of `cicada_ramp` on 8 cores), and the clean-clone run of b422c07, the same circuit with
+the present pending list, gave the same figures and ended SIGNOFF OPEN: the transistor rows
 on the whole circuit with the extracted core (capacitance only) and the other blocks as schematics,
 the model rows on the real-number model whose parameters come from block simulations at the same
 corner, the counter rows on its RTL in Icarus and on the routed counter from OpenROAD. The
