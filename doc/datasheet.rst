@@ -442,9 +442,9 @@ pending are listed with their attempts in ``signoff/pending`` and ``doc/design_n
      - met
    * - core_frequency (ramp_core)
      - 1.6 to 2.8 MHz
-     - CORE_TT
-     - CORE_SS
-     - CORE_FF
+     - 1.72 MHz
+     - 1.30 MHz
+     - 2.78 MHz
      - C
      - pending
 

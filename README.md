@@ -102,8 +102,8 @@ The project's own rows answer the design review (`doc/design_review.rst`):
 
 The drawn core is judged alone by `signoff run signoff/ramp_core.toml` (same run): DRC and LVS
 pass, its extraction is simulated, the planted layout fault fails LVS, and its block row
-core_frequency (1.6 to 2.8 MHz with V_G held by the bench) reads 1.76 MHz at tt, 1.33 MHz at
-ss_cold and 2.65 MHz at ff_hot, so it is pending. What is pending, and why, is in
+core_frequency (1.6 to 2.8 MHz with V_G held by the bench) reads 1.72 MHz at tt, 1.30 MHz at
+ss_cold and 2.78 MHz at ff_hot (clean-clone run of b422c07), so it is pending. What is pending, and why, is in
 `signoff/pending` and `doc/design_notes.rst`.
 
 ## Use
