@@ -892,9 +892,7 @@ set ub0 [urow [lindex $tblock 2] $yb2 1 $chb]
 set ub1 [urow [lindex $tblock 3] $yb3 -1 $chb]
 set xmid [expr {$ux0 + 6.5 * $upx}]
 # drains of a net over both rows of its channel
-proc span {ul net} {
-    global ua0 ua1 ub0 ub1
-    set rows [expr {$ul eq $ua0 || $ul eq $ua1 ? [list $ua0 $ua1] : [list $ub0 $ub1]}]
+proc span {rows net} {
     set a 1e9
     set b -1e9
     foreach r $rows {
@@ -911,7 +909,7 @@ set xly [expr {$xmid + 9.0}]
 # each cascode at the left end of its channel, both the same way round; their source
 # buses 1.6 um below the channel's middle line, so that their lines to the spine pass
 # between the pads of the switches and the band
-foreach {n c ch ul x1} [list X CX $cha $ua0 $xlx Y CY $chb $ub0 $xly] {
+foreach {n c ch rows x1} [list X CX $cha [list $ua0 $ua1] $xlx Y CY $chb [list $ub0 $ub1] $xly] {
     set yc [dict get $ch $c]
     set r [mrow $kx0 [expr {$yc - 0.7}] [list [dv pl $mkx $c $n VCAS VDDC]] [list $n VCAS] [list $c VDDC]]
     foreach m [list $n VCAS VDDC] { rowatt $r $m }
@@ -921,12 +919,12 @@ foreach {n c ch ul x1} [list X CX $cha $ua0 $xlx Y CY $chb $ub0 $xly] {
     v2 $xj $yk
     vl m2 $xj $yk $yc 0.4
     v2 $xj $yc
-    lassign [span $ul $c] a b
+    lassign [span $rows $c] a b
     track $yc $xj [expr {max($b, $x1)}]
     tag $c m3 $xj $yc
 }
-foreach {n ch ul x1} [list CX $chb $ub1 $xlx CY $cha $ua1 $xly] {
-    lassign [span $ul $n] a b
+foreach {n ch rows x1} [list CX $chb [list $ub0 $ub1] $xlx CY $cha [list $ua0 $ua1] $xly] {
+    lassign [span $rows $n] a b
     track [dict get $ch $n] [expr {min($a, $x1)}] $b
 }
 foreach {n x} [list CX $xlx CY $xly] {
