@@ -619,7 +619,9 @@ N is CODE with codes below 16 taken as 16, M is 8, and F_REF comes from the last
 One node ramps from v_base - V_swing to v_base + V_swing while the other holds v_base, so
 TRI_P - TRI_N is the triangle, and SQ is high while it rises. EN low takes both nodes to VSS and
 SQ low; the first full cycle after EN ends t_first later. A clock idle for two periods stops the
-ramp, as it stops the SC resistor. V_CM is not used. The model has no temperature input: a
+model's ramp. The transistor circuit does not stop with it: its swing collapses while SQ runs
+faster, the oscillator then stalls, and after the clock returns the swing overshoots for several
+microseconds (bench ``modes``). V_CM is not used. The model has no temperature input: a
 parameter file belongs to one corner and temperature, and its supply dependence is a line
 through the corner's supply.
 
@@ -993,6 +995,8 @@ are those of the cell library (ss 100 C 1.60 V, ff -40 C 1.95 V); it has no ff 1
 CLK_TEST and SQ are asynchronous. The crossing from the SQ-domain Gray register to the first
 synchroniser flop has no hold check and a maximum delay of one CLK_TEST period, ignoring clock
 latency. The other direction, RST_N into the SQ reset synchroniser, is bounded the same way.
+SQ's period is bounded only in settled operation, so a measurement is started only after
+start-up, with CLK_REF running.
 
 .. list-table::
    :header-rows: 1
@@ -1005,7 +1009,7 @@ latency. The other direction, RST_N into the SQ reset synchroniser, is bounded t
      - tester clock, 50 MHz at most
    * - SQ
      - 200 ns
-     - SQ is at most 4.5 MHz (222 ns) at any corner; 10% margin
+     - SQ is at most 4.5 MHz (222 ns) at any corner once settled, with CLK_REF running; 10% margin
 
 .. list-table::
    :header-rows: 1
