@@ -1121,3 +1121,59 @@ The clean-clone ``.ci/run`` of a9e99d1 spent 53 minutes in the spec step of ``ci
 minutes and the function run (29.5 us) 5.7 minutes. The core gained four charge units, four
 cascodes, their bias, a MIM and the quiet rails' devices outside it, and the ripple deck saves A, B
 and the supply. The plan's 30 minutes is not met; nothing was cut to meet it.
+
+Code spread read at a coarse step
+---------------------------------
+Rows code_linearity_transistors and fixed_error. The ``codes`` and ``e_factor`` decks ran
+``tran 5n`` with no maximum step, which reads the frequency high, and more so the higher it is.
+At tt, code 16 read 4.049 MHz against 3.931 MHz at a 1 ns maximum step (+3.0%) and code 64
+1.042 MHz against 1.031 MHz (+1.0%). So the codes bench read a spread of 3.24% and E 0.62 where
+the circuit gives 4.86% and 1.07, and the row was taken as met. Both decks now run at a 0.5 ns
+maximum step. The check at half the step, ``e_factor`` deck on the whole circuit with the core's
+extraction before the switch change of the next entry:
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step
+     - f at code 16, tt
+     - f at code 64, tt
+     - E, tt
+     - f at code 16, ff_hot
+     - f at code 64, ff_hot
+     - E, ff_hot
+   * - none (5 ns points)
+     - 4.0494 MHz
+     - 1.0416 MHz
+     - 0.622
+     - 4.4910 MHz
+     - 1.1948 MHz
+     - 1.399
+   * - 1 ns
+     - 3.9312 MHz
+     - 1.0307 MHz
+     - 1.056
+     -
+     -
+     -
+   * - 0.5 ns
+     - 3.9271 MHz
+     - 1.0304 MHz
+     - 1.073
+     - 4.3495 MHz
+     - 1.1812 MHz
+     - 1.896
+   * - 0.25 ns
+     - 3.9279 MHz
+     - 1.0303 MHz
+     - 1.067
+     - 4.3475 MHz
+     - 1.1811 MHz
+     - 1.905
+
+From 1 ns to 0.5 ns code 16 moved by 0.10%, from 0.5 ns to 0.25 ns by 0.02% at tt and 0.05% at
+ff_hot, so 0.5 ns is the step. At ss_cold it reads 3.7428 and 0.9755 MHz and E 0.92. A 29 us
+``e_factor`` run costs 163 CPU-seconds with no maximum step, 267 at 1 ns, 412 at 0.5 ns and 708
+at 0.25 ns (tt). The codes bench at 0.5 ns read a spread of 4.86% at tt on the same circuit
+(``signoff sim``). The other transient benches still run with no maximum step (R42), so their
+frequencies carry the same bias.
