@@ -1177,3 +1177,88 @@ ff_hot, so 0.5 ns is the step. At ss_cold it reads 3.7428 and 0.9755 MHz and E 0
 at 0.25 ns (tt). The codes bench at 0.5 ns read a spread of 4.86% at tt on the same circuit
 (``signoff sim``). The other transient benches still run with no maximum step (R42), so their
 frequencies carry the same bias.
+
+Fixed error held by the switches at the ramp top
+------------------------------------------------
+Rows code_linearity_transistors and fixed_error at tt. With the converged step E read 1.07 at
+tt, 0.92 at ss_cold and 1.90 at ff_hot, so the spread from 16 to 64 was 4.86% at tt.
+
+An AC point of the extracted core (X at 0.8, 1.0 and 1.2 V, Y at 0.9 V, every bit deselected,
+tt) gave 490 to 531 fF on X. With one group of devices at a time moved to a copy of X held at
+its DC level, the share at 1.0 V was: the array nfets 136 fF, the array pfets 68 fF, the
+cascode MKX 85 fF, the pair device M1 42 fF, and 171 fF for the wiring, the clear device and
+the rest. A selected unit adds 227 to 229 fF.
+
+One run of the ``e_factor`` deck (0.5 ns step, tt) with zero-volt sources between X, Y and
+their array switches saved X, Y, A, B, the array currents and the drain currents of M1, M2, MKX
+and MKY. In mid-ramp at code 16 MKX gave 15.6 uA, the array took 14.7 uA, M1 nothing and the
+other capacitance of X 0.9 uA, and on the other side the array returned 13.2 uA into Y, whose
+device M2 carried 29.2 uA with MKY's 15.6 uA. The mid-ramp slopes at codes 16 and 64 (3.874 and
+1.059 mV/ns) give 2.03 units of fixed capacitance, but the periods give E = 1.07. The
+difference is made at each turn. As the common mode falls the array carries +26 and -47 uA
+through its switches, X - Y steps back by 67 mV at code 16 (15 mV at code 64), and the new ramp
+runs fast while the new on node settles, for about 15 ns at code 16 and 36 ns at code 64. The
+swing also reads 0.2587 V at code 16 against 0.2628 V at code 64. Each turn thus saves time
+that grows with the timing nodes' capacitance, and E is the difference of the two.
+
+Trials on a copy of the extraction, each the ``e_factor`` deck at tt with a 1 ns step (E 1.056
+unchanged):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - E
+     - swing at codes 16 and 64
+   * - 100 fF more from X and from Y to VSS
+     - 0.905
+     - 0.251, 0.260 V
+   * - the extraction's capacitance at X and Y halved (about 85 fF less on each)
+     - 1.102
+     - 0.263, 0.264 V
+   * - cascodes MKX and MKY and their copies at half width
+     - 1.089
+     -
+   * - units of 1.5 times the area, switches scaled with them
+     - 1.192
+     - 0.272, 0.272 V
+   * - units of 1.5 times the area, switches kept
+     - 1.049
+     - 0.279, 0.277 V
+   * - array switches at half width
+     - 0.730
+     - 0.270, 0.272 V
+   * - array nfets at half width
+     - 1.101
+     -
+   * - array nfets at 1.5 and 2 times the width
+     - 0.978, 0.963
+     - 0.253, 0.260 V (1.5)
+   * - array pfets at half width
+     - 0.781
+     - 0.264, 0.269 V
+   * - array pfets at L = 0.5 um
+     - 0.991
+     - 0.255, 0.259 V
+   * - array nfets at 1.5 times, pfets at half width
+     - 0.763
+     - 0.259, 0.266 V
+   * - array nfets at twice, pfets at half width
+     - 0.678
+     - 0.252, 0.263 V
+
+Less fixed capacitance alone raised E at tt, because the time saved at each turn fell faster than
+the charge it takes on the ramp, and larger units did the same. E followed the switches'
+resistance at the ramp top, where the low-threshold pfet carries the current (a 2 um unit
+switch is 4.6 kOhm at 1.1 V and 1.1 kOhm at 0.7 V at tt, the nfet giving most of the latter), and
+moved the other way with the nfet, which sets the resistance at the on node's level. None of the
+trials moved E at ff_hot by more than 0.14 on its own (0.5 ns step). The pfets at half width alone
+raised the swing at 1.62 V to 0.2623 V at tt (window bench), at the edge of capacitor_swing, and
+the nfets at twice the width bring it back. The array switches are now 4 um nfets and 1 um
+pfets a unit (fingers of 2 to 16 um in the layout). That adds about 124 fF to X and to Y (627
+against 503 fF with every bit deselected, AC point as above), which slope_linearity and
+turn_step pay for.
+
+On the redrawn core (``signoff sim``, whole circuit with the core's extraction, 0.5 ns step) E
+reads 0.670 at tt, 0.630 at ss_cold and 1.616 at ff_hot, and the codes bench a spread of 3.11% at
+tt (4.86% before). fixed_error stays open, and ff_hot is still the corner that sets E.

@@ -7,10 +7,14 @@ addpath $out/cells
 set cap_w 10.0
 set cap_l 10.0
 set bits 7
-set sw_w 2.0
+set swn_w 4.0
+set swp_w 1.0
 set sw_l 0.15
 set swp_l 0.35
-set sw_nf_max 8
+# fingers of 2 to 16 um where the width allows; pfet fingers of 1 um break the spacing of metal 1
+set swn_nf_max 16
+set swp_nf_max 8
+set sw_wf_min 2.0
 # charge mirror: equal units (W, L, fingers), each on its own source resistor
 set unit_w 20.0
 set unit_l 10.0
@@ -378,10 +382,10 @@ set rows {NT n X T D NB n Y B D PT p X T DB PB p Y B DB}
 set sw_dev {}
 for {set k 0} {$k < $bits} {incr k} {
     set nu [expr {1 << $k}]
-    set nf [expr {min($nu, $sw_nf_max)}]
-    set wf [expr {$sw_w * $nu / $nf}]
-    dict set sw_dev n$k [mos n $wf $sw_l $nf]
-    dict set sw_dev p$k [mos pl $wf $swp_l $nf]
+    foreach type {n p} w [list $swn_w $swp_w] nfmax [list $swn_nf_max $swp_nf_max] l [list $sw_l $swp_l] gen {n pl} {
+        set nf [expr {max(1, min($nu, $nfmax, int($w * $nu / $sw_wf_min)))}]
+        dict set sw_dev $type$k [mos $gen [expr {$w * $nu / $nf}] $l $nf]
+    }
 }
 # column places: gate lines on the left, the device, then room
 set sw_cx {}
@@ -389,7 +393,8 @@ set x [expr {$ax0 + 95.0}]
 for {set k 0} {$k < $bits} {incr k} {
     lappend sw_cx $x
     lassign [dict get [dict get $sw_dev p$k] box] a - b -
-    set x [expr {$x + 3.0 + ($b - $a) + 3.0}]
+    lassign [dict get [dict get $sw_dev n$k] box] c - e -
+    set x [expr {$x + 3.0 + max($b - $a, $e - $c) + 3.0}]
 }
 set xn_g 1.3
 set xp_g 0.5
