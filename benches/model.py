@@ -32,6 +32,9 @@ IREF_FROM, IREF_PERIODS = 16.0e-6, 11
 IREF_TO = IREF_FROM + IREF_PERIODS / F_REF
 MIRROR_LEVEL_DEFAULT = 1.0
 
+# every transient runs at a maximum step at which halving it moves its figure by under 0.1%
+MAX_STEP = "0.5n"
+
 
 def other_supply(vdd):
     """The end of the 1.62 to 1.98 V range farther from the corner's supply."""
@@ -151,10 +154,10 @@ def deck(root, title, body, params, vdd, top=None, harness=True):
 
 
 def whole_deck(root, vdd):
-    return deck(root, "Cicada-Ramp model bench: whole circuit at code 32", SOURCES + """vcode codev 0 32
+    return deck(root, "Cicada-Ramp model bench: whole circuit at code 32", SOURCES + f"""vcode codev 0 32
 .control
 save v(tri_p) v(tri_n) v(sq)
-tran 5n 23.5u
+tran 5n 23.5u 0 {MAX_STEP}
 wrdata whole.txt v(tri_p) v(tri_n) v(sq)
 .endc
 """, {}, vdd)
@@ -166,7 +169,7 @@ xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 vunit unit 0 pwl(0 0 30u 3)
 .control
 save i(v.xdut.vmeas) v(xdut.iref) i(vunit)
-tran 5n {IREF_TO * 1e6:.4f}u
+tran 5n {IREF_TO * 1e6:.4f}u 0 {MAX_STEP}
 meas tran iref avg i(v.xdut.vmeas) from={IREF_FROM * 1e6:.4f}u to={IREF_TO * 1e6:.4f}u
 meas tran iref_first avg i(v.xdut.vmeas) from={IREF_FROM * 1e6:.4f}u to={(IREF_FROM + 5 / F_REF) * 1e6:.4f}u
 meas tran v_iref avg v(xdut.iref) from={IREF_FROM * 1e6:.4f}u to={IREF_TO * 1e6:.4f}u
@@ -181,7 +184,7 @@ def core_deck(root, vdd, iref, vdrain, codes, stop, name):
     return deck(root, "Cicada-Ramp model bench: timing core from a DC reference", SOURCES + f"""vcode codev 0 {codes}
 .control
 save v(tri_p) v(tri_n) v(sq)
-tran 5n {stop}
+tran 5n {stop} 0 {MAX_STEP}
 wrdata {name} v(tri_p) v(tri_n) v(sq)
 .endc
 """, {"iref": iref, "vdrain": vdrain, "xmid": MIRROR_LEVEL_DEFAULT}, vdd, top=core_top(root))

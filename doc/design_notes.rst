@@ -1262,3 +1262,47 @@ turn_step pay for.
 On the redrawn core (``signoff sim``, whole circuit with the core's extraction, 0.5 ns step) E
 reads 0.670 at tt, 0.630 at ss_cold and 1.616 at ff_hot, and the codes bench a spread of 3.11% at
 tt (4.86% before). fixed_error stays open, and ff_hot is still the corner that sets E.
+
+Model agreement read with two errors that cancelled
+---------------------------------------------------
+Row model_agreement. Every deck of the model bench ran ``tran 5n`` with no maximum step. The
+comparison run of the whole circuit read f at code 32 high, and the core's runs read code 16
+further high than code 64, so E and with it the model's frequency came out high by about as
+much, and the row read 0.50, 0.54 and 0.81%. With the comparison deck alone at a 0.5 ns maximum
+step and the blocks as they were, the row read 2.10% at tt and 2.68% at ff_hot (``signoff sim
+... model`` on the present circuit). Every deck of the bench now runs at 0.5 ns. The check at
+half the step, at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step
+     - e_units
+     - c_arr
+     - r_swing
+     - s_vdd
+     - t_first
+     - circuit at code 32
+     - model at code 32
+   * - 0.5 ns
+     - 0.668
+     - 229.68 fF
+     - 1.0362
+     - 0.0072 /V
+     - 11.52 us
+     - 2.0323 MHz
+     - 2.0412 MHz
+   * - 0.25 ns
+     - 0.670
+     - 229.77 fF
+     - 1.0358
+     - 0.0072 /V
+     - 11.05 us
+     - 2.0319 MHz
+     - 2.0409 MHz
+
+Both frequencies moved by 0.02%. t_first, the end of the first settled cycle, moved by one
+cycle, because it is the first cycle that falls within 5% of the settled ones, not a mean. I_REF,
+k_mirror and c_u did not move. At 0.5 ns the row reads 0.44, 0.40 and 0.69% at tt, ss_cold and
+ff_hot, and code_linearity_model 3.03, 3.49 and 7.03%, with e_units 0.668, 0.772 and 1.618
+(``signoff sim ... model``, array switches of 4 um nfets and 1 um pfets).
