@@ -317,3 +317,9 @@ headroom at the ramp top that followed were read once more by a reviewer with no
      - One row on the on-side drain minus the ramping node, from single edges of each sign at
        mid-ramp and before a turn, against the clean waveform.
      - row ``supply_kick``, every corner
+   * - R42
+     - The codes, e_factor and model decks lacked a maximum step, read code 16 3% fast and hid a
+       4.86% code spread.
+     - critical
+     - A 0.5 ns maximum step; switches of 4 um nfets and 1 um pfets a unit.
+     - rows ``code_linearity_transistors``, ``model_agreement``
