@@ -32,8 +32,10 @@ IREF_FROM, IREF_PERIODS = 16.0e-6, 11
 IREF_TO = IREF_FROM + IREF_PERIODS / F_REF
 MIRROR_LEVEL_DEFAULT = 1.0
 
-# every transient runs at a maximum step at which halving it moves its figure by under 0.1%
+# maximum steps at which halving moves every figure by under 0.1%; the V-to-I deck holds the
+# timing cell still, so its step can be ten times the oscillator's
 MAX_STEP = "0.5n"
+VI_MAX_STEP = "5n"
 
 
 def other_supply(vdd):
@@ -169,7 +171,7 @@ xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 vunit unit 0 pwl(0 0 30u 3)
 .control
 save i(v.xdut.vmeas) v(xdut.iref) i(vunit)
-tran 5n {IREF_TO * 1e6:.4f}u 0 {MAX_STEP}
+tran 5n {IREF_TO * 1e6:.4f}u 0 {VI_MAX_STEP}
 meas tran iref avg i(v.xdut.vmeas) from={IREF_FROM * 1e6:.4f}u to={IREF_TO * 1e6:.4f}u
 meas tran iref_first avg i(v.xdut.vmeas) from={IREF_FROM * 1e6:.4f}u to={(IREF_FROM + 5 / F_REF) * 1e6:.4f}u
 meas tran v_iref avg v(xdut.iref) from={IREF_FROM * 1e6:.4f}u to={IREF_TO * 1e6:.4f}u
