@@ -173,8 +173,10 @@ Only the total supply power is measured (power bench); the blocks' own currents 
 Results
 -------
 
-Every row below ran in the clean-clone ``.ci/run`` of 2026-12-20 on commit a9e99d1 (53 minutes in
-the spec step on 8 cores). The source of each figure is one of:
+Every row below ran in the clean-clone ``.ci/run`` of RUNREF. The codes, e_factor, odd_codes and
+model decks run at a 0.5 ns maximum step. The other transient decks still have none, so their
+frequencies read high, by 2.6% at code 32 and tt (function bench against the model bench's
+whole-circuit run). The source of each figure is one of:
 
 - W: the whole circuit in ngspice, ramp_core extracted from its layout (capacitance only) and
   every other block as a schematic;
@@ -208,40 +210,40 @@ pending are listed with their attempts in ``signoff/pending`` and ``doc/design_n
      - 19 to 28 cycles in 12 us
      - 24
      - 23
-     - 27
+     - 28
      - W
      - met
    * - frequency_code32
      - 1.90 to 2.10 MHz
-     - 1.996 to 2.107 MHz
-     - 1.849 to 2.035 MHz
-     - 2.245 to 2.402 MHz
+     - 2.002 to 2.136 MHz
+     - 1.872 to 2.062 MHz
+     - 2.250 to 2.420 MHz
      - W, 8 mismatch samples
      - pending
    * - supply_step
      - at most 1.5%
-     - 0.47%
-     - 0.81%
-     - 1.57%
+     - 0.57%
+     - 0.05%
+     - 1.71%
      - W
      - pending
    * - ripple_period
      - at most 2%
-     - 3.63%
-     - 3.30%
-     - 1.62%
+     - 3.64%
+     - 3.72%
+     - 1.90%
      - W
      - pending
    * - slope_linearity
      - at most 1.5% of swing
-     - 2.41%
-     - 2.41%
-     - 3.35%
+     - 2.46%
+     - 2.44%
+     - 3.26%
      - W
      - pending
    * - code_linearity_transistors
      - at most 4%
-     - 3.24%
+     - 3.11%
      -
      -
      - W
@@ -249,8 +251,8 @@ pending are listed with their attempts in ``signoff/pending`` and ``doc/design_n
    * - startup
      - at most 20 us
      - 11.6 us
-     - 12.1 us
-     - 9.47 us
+     - 12.2 us
+     - 9.44 us
      - W
      - met
    * - power
@@ -262,7 +264,7 @@ pending are listed with their attempts in ``signoff/pending`` and ``doc/design_n
      - met
    * - tempco (stretch)
      - at most 300 ppm/C
-     - 312 ppm/C
+     - 341 ppm/C
      -
      -
      - W
@@ -290,16 +292,16 @@ pending are listed with their attempts in ``signoff/pending`` and ``doc/design_n
      - met
    * - model_agreement
      - at most 2%
-     - 0.50%
-     - 0.54%
-     - 0.81%
+     - 0.44%
+     - 0.40%
+     - 0.69%
      - M
      - met
    * - code_linearity_model
      - at most 4%
-     - 2.85%
-     - 3.24%
-     - 6.80%
+     - 3.03%
+     - 3.49%
+     - 7.03%
      - M
      - pending
    * - counter_bench
@@ -339,100 +341,100 @@ pending are listed with their attempts in ``signoff/pending`` and ``doc/design_n
      - met
    * - node_window_top
      - at least 0.1 V
-     - 0.411 V
-     - 0.255 V
-     - 0.656 V
+     - 0.414 V
+     - 0.252 V
+     - 0.664 V
      - W at 1.62 V
      - met
    * - node_window_on_device
      - at least 0.1 V
-     - 0.409 V
+     - 0.414 V
      - 0.592 V
-     - 0.187 V
+     - 0.179 V
      - W at 1.62 V
      - met
    * - node_window_bottom
      - at least 0.2 V
-     - 0.771 V
-     - 0.906 V
-     - 0.603 V
+     - 0.783 V
+     - 0.923 V
+     - 0.612 V
      - W at 1.62 V
      - met
    * - capacitor_swing
      - 0.2375 to 0.2625 V
-     - 0.256 V
+     - 0.254 V
      - 0.255 V
-     - 0.232 V
+     - 0.228 V
      - W at 1.62 V
      - pending
    * - fixed_error
      - -0.25 to 0.25
-     - 0.622
-     - 0.467
-     - 1.399
+     - 0.670
+     - 0.630
+     - 1.616
      - W
      - pending
    * - clock_duty
      - at most 0.1%
-     - 0.229%
-     - 0.235%
-     - 0.208%
+     - 0.472%
+     - 0.215%
+     - 0.347%
      - W
      - pending
    * - codes_below_16
      - at most 1%
-     - 0.60%
-     - 1.90%
-     - 0.34%
+     - 0.04%
+     - 0.75%
+     - 0.05%
      - W
-     - pending
+     - met
    * - recovery_code_step
      - at most 20 us
-     - 1.44 us
-     - 1.52 us
-     - 1.29 us
+     - 0.95 us
+     - 1.99 us
+     - 0.84 us
      - W
      - met
    * - recovery_code_back
      - at most 20 us
-     - 0.32 us
-     - 0.41 us
-     - 0.27 us
+     - 0.48 us
+     - 0.43 us
+     - 0.37 us
      - W
      - met
    * - recovery_enable
      - at most 20 us
-     - 11.0 us
-     - 6.24 us
-     - 8.58 us
+     - 10.7 us
+     - 9.02 us
+     - 8.47 us
      - W
      - met
    * - recovery_clock
      - at most 20 us
      - 15.0 us
-     - 17.1 us
-     - 10.4 us
+     - 16.5 us
+     - 10.6 us
      - W
      - met
    * - ripple_detuned_code
      - at most 2%
-     - 1.54%
-     - 2.15%
-     - 1.67%
+     - 1.48%
+     - 2.41%
+     - 1.68%
      - W
      - pending
    * - turn_step
      - at most 10 mV
-     - 18.2 mV
-     - 26.3 mV
-     - 11.1 mV
+     - 19.3 mV
+     - 37.5 mV
+     - 11.2 mV
      - W
      - pending
    * - supply_kick
      - at most 5 mV
-     - 28.8 mV
-     - 56.1 mV
-     - 10.5 mV
+     - 124 mV
+     - 142 mV
+     - 11.3 mV
      - W
      - pending
    * - standby_current
@@ -516,20 +518,20 @@ each amplifier's offset 0.6%, replica matching 1.2%), 4.9% in all. Measured on t
      - run
    * - replica residual (swing against V_SW, tt to ff_hot)
      - 1.2%
-     - +2% at tt, -7% at ff_hot
-     - window bench, a9e99d1
+     - +2% at tt, -9% at ff_hot
+     - window bench, RUNHASH
    * - E over the corners, E / 32
      - 0.8%
-     - 2.9% (E 0.47 to 1.40)
-     - e_factor bench, a9e99d1
+     - 3.1% (E 0.63 to 1.62)
+     - e_factor bench, RUNHASH
    * - duty of CLK_REF, 40 to 60%
      - 0.4% with settling
-     - 0.21 to 0.24%
-     - duty bench, a9e99d1
+     - 0.22 to 0.47%
+     - duty bench, RUNHASH
    * - mismatch, 8 samples (half their range)
      - 2.0% at 3 sigma
-     - 2.7% at tt, 4.8% at ss_cold, 3.4% at ff_hot
-     - freq bench, a9e99d1
+     - 3.2% at tt, 4.8% at ss_cold, 3.6% at ff_hot
+     - freq bench, RUNHASH
 
 Both parts are over budget, the PVT part mostly through the swing at ff_hot and E, so the
 frequency at code 32 misses at every corner with its samples (row frequency_code32, pending). The
@@ -604,8 +606,9 @@ V_SW / swing of 0.951 and 1.053 and N / (N + E) of 0.986 and 0.961 (E 0.47 and 1
 The V-to-I term carries the wiring of the drawn C_REF halves, about 10%. What the four ratios
 leave is the array's unit as the ramp sees it against the bare unit: c_u / c_arr from the model
 bench matches it within 0.7% at every corner. The swing term moves most between corners, and at
-ss_cold it is the swing's fall at 1.62 V. E here is read from the whole circuit; the model bench
-reads it from the core fed from a DC reference, 0.12, 0.90 and 0.87 at tt, ss_cold and ff_hot.
+ss_cold it is the swing's fall at 1.62 V. E here is read from the whole circuit. On the present
+circuit the model bench reads it from the core fed from a DC reference, 0.668, 0.772 and 1.618 at
+tt, ss_cold and ff_hot.
 
 Model
 -----
@@ -664,16 +667,11 @@ Icarus at every code from 16 to 64 (mean of 20 periods of SQ each) and prints
 (mean of 10 periods from 16 us) at the same corner. It stops with an error when a simulation,
 a measure or a parse fails.
 
-The parameters, results and plots below come from ``make model-curves`` of 2026-12-20 (five runs
-of the model bench, on the extracted core) on the landed circuit before the cascodes (V_SW =
-0.30 V, K = 10), and were not rerun on the present circuit; the present model rows are in the
-results table (model bench in the clean-clone run of a9e99d1: 2.061, 1.944 and 2.341 MHz at code
-32 at tt, ss_cold and ff_hot, agreement 0.50, 0.54 and 0.81%, code spread 2.85, 3.24 and
-6.80%). For the landed circuit they equalled those of its clean-clone ``.ci/run`` digit for digit. s_vdd is read from five periods at each
-supply, and the period scatters with the oscillator's phase against the clock by up to about 1%
-(R15 of the review), so the slope at tt and ff_hot is known only to a few %/V: the first version
-of the bench, whose other-supply run differed in its reference current (then measured at that
-supply), M7's drain level and its length, read -2.5, -37.2, +4.9, -5.7 and +3.2 %/V.
+The parameters, results and plots below come from ``make model-curves`` of 2026-12-21 (five runs
+of the model bench on the extracted core with the array switches of 4 um nfets and 1 um pfets),
+whose runs at tt, ss_cold and ff_hot give the model rows of the results table. Every deck of the
+bench runs at a 0.5 ns maximum step, the V-to-I deck at 5 ns. s_vdd is read from five periods at
+each supply.
 
 .. list-table::
    :header-rows: 1
@@ -685,15 +683,15 @@ supply), M7's drain level and its length, read -2.5, -37.2, +4.9, -5.7 and +3.2 
      - tt, -40 C
      - tt, 125 C
    * - k_mirror
-     - 10.04
-     - 9.95
-     - 10.20
-     - 10.00
-     - 10.11
+     - 10.89
+     - 10.87
+     - 10.96
+     - 10.88
+     - 10.93
    * - g_vi
      - 1.105
-     - 1.092
-     - 1.119
+     - 1.093
+     - 1.120
      - 1.105
      - 1.105
    * - c_u
@@ -703,70 +701,70 @@ supply), M7's drain level and its length, read -2.5, -37.2, +4.9, -5.7 and +3.2 
      - 206.0 fF
      - 206.0 fF
    * - c_arr
-     - 233.6 fF
-     - 269.1 fF
-     - 204.0 fF
-     - 230.9 fF
-     - 228.0 fF
+     - 229.6 fF
+     - 274.6 fF
+     - 199.7 fF
+     - 233.3 fF
+     - 227.6 fF
    * - e_units
-     - 0.12
-     - 0.90
-     - 0.87
-     - 0.17
-     - 0.90
+     - 0.67
+     - 0.77
+     - 1.62
+     - 0.40
+     - 1.24
    * - r_swing
-     - 1.014
-     - 0.862
-     - 0.963
-     - 1.015
-     - 1.007
+     - 1.037
+     - 1.023
+     - 0.910
+     - 1.043
+     - 0.993
    * - s_vdd
-     - -7.3 %/V
-     - -37.3 %/V
-     - +2.8 %/V
-     - -4.9 %/V
-     - +1.1 %/V
+     - +0.72 %/V
+     - +0.58 %/V
+     - +3.39 %/V
+     - -4.60 %/V
+     - +3.29 %/V
    * - v_base
-     - 1.024 V
-     - 1.177 V
-     - 0.820 V
-     - 1.146 V
-     - 0.849 V
+     - 0.961 V
+     - 1.121 V
+     - 0.740 V
+     - 1.087 V
+     - 0.780 V
    * - t_first
-     - 10.3 us
      - 11.5 us
-     - 7.9 us
-     - 10.7 us
-     - 9.5 us
+     - 11.4 us
+     - 8.9 us
+     - 11.7 us
+     - 12.7 us
    * - f at code 32, model
-     - 1.923 MHz
-     - 2.130 MHz
-     - 2.035 MHz
-     - 1.932 MHz
-     - 1.948 MHz
+     - 2.041 MHz
+     - 1.933 MHz
+     - 2.314 MHz
+     - 2.010 MHz
+     - 2.121 MHz
    * - f at code 32, whole circuit
-     - 1.913 MHz
-     - 2.145 MHz
-     - 2.020 MHz
-     - 1.918 MHz
-     - 1.937 MHz
+     - 2.032 MHz
+     - 1.941 MHz
+     - 2.298 MHz
+     - 2.006 MHz
+     - 2.111 MHz
    * - model_agreement (at most 2%)
-     - 0.54%
+     - 0.44%
+     - 0.40%
      - 0.69%
-     - 0.74%
-     - 0.73%
-     - 0.60%
+     - 0.23%
+     - 0.45%
    * - code_linearity_model (at most 4%)
-     - 0.56%
-     - 4.06%
-     - 3.90%
-     - 0.81%
-     - 4.04%
+     - 3.03%
+     - 3.49%
+     - 7.03%
+     - 1.83%
+     - 5.47%
 
-The array's unit as the ramp sees it, c_arr, is 13 to 15% above the bare unit, while the C_REF halves
+The array's unit as the ramp sees it, c_arr, is 10 to 17% above the bare unit, while the C_REF halves
 carry 9 to 12% (g_vi). That difference is what the decomposition above leaves in no measured
-ratio. The spread from 16 to 64 follows E alone; it passes 4% where E passes about 0.89, at
-ss_cold and at 125 C.
+ratio. The spread from 16 to 64 follows E alone; it passes 4% where E passes about 0.85, at
+ff_hot and at 125 C.
 
 The longer records that CI does not run on transistors come from the same five parameter sets
 (``make model-curves``, its table printed by ``model/curves.py``):
@@ -781,47 +779,47 @@ The longer records that CI does not run on transistors come from the same five p
      - tt, -40 C
      - tt, 125 C
    * - f at codes 0 to 16
-     - 3.832 MHz
-     - 4.146 MHz
-     - 3.966 MHz
-     - 3.843 MHz
-     - 3.793 MHz
+     - 4.001 MHz
+     - 3.777 MHz
+     - 4.416 MHz
+     - 3.972 MHz
+     - 4.089 MHz
    * - f at code 64
-     - 0.963 MHz
-     - 1.080 MHz
      - 1.031 MHz
-     - 0.969 MHz
-     - 0.988 MHz
+     - 0.978 MHz
+     - 1.186 MHz
+     - 1.011 MHz
+     - 1.080 MHz
    * - f at code 127
-     - 0.486 MHz
-     - 0.548 MHz
-     - 0.523 MHz
-     - 0.489 MHz
-     - 0.501 MHz
+     - 0.522 MHz
+     - 0.496 MHz
+     - 0.605 MHz
+     - 0.511 MHz
+     - 0.550 MHz
    * - spread of N f, codes 16 to 127
-     - 0.65%
-     - 4.72%
-     - 4.53%
-     - 0.94%
-     - 4.69%
+     - 3.53%
+     - 4.05%
+     - 8.16%
+     - 2.13%
+     - 6.36%
    * - f(1.98 V) / f(1.62 V) - 1, code 32
-     - -2.6%
-     - -13.4%
-     - +1.0%
-     - -1.8%
-     - +0.4%
+     - +0.26%
+     - +0.21%
+     - +1.24%
+     - -1.64%
+     - +1.19%
    * - period deviation, 100 mVpp sine at 20 MHz
-     - 0.011%
-     - 0.061%
-     - 0.003%
-     - 0.007%
      - 0.001%
+     - 0.001%
+     - 0.006%
+     - 0.001%
+     - 0.006%
    * - period deviation, worst from 10 kHz to 20 MHz
-     - 0.36%
-     - 1.9%
-     - 0.14%
-     - 0.25%
-     - 0.06%
+     - 0.036%
+     - 0.029%
+     - 0.17%
+     - 0.23%
+     - 0.17%
 
 .. image:: model_codes.png
 
@@ -831,15 +829,15 @@ core's points at codes 16, 32 and 64 (circles) and the whole circuit at code 32 
 .. image:: model_supply_temp.png
 
 Frequency at code 32 against VDD (the model's line through each corner's supply; at tt it runs
-through 1.8 and 1.98 V and gives 2.6% from 1.62 to 1.98 V, where the supply bench finds 3.15%)
+through 1.8 and 1.98 V and gives +0.26% from 1.62 to 1.98 V, where the supply bench finds -0.57%)
 and against temperature at tt.
 
 .. image:: model_ripple.png
 
 Largest period deviation from the clean period under a 100 mVpp sine on VDD, over one ripple
 cycle and at least 20 periods, from 10 kHz to 20 MHz. The model holds only the static slope
-s_vdd, so this is the slow-ripple limit (0.36% at tt, 1.9% at ss_cold); the supply edges' kicks
-through the array switches, which set the transistor ripple rows (5.1% at tt), are not in it.
+s_vdd, so this is the slow-ripple limit (0.036% at tt, 0.23% at tt and -40 C); the supply edges'
+kicks, which set the transistor ripple rows (3.64% at tt), are not in it.
 
 No jitter figure is given: none was estimated, neither from ``.noise`` nor otherwise.
 
