@@ -173,10 +173,10 @@ Only the total supply power is measured (power bench); the blocks' own currents 
 Results
 -------
 
-Every row below ran in the clean-clone ``.ci/run`` of RUNREF. The codes, e_factor, odd_codes and
-model decks run at a 0.5 ns maximum step. The other transient decks still have none, so their
-frequencies read high, by 2.6% at code 32 and tt (function bench against the model bench's
-whole-circuit run). The source of each figure is one of:
+Every row below ran in the clean-clone ``.ci/run`` of 2026-12-21 on commit 9a9a662. The codes,
+e_factor, odd_codes and model decks run at a 0.5 ns maximum step. The other transient decks still
+have none, so their frequencies read high, by 2.6% at code 32 and tt (function bench against the
+model bench's whole-circuit run). The source of each figure is one of:
 
 - W: the whole circuit in ngspice, ramp_core extracted from its layout (capacitance only) and
   every other block as a schematic;
@@ -519,19 +519,19 @@ each amplifier's offset 0.6%, replica matching 1.2%), 4.9% in all. Measured on t
    * - replica residual (swing against V_SW, tt to ff_hot)
      - 1.2%
      - +2% at tt, -9% at ff_hot
-     - window bench, RUNHASH
+     - window bench, 9a9a662
    * - E over the corners, E / 32
      - 0.8%
      - 3.1% (E 0.63 to 1.62)
-     - e_factor bench, RUNHASH
+     - e_factor bench, 9a9a662
    * - duty of CLK_REF, 40 to 60%
      - 0.4% with settling
      - 0.22 to 0.47%
-     - duty bench, RUNHASH
+     - duty bench, 9a9a662
    * - mismatch, 8 samples (half their range)
      - 2.0% at 3 sigma
      - 3.2% at tt, 4.8% at ss_cold, 3.6% at ff_hot
-     - freq bench, RUNHASH
+     - freq bench, 9a9a662
 
 Both parts are over budget, the PVT part mostly through the swing at ff_hot and E, so the
 frequency at code 32 misses at every corner with its samples (row frequency_code32, pending). The

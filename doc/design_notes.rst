@@ -1124,6 +1124,13 @@ minutes and the function run (29.5 us) 5.7 minutes. The core gained four charge 
 cascodes, their bias, a MIM and the quiet rails' devices outside it, and the ripple deck saves A, B
 and the supply. The plan's 30 minutes is not met; nothing was cut to meet it.
 
+The clean-clone ``.ci/run`` of 9a9a662, with the codes, e_factor, odd_codes and model decks at a
+0.5 ns maximum step, took 50 minutes on 8 cores and 280 CPU-minutes of user time (spec step 2015
+s, faults step 829 s). Measured alone at tt, the codes run costs about 22 CPU-minutes, an
+e_factor run 7, an odd_codes run 10 (15 to 16 at ss_cold and ff_hot), and a model bench run
+about 21 (``make model-curves``, five runs in 107 CPU-minutes). The 200 CPU-minutes that a 2-core
+machine allows in CI's 120 minutes are not met, and no bench was cut to meet them.
+
 Code spread read at a coarse step
 ---------------------------------
 Rows code_linearity_transistors and fixed_error. The ``codes`` and ``e_factor`` decks ran
@@ -1206,8 +1213,8 @@ runs fast while the new on node settles, for about 15 ns at code 16 and 36 ns at
 swing also reads 0.2587 V at code 16 against 0.2628 V at code 64. Each turn thus saves time
 that grows with the timing nodes' capacitance, and E is the difference of the two.
 
-Trials on a copy of the extraction, each the ``e_factor`` deck at tt with a 1 ns step (E 1.056
-unchanged):
+Trials on a copy of the extraction, each the ``e_factor`` deck at tt with a 1 ns step (E 1.056 as
+drawn):
 
 .. list-table::
    :header-rows: 1
@@ -1281,8 +1288,8 @@ Model agreement read with two errors that cancelled
 ---------------------------------------------------
 Row model_agreement. Every deck of the model bench ran ``tran 5n`` with no maximum step. The
 comparison run of the whole circuit read f at code 32 high, and the core's runs read code 16
-further high than code 64, so E and with it the model's frequency came out high by about as
-much, and the row read 0.50, 0.54 and 0.81%. With the comparison deck alone at a 0.5 ns maximum
+further high than code 64, so E came out low and the model's frequency high by about as much,
+and the row read 0.50, 0.54 and 0.81%. With the comparison deck alone at a 0.5 ns maximum
 step and the blocks as they were, the row read 2.10% at tt and 2.68% at ff_hot (``signoff sim
 ... model`` on the present circuit). Every deck of the bench now runs at 0.5 ns. The check at
 half the step, at tt:
@@ -1324,6 +1331,6 @@ ff_hot, and code_linearity_model 3.03, 3.49 and 7.03%, with e_units 0.668, 0.772
 In the clean-clone run of 8a39a0b the bench's command took 29 of the 30 minutes that signoff allows,
 10 of them in the V-to-I deck, which the core's decks wait for. That deck holds the timing cell
 still, and its I_REF reads 1.45681 uA at a 5 ns maximum step against 1.45678 uA at 0.5 ns and
-0.25 ns (tt), so it now runs at 5 ns, and the bench and the codes bench get 60 minutes
+1.45676 uA at 0.25 ns (tt), so it now runs at 5 ns, and the bench and the codes bench get 60 minutes
 (``minutes`` in ``signoff/cicada_ramp.toml``). ``make model-curves`` then read 0.44, 0.40 and
 0.69%.

@@ -43,18 +43,18 @@ in Magic, and every whole-circuit deck simulates its extraction. The design is d
 
 The plot is the last 3 us of the function bench at tt and code 32 on the extracted core, drawn
 with `benches/measure.py function ... --plot` (as `make main` does) from the clean-clone run of
-RUNREF.
+2026-12-21 on commit 9a9a662.
 
 ## Results
 
-Every row ran in the clean-clone `.ci/run` of RUNREF, which ended SIGNOFF OPEN: the transistor
-rows on the whole circuit with the extracted core (capacitance only) and the other blocks as
-schematics, the model rows on the real-number model whose parameters come from block simulations
-at the same corner, the counter rows on its RTL in Icarus and on the routed counter from OpenROAD.
-The codes, e_factor, odd_codes and model decks run at a 0.5 ns maximum step; the other transient
-decks have none yet, so their frequencies read high (2.6% at code 32 and tt). The datasheet's
-results table names the source of each figure. Frequency at code 32 is the range of its 8
-mismatch samples. No row is signed off, and `signoff/pending` lists every miss with its attempts.
+Every row ran in the clean-clone `.ci/run` of 2026-12-21 on commit 9a9a662, which ended SIGNOFF
+OPEN: the transistor rows on the whole circuit with the extracted core (capacitance only) and the
+other blocks as schematics, the model rows on the real-number model whose parameters come from block
+simulations at the same corner, the counter rows on its RTL in Icarus and on the routed counter from
+OpenROAD. The codes, e_factor, odd_codes and model decks run at a 0.5 ns maximum step; the other
+transient decks have none yet, so their frequencies read high (2.6% at code 32 and tt). The
+datasheet's results table names the source of each figure. Frequency at code 32 is the range of its
+8 mismatch samples. No row is signed off, and `signoff/pending` lists every miss with its attempts.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
