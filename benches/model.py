@@ -32,8 +32,9 @@ IREF_FROM, IREF_PERIODS = 16.0e-6, 11
 IREF_TO = IREF_FROM + IREF_PERIODS / F_REF
 MIRROR_LEVEL_DEFAULT = 1.0
 
-# maximum steps at which halving moves every figure by under 0.1%; the V-to-I deck holds the
-# timing cell still, so its step can be ten times the oscillator's
+# maximum steps at which halving moves every frequency and parameter by under 0.1%, but t_first,
+# a first settled cycle, which can move by one cycle; the V-to-I deck holds the timing cell
+# still, so its step can be ten times the oscillator's
 MAX_STEP = "0.5n"
 VI_MAX_STEP = "5n"
 
