@@ -19,8 +19,9 @@ bsupply vdd_src 0 v={centre} + v(kick) + (time>={tphase} && time<{tphase+tseg} ?
 vcode codev 0 {rcode}
 ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {centre})
 vclk clk_src 0 pulse(0 {centre} 50n 1n 1n {duty/fref-1n} {1/fref})
+* with no maximum step the clean periods scatter by about 2%; halving 1 ns moves the clean period by under 0.09%
 .control
 save v(tri_p) v(tri_n) v(sq) v(xdut.a) v(xdut.b) v(vdd_src)
-tran 5n 46u
+tran 5n 46u 0 1n
 wrdata wave.txt v(tri_p) v(tri_n) v(sq) v(xdut.a) v(xdut.b) v(vdd_src)
 .endc
