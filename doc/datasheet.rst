@@ -42,8 +42,9 @@ The gate line has two RC sections. The charge sources, M8 and the replica's sour
 rail filtered from VDD by 260 Ohm and about 200 pF (52 ns). Each charge source reaches its timing
 node through a pfet_01v8_lvt cascode (W = 80 um, L = 0.5 um, well on VDDC), so the long devices
 keep a fixed V_SD up to the ramp top at 1.62 V. The cascodes' gate VCAS comes from a diode of the
-same kind under 220 um of res_high_po from VDDC and is bypassed to VDDC by 1.25 pF, so the
-cascodes' sources follow VDDC and the long devices' capacitance carries no ripple into X and Y. The input pair of ota_p sits in its own
+same kind under 220 um of res_high_po from VDDC and is bypassed to VDDC by about 5 pF, over thirty
+times its capacitance to nodes that do not follow VDDC, so the cascodes' sources follow VDDC
+through a supply edge and the long devices keep their V_SD. The input pair of ota_p sits in its own
 well tied to its tail, and V_REF, V_SW and V_CM are each held by 10 pF behind their pins. At
 enable one one-shot precharges M7's gate from a replica whose current is returned from the V_REF
 pin, and a second one, ending just after the first, the mirror gate line, through a diode of 53
@@ -607,7 +608,7 @@ The V-to-I term carries the wiring of the drawn C_REF halves, about 10%. What th
 leave is the array's unit as the ramp sees it against the bare unit: c_u / c_arr from the model
 bench matches it within 0.7% at every corner. The swing term moves most between corners, and at
 ss_cold it is the swing's fall at 1.62 V. E here is read from the whole circuit. On the present
-circuit the model bench reads it from the core fed from a DC reference, 0.668, 0.772 and 1.618 at
+circuit the model bench reads it from the core fed from a DC reference, 0.682, 0.802 and 1.628 at
 tt, ss_cold and ff_hot.
 
 Model
@@ -668,7 +669,7 @@ Icarus at every code from 16 to 64 (mean of 20 periods of SQ each) and prints
 a measure or a parse fails.
 
 The parameters, results and plots below come from ``make model-curves`` of 2026-12-21 (five runs
-of the model bench on the extracted core with the array switches of 4 um nfets and 1 um pfets),
+of the model bench on the extracted core with the 5 pF bypass of VCAS),
 whose runs at tt, ss_cold and ff_hot give the model rows of the results table. Every deck of the
 bench runs at a 0.5 ns maximum step, the V-to-I deck at 5 ns. s_vdd is read from five periods at
 each supply.
@@ -702,28 +703,28 @@ each supply.
      - 206.0 fF
    * - c_arr
      - 229.6 fF
-     - 274.6 fF
-     - 199.7 fF
-     - 233.3 fF
-     - 227.6 fF
+     - 274.2 fF
+     - 199.5 fF
+     - 232.9 fF
+     - 227.7 fF
    * - e_units
-     - 0.67
-     - 0.77
-     - 1.62
-     - 0.40
-     - 1.24
+     - 0.68
+     - 0.80
+     - 1.63
+     - 0.45
+     - 1.25
    * - r_swing
      - 1.037
-     - 1.023
+     - 1.026
      - 0.910
-     - 1.043
+     - 1.045
      - 0.993
    * - s_vdd
+     - +0.94 %/V
      - +0.72 %/V
-     - +0.58 %/V
-     - +3.39 %/V
-     - -4.60 %/V
-     - +3.29 %/V
+     - +3.43 %/V
+     - -4.15 %/V
+     - +3.34 %/V
    * - v_base
      - 0.961 V
      - 1.121 V
@@ -737,29 +738,29 @@ each supply.
      - 11.7 us
      - 12.7 us
    * - f at code 32, model
-     - 2.041 MHz
-     - 1.933 MHz
-     - 2.314 MHz
-     - 2.010 MHz
-     - 2.121 MHz
+     - 2.039 MHz
+     - 1.927 MHz
+     - 2.313 MHz
+     - 2.005 MHz
+     - 2.119 MHz
    * - f at code 32, whole circuit
-     - 2.032 MHz
-     - 1.941 MHz
-     - 2.298 MHz
-     - 2.006 MHz
-     - 2.111 MHz
+     - 2.029 MHz
+     - 1.934 MHz
+     - 2.297 MHz
+     - 2.000 MHz
+     - 2.110 MHz
    * - model_agreement (at most 2%)
-     - 0.44%
-     - 0.40%
-     - 0.69%
-     - 0.23%
-     - 0.45%
+     - 0.48%
+     - 0.32%
+     - 0.70%
+     - 0.26%
+     - 0.46%
    * - code_linearity_model (at most 4%)
-     - 3.03%
-     - 3.49%
-     - 7.03%
-     - 1.83%
-     - 5.47%
+     - 3.09%
+     - 3.62%
+     - 7.07%
+     - 2.07%
+     - 5.53%
 
 The array's unit as the ramp sees it, c_arr, is 10 to 17% above the bare unit, while the C_REF halves
 carry 9 to 12% (g_vi). That difference is what the decomposition above leaves in no measured
@@ -779,35 +780,35 @@ The longer records that CI does not run on transistors come from the same five p
      - tt, -40 C
      - tt, 125 C
    * - f at codes 0 to 16
-     - 4.001 MHz
-     - 3.777 MHz
-     - 4.416 MHz
-     - 3.972 MHz
-     - 4.089 MHz
+     - 3.995 MHz
+     - 3.763 MHz
+     - 4.413 MHz
+     - 3.955 MHz
+     - 4.085 MHz
    * - f at code 64
-     - 1.031 MHz
-     - 0.978 MHz
-     - 1.186 MHz
-     - 1.011 MHz
+     - 1.030 MHz
+     - 0.976 MHz
+     - 1.185 MHz
+     - 1.010 MHz
      - 1.080 MHz
    * - f at code 127
      - 0.522 MHz
-     - 0.496 MHz
+     - 0.495 MHz
      - 0.605 MHz
      - 0.511 MHz
      - 0.550 MHz
    * - spread of N f, codes 16 to 127
-     - 3.53%
-     - 4.05%
-     - 8.16%
-     - 2.13%
-     - 6.36%
+     - 3.60%
+     - 4.21%
+     - 8.21%
+     - 2.41%
+     - 6.42%
    * - f(1.98 V) / f(1.62 V) - 1, code 32
+     - +0.34%
      - +0.26%
-     - +0.21%
-     - +1.24%
-     - -1.64%
-     - +1.19%
+     - +1.25%
+     - -1.48%
+     - +1.21%
    * - period deviation, 100 mVpp sine at 20 MHz
      - 0.001%
      - 0.001%
@@ -815,10 +816,10 @@ The longer records that CI does not run on transistors come from the same five p
      - 0.001%
      - 0.006%
    * - period deviation, worst from 10 kHz to 20 MHz
+     - 0.047%
      - 0.036%
-     - 0.029%
      - 0.17%
-     - 0.23%
+     - 0.21%
      - 0.17%
 
 .. image:: model_codes.png
@@ -829,14 +830,14 @@ core's points at codes 16, 32 and 64 (circles) and the whole circuit at code 32 
 .. image:: model_supply_temp.png
 
 Frequency at code 32 against VDD (the model's line through each corner's supply; at tt it runs
-through 1.8 and 1.98 V and gives +0.26% from 1.62 to 1.98 V, where the supply bench finds -0.57%)
+through 1.8 and 1.98 V and gives +0.34% from 1.62 to 1.98 V, where the supply bench finds -0.57%)
 and against temperature at tt.
 
 .. image:: model_ripple.png
 
 Largest period deviation from the clean period under a 100 mVpp sine on VDD, over one ripple
 cycle and at least 20 periods, from 10 kHz to 20 MHz. The model holds only the static slope
-s_vdd, so this is the slow-ripple limit (0.036% at tt, 0.23% at tt and -40 C); the supply edges'
+s_vdd, so this is the slow-ripple limit (0.047% at tt, 0.21% at tt and -40 C); the supply edges'
 kicks, which set the transistor ripple rows (3.64% at tt), are not in it.
 
 No jitter figure is given: none was estimated, neither from ``.noise`` nor otherwise.

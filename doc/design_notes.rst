@@ -387,8 +387,8 @@ drain level. A 1.5 pF capacitor from M7's drain to VDDC sets the dominant pole o
 loop. The V-to-I loop's margin is 71, 63 and 54 degrees at ss_cold, tt and ff_hot
 (``stability``).
 
-Period deviation with supply ripple (open)
-------------------------------------------
+Period deviation with supply ripple
+-----------------------------------
 Row ripple_period, bench ``ripple`` at tt; the first circuit read 21.6%.
 
 1. Hold capacitors, ota_p's tail wells and quiet rail, VDDC and the two-section gate line:
@@ -418,6 +418,169 @@ The same design reads 3.0% at tt, 5.4% at ss_cold and 0.75% at ff_hot at code 33
 5. to 7. Quiet rails, cascodes, VCAS on VDDC and a V_G filter: see Drain level moves after a
    supply step. The clean-clone run of a9e99d1 read 3.63%, 3.30% and 1.62%, and 1.54%, 2.15% and
    1.67% at code 33; the clean period spread at tt is 0.10% (``ripple_paths``, schematic).
+
+8. The ``ripple`` and ``ripple_detuned`` decks ran ``tran 5n`` with no maximum step, so every
+   reading above carries the numerical period scatter of R42. Both now run at a 1 ns maximum
+   step. The check at half the step, whole circuit with the core's extraction, array switches of
+   4 um nfets and 1 um pfets and the 1.25 pF VCAS bypass:
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step
+     - clean period, tt
+     - row, tt
+     - clean period, ss_cold
+     - row, ss_cold
+     - clean period, ff_hot
+     - row, ff_hot
+   * - none (5 ns points)
+     - 484.11 ns
+     - 3.64%
+     - 509.22 ns
+     - 3.72%
+     - 427.48 ns
+     - 1.90%
+   * - 1 ns
+     - 491.74 ns
+     - 1.69%
+     - 516.89 ns
+     - 2.47%
+     - 436.14 ns
+     - 0.54%
+   * - 0.5 ns
+     - 492.06 ns
+     - 1.67%
+     - 517.35 ns
+     - 2.41%
+     - 436.34 ns
+     - 0.52%
+   * - 0.25 ns
+     -
+     -
+     - 517.47 ns
+     - 2.41%
+     -
+     -
+
+   Halving 1 ns moves the clean period by 0.064, 0.088 and 0.045% and the row by at most 0.06
+   point. ``ripple_detuned`` at ss_cold reads 532.76 ns and 1.62% at 1 ns, 533.23 ns and 1.53%
+   at 0.5 ns. The supply kick of the same runs does not settle with the step (199, 64 and 77 mV
+   at ss_cold for 1, 0.5 and 0.25 ns), because a late edge meets the cell at its turn, where a
+   fraction of a nanosecond moves the drain by tens of millivolts. At the converged step the row
+   missed at ss_cold alone; the circuit with 2 um nfets and pfets read 2.06% there in the same
+   deck.
+
+9. Single 100 mV supply edges at ss_cold (1.72 to 1.62 V and back, code 32, each against a
+   clean run at the starting level, 1 ns step) give the shift of the next turn, in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge before the turn
+     - 3 ns
+     - 8 ns
+     - 15 ns
+     - 25 ns
+     - 40 ns
+     - 70 ns
+     - 130 ns
+   * - falling, 4 um and 1 um switches
+     - +0.03
+     - +0.20
+     - -0.45
+     - -3.36
+     - -6.99
+     - -7.94
+     - -6.41
+   * - falling, 2 um switches
+     - +0.23
+     - +0.27
+     - -0.59
+     - -3.59
+     - -7.09
+     - -8.01
+     - -6.48
+   * - rising, 4 um and 1 um switches
+     - +0.14
+     - -0.23
+     - +0.86
+     - +9.43
+     - +10.04
+     - +9.74
+     - +7.20
+   * - rising, 2 um switches
+     - +0.15
+     - -0.21
+     - +1.16
+     - +9.88
+     - +10.20
+     - +9.90
+     - +7.32
+
+   The switches do not change the response; they moved the clean period from 522.4 to 516.9 ns
+   (10.45 and 10.34 ripple periods), and with it the order in which the edges meet the turns. A
+   falling edge 25 ns or more before a turn brings it 3 to 8 ns early, and the following half
+   periods shorten by about 8 ns each for a microsecond. A probe of the edge 70 ns before a turn
+   (node voltages and the currents of one charge unit, both cascodes, M1, M2 and the loads saved)
+   showed, 40 ns after the edge: VDDC down 49.2 mV, VCAS 4.5 mV behind it and the gate line PG
+   2.5 mV behind it, the charge units' current down 1.7%, the cascodes' down 4.6% (X) and 3.1%
+   (Y), the on device's down 1.57 uA, of which the load took 1.14 uA, and the on-side drain down
+   24.4 mV. The cascodes' loss beyond the units' was CX rising against VDDC behind VCAS, which
+   takes the long units' V_SD (88 mV at ss_cold and 1.72 V, 4.4 U_T) into their triode edge. VCAS stayed
+   behind VDDC by up to 11 mV for 700 ns: about 11% of the step from its capacitance to nodes
+   that do not follow VDDC (38 fF to VBN, 37 fF to VSS, 30 fF to SD and SC, 10 fF to X and Y,
+   against 1.34 pF to VDDC), and its diode's current falling by 3 to 5% with VBN and MKN's drain.
+   The same edge with one node at a time held ideal, on copies of the extraction: shift of the
+   next turn and the turn after it, in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - held
+     - next turn
+     - turn after
+     - ``ripple`` at ss_cold
+   * - nothing
+     - -7.94
+     - -15.67
+     - 2.47%
+   * - VDDC at a quiet source
+     - -1.34
+     - -2.26
+     - 1.64%
+   * - VCAS at VDDC - 0.843 V
+     - -2.71
+     - -9.34
+     - 1.62%
+   * - PG at VDDC - 1.327 V
+     - -10.45
+     - -19.66
+     -
+   * - VCAS and PG
+     - -2.35
+     - -8.49
+     -
+   * - V_G at 0.950 V
+     - -6.56
+     - -16.43
+     -
+   * - VQW and VQD at a quiet source
+     - -7.84
+     - -15.50
+     -
+
+   So the path is VCAS behind VDDC, not the switches' rails. The drift that remains with VCAS
+   held, about 6 ns a half period for a microsecond and also with V_G and PG held, was not traced.
+
+10. VCAS's bypass to VDDC is now a 50 by 50 um MIM (about 5 pF), and its spine line sits between
+    CBS and VDDC instead of beside VBN, which took the coupling to VBN from 38 to 13 fF. Trials
+    on copies of the extraction at ss_cold first: 1.87% with the bypass at 5 pF, 2.08% at 10 pF
+    (VCAS then settles for longer, and the clean periods from 16 us read lower), 1.92% at 5 pF
+    with twice the diode's current through half its resistor. The redrawn core (``signoff sim``,
+    1 ns step) reads 1.28%, 1.83% and 0.34% at tt, ss_cold and ff_hot. At ss_cold the rippled
+    periods spread by 2.2% peak to peak and sit 0.7% above the clean reference, whose ten periods
+    from 16 us still rise by 1.1% (Replica loop settles slowly at ss_cold).
 
 Mirror ratio sigma
 ------------------
@@ -1100,8 +1263,11 @@ direction (per-edge reading of the ripple run at tt). Attempts on the kick:
    25.6 mV in the bench and 3.25% on ripple_period at tt (3.46% without). The drain still drifted
    by 13 to 17 mV after a falling edge, so V_G is not the path; not kept.
 
-What moves the drain has not been traced; the probe that would trace it saves the load devices'
-and the on device's currents through one edge.
+The probe of item 9 of Period deviation with supply ripple traced the drift at ss_cold: the
+charge current falls after a falling edge because VCAS and the gate line stay behind VDDC, and
+the on-side drain follows the on device's current. With VCAS's bypass at 5 pF the row reads
+19.8, 28.6 and 9.6 mV at tt, ss_cold and ff_hot (``signoff sim``, 1 ns step), a figure that
+does not settle with the step (item 8 there).
 
 Replica loop settles slowly at ss_cold
 --------------------------------------
@@ -1281,8 +1447,10 @@ tt and from 56.1 to 142 mV at ss_cold, worst after a falling edge 5 to 40 ns bef
 ripple_period at ss_cold went from 3.30 to 3.72% and supply_step at ff_hot from 1.57 to 1.71%. The
 frequency rose by about 1 to 1.5%, which moved function_corners at ff_hot from 27 to 28 cycles,
 the top of its window, and core_frequency at ff_hot from 2.78 to 2.80 MHz, past its 2.8 MHz. The
-rows met before stay met, and codes_below_16 at ss_cold came within its limit. The kick's rise was
-not traced.
+rows met before stay met, and codes_below_16 at ss_cold came within its limit. Those ripple and
+kick figures were read with no maximum step; at 1 ns, ripple_period at ss_cold read 2.06% before
+the split and 2.47% after it, with the same response to a single supply edge (Period deviation
+with supply ripple, items 8 and 9).
 
 Model agreement read with two errors that cancelled
 ---------------------------------------------------

@@ -317,6 +317,12 @@ headroom at the ramp top that followed were read once more by a reviewer with no
      - One row on the on-side drain minus the ramping node, from single edges of each sign at
        mid-ramp and before a turn, against the clean waveform.
      - row ``supply_kick``, every corner
+   * - R41
+     - After a supply edge the charge current drifts for a microsecond; ripple_period missed at
+       ss_cold.
+     - critical
+     - VCAS bypass to VDDC at 5 pF, its spine line off VBN; the drift with VCAS held remains.
+     - rows ``ripple_period``, ``supply_kick``
    * - R42
      - The codes, e_factor and model decks lacked a maximum step, read code 16 3% fast and hid a
        4.86% code spread.

@@ -58,7 +58,7 @@ set mkx {80.0 0.5 8}
 set mkd {40.0 0.5 4}
 set mkb {12.0 0.5 1}
 set mkn {4.0 2.0 1}
-set ckc_w 25.0
+set ckc_w 50.0
 set rcb_l 220.0
 set load_w 1.5
 set load_l 2.0
@@ -199,7 +199,8 @@ load ramp_core
 snap internal
 
 # spine: one metal 4 line per net between the array and the core
-set spine_nets {X SD CD SC CC SB IREF PD PG PF GL SSD SSC A B AR AM BM ARM VG VSW EN ENB ENBL PRE PREB VBN VCAS CBS VDDC Y VQW VSS VDD}
+# VCAS sits between CBS and VDDC: coupling to a line that does not follow VDDC lets it lag a supply step
+set spine_nets {X SD CD SC CC SB IREF PD PG PF GL SSD SSC A B AR AM BM ARM VG VSW EN ENB ENBL PRE PREB VBN CBS VCAS VDDC Y VQW VSS VDD}
 set spine_x0 192.0
 set spine_ext {}
 proc spx {net} {
