@@ -525,12 +525,14 @@ The same design reads 3.0% at tt, 5.4% at ss_cold and 0.75% at ff_hot at code 33
    (node voltages and the currents of one charge unit, both cascodes, M1, M2 and the loads saved)
    showed, 40 ns after the edge: VDDC down 49.2 mV, VCAS 4.5 mV behind it and the gate line PG
    2.5 mV behind it, the charge units' current down 1.7%, the cascodes' down 4.6% (X) and 3.1%
-   (Y), the on device's down 1.57 uA, of which the load took 1.14 uA, and the on-side drain down
-   24.4 mV. The cascodes' loss beyond the units' was CX rising against VDDC behind VCAS, which
-   takes the long units' V_SD (88 mV at ss_cold and 1.72 V, 4.4 U_T) into their triode edge. VCAS stayed
-   behind VDDC by up to 11 mV for 700 ns: about 11% of the step from its capacitance to nodes
-   that do not follow VDDC (38 fF to VBN, 37 fF to VSS, 30 fF to SD and SC, 10 fF to X and Y,
-   against 1.34 pF to VDDC), and its diode's current falling by 3 to 5% with VBN and MKN's drain.
+   (Y), the on device's down 1.57 uA, of which the load took 1.14 uA and the drain's own
+   capacitance the rest, and the on-side drain down 24.4 mV. The cascodes' current fell first (1.8% against 0.2% rise of the units' at 10 ns), as
+   VCAS and CX stayed behind VDDC while X held; CX then rose against VDDC by 6.8 mV at 60 ns,
+   which takes the long units' V_SD (88 mV at ss_cold and 1.72 V, 4.4 U_T) toward their triode
+   edge. VCAS stayed behind VDDC by up to 11 mV for 700 ns: about 11% of the step from its
+   capacitance to nodes that do not follow VDDC (38 fF to VBN, 37 fF to VSS, 30 fF to SD and SC,
+   10 fF to X and Y, against 1.34 pF to VDDC), and its diode's current falling by 3 to 5% with VBN
+   and MKN's drain.
    The same edge with one node at a time held ideal, on copies of the extraction: shift of the
    next turn and the turn after it, in ns:
 
@@ -675,8 +677,8 @@ start-up changes it read 0.20% at tt, 0.195% at ss_cold and 0.024% at ff_hot (``
 the signoff run of 2026-12-20 with the new floorplan and ota_n 0.18%, 0.010% and 0.074%. It has
 not been traced further.
 
-Supply step after the rework (open)
------------------------------------
+Supply step after the rework
+----------------------------
 The supply step at tt grew from 0.63% to 4.9% (``supply``, tt: 2.053 MHz at 1.62 V and
 2.153 MHz at 1.98 V). Both frequencies are read at 16 us, while V_G still slews from the rail
 and the gate line's precharge error decays differently at the two supplies, so the figure
@@ -914,8 +916,8 @@ old floorplan, -0.31 and 0.555 on the schematic, all the same day), and ``linear
 but other places for A, B and SC gave E from 0.09 to 0.43 at tt, the phase dependence of these
 figures. The timing-node wiring is no longer the main cause of either figure.
 
-Supply step and swing at 1.62 V (open)
---------------------------------------
+Supply step and swing at 1.62 V
+-------------------------------
 Row supply_step, bench ``supply`` (extracted core). With the start-up circuit of the entry
 above it read 2.98% at tt, 12.2% at ss_cold and 1.72% at ff_hot (2.29%, 15.8% and 1.91% before).
 The frequency falls as the supply rises: 1.926 and 1.869 MHz at tt, 2.083 and 1.828 MHz at
@@ -943,7 +945,9 @@ In the signoff run of 2026-12-20 with the new ota_n the row read 3.15%, 12.9% an
 
 The cascodes, the shorter pair and the low-threshold array switches took the row to 0.47%, 0.81%
 and 1.57% (clean-clone run of a9e99d1); see the entries from Charge current lost at the ramp top
-on. It stays open at ff_hot.
+on. With VCAS's bypass at 5 pF (Period deviation with supply ripple, item 10) it reads 1.24%,
+0.47% and 1.47% (spec step of the clean-clone run of ea9b3a5), within 1.5% at every corner; the
+supply deck still has no maximum step.
 
 Frequency at code 32 and its decomposition (open)
 -------------------------------------------------
