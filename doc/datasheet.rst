@@ -174,10 +174,10 @@ Only the total supply power is measured (power bench); the blocks' own currents 
 Results
 -------
 
-Every row below ran in the clean-clone ``.ci/run`` of 2026-12-21 on commit 9a9a662. The codes,
-e_factor, odd_codes and model decks run at a 0.5 ns maximum step. The other transient decks still
-have none, so their frequencies read high, by 2.6% at code 32 and tt (function bench against the
-model bench's whole-circuit run). The source of each figure is one of:
+Every row below ran in the clean-clone ``.ci/run`` of 2026-12-21 on commit bb094e9. The codes,
+e_factor, odd_codes and model decks run at a 0.5 ns maximum step and the ripple decks at 1 ns. The
+other transient decks still have none, so their frequencies read high, by 2.0% at code 32 and tt
+(function bench against the model bench's whole-circuit run). The source of each figure is one of:
 
 - W: the whole circuit in ngspice, ramp_core extracted from its layout (capacitance only) and
   every other block as a schematic;
@@ -216,35 +216,35 @@ pending are listed with their attempts in ``signoff/pending`` and ``doc/design_n
      - met
    * - frequency_code32
      - 1.90 to 2.10 MHz
-     - 2.002 to 2.136 MHz
-     - 1.872 to 2.062 MHz
-     - 2.250 to 2.420 MHz
+     - 1.982 to 2.156 MHz
+     - 1.827 to 2.075 MHz
+     - 2.231 to 2.473 MHz
      - W, 8 mismatch samples
      - pending
    * - supply_step
      - at most 1.5%
-     - 0.57%
-     - 0.05%
-     - 1.71%
+     - 1.24%
+     - 0.47%
+     - 1.47%
      - W
-     - pending
+     - met
    * - ripple_period
      - at most 2%
-     - 3.64%
-     - 3.72%
-     - 1.90%
+     - 1.28%
+     - 1.83%
+     - 0.34%
      - W
-     - pending
+     - met
    * - slope_linearity
      - at most 1.5% of swing
-     - 2.46%
-     - 2.44%
-     - 3.26%
+     - 2.18%
+     - 2.29%
+     - 3.86%
      - W
      - pending
    * - code_linearity_transistors
      - at most 4%
-     - 3.11%
+     - 3.24%
      -
      -
      - W
@@ -252,8 +252,8 @@ pending are listed with their attempts in ``signoff/pending`` and ``doc/design_n
    * - startup
      - at most 20 us
      - 11.6 us
-     - 12.2 us
-     - 9.44 us
+     - 11.1 us
+     - 9.41 us
      - W
      - met
    * - power
@@ -265,7 +265,7 @@ pending are listed with their attempts in ``signoff/pending`` and ``doc/design_n
      - met
    * - tempco (stretch)
      - at most 300 ppm/C
-     - 341 ppm/C
+     - 307 ppm/C
      -
      -
      - W
@@ -279,8 +279,8 @@ pending are listed with their attempts in ``signoff/pending`` and ``doc/design_n
      - met
    * - replica_loop_stability
      - at least 45 deg
-     - 73.1 deg
-     - 70.6 deg
+     - 73.0 deg
+     - 70.4 deg
      - 78.0 deg
      - W, ac
      - met
@@ -293,16 +293,16 @@ pending are listed with their attempts in ``signoff/pending`` and ``doc/design_n
      - met
    * - model_agreement
      - at most 2%
-     - 0.44%
-     - 0.40%
-     - 0.69%
+     - 0.48%
+     - 0.32%
+     - 0.70%
      - M
      - met
    * - code_linearity_model
      - at most 4%
-     - 3.03%
-     - 3.49%
-     - 7.03%
+     - 3.09%
+     - 3.62%
+     - 7.07%
      - M
      - pending
    * - counter_bench
@@ -342,100 +342,100 @@ pending are listed with their attempts in ``signoff/pending`` and ``doc/design_n
      - met
    * - node_window_top
      - at least 0.1 V
-     - 0.414 V
-     - 0.252 V
-     - 0.664 V
+     - 0.409 V
+     - 0.254 V
+     - 0.666 V
      - W at 1.62 V
      - met
    * - node_window_on_device
      - at least 0.1 V
-     - 0.414 V
-     - 0.592 V
-     - 0.179 V
+     - 0.413 V
+     - 0.593 V
+     - 0.176 V
      - W at 1.62 V
      - met
    * - node_window_bottom
      - at least 0.2 V
-     - 0.783 V
-     - 0.923 V
+     - 0.781 V
+     - 0.922 V
      - 0.612 V
      - W at 1.62 V
      - met
    * - capacitor_swing
      - 0.2375 to 0.2625 V
-     - 0.254 V
+     - 0.256 V
      - 0.255 V
-     - 0.228 V
+     - 0.226 V
      - W at 1.62 V
      - pending
    * - fixed_error
      - -0.25 to 0.25
-     - 0.670
-     - 0.630
+     - 0.709
+     - 0.654
      - 1.616
      - W
      - pending
    * - clock_duty
      - at most 0.1%
-     - 0.472%
-     - 0.215%
-     - 0.347%
+     - 0.050%
+     - 0.512%
+     - 0.510%
      - W
      - pending
    * - codes_below_16
      - at most 1%
-     - 0.04%
-     - 0.75%
-     - 0.05%
+     - 0.11%
+     - 0.85%
+     - 0.08%
      - W
      - met
    * - recovery_code_step
      - at most 20 us
-     - 0.95 us
-     - 1.99 us
-     - 0.84 us
+     - 0.97 us
+     - 2.02 us
+     - 1.25 us
      - W
      - met
    * - recovery_code_back
      - at most 20 us
-     - 0.48 us
-     - 0.43 us
-     - 0.37 us
+     - 0.47 us
+     - 0.26 us
+     - 0.27 us
      - W
      - met
    * - recovery_enable
      - at most 20 us
-     - 10.7 us
-     - 9.02 us
-     - 8.47 us
+     - 11.4 us
+     - 6.20 us
+     - 8.48 us
      - W
      - met
    * - recovery_clock
      - at most 20 us
-     - 15.0 us
-     - 16.5 us
-     - 10.6 us
+     - 15.2 us
+     - 16.6 us
+     - 11.0 us
      - W
      - met
    * - ripple_detuned_code
      - at most 2%
-     - 1.48%
-     - 2.41%
-     - 1.68%
+     - 1.16%
+     - 1.28%
+     - 0.25%
      - W
-     - pending
+     - met
    * - turn_step
      - at most 10 mV
-     - 19.3 mV
+     - 23.3 mV
      - 37.5 mV
-     - 11.2 mV
+     - 9.98 mV
      - W
      - pending
    * - supply_kick
      - at most 5 mV
-     - 124 mV
-     - 142 mV
-     - 11.3 mV
+     - 19.8 mV
+     - 28.6 mV
+     - 9.59 mV
      - W
      - pending
    * - standby_current
@@ -448,8 +448,8 @@ pending are listed with their attempts in ``signoff/pending`` and ``doc/design_n
    * - core_frequency (ramp_core)
      - 1.6 to 2.8 MHz
      - 1.72 MHz
-     - 1.30 MHz
-     - 2.78 MHz
+     - 1.31 MHz
+     - 2.798 MHz
      - C
      - pending
 
@@ -463,29 +463,29 @@ The main operating points from the same run are below.
      - ss_cold
      - ff_hot
    * - frequency at code 32 (function bench)
-     - 2.049 MHz
-     - 1.947 MHz
-     - 2.327 MHz
+     - 2.070 MHz
+     - 1.969 MHz
+     - 2.338 MHz
    * - frequency at code 16 and code 64 (e_factor bench)
-     - 4.049 and 1.042 MHz
-     - 3.842 and 0.981 MHz
-     - 4.491 and 1.195 MHz
+     - 3.991 and 1.030 MHz
+     - 3.791 and 0.977 MHz
+     - 4.417 and 1.186 MHz
    * - swing across the capacitor at 1.62 V and at 1.98 V (window bench)
-     - 0.256 and 0.261 V
+     - 0.256 and 0.257 V
      - 0.255 and 0.270 V
-     - 0.232 and 0.228 V
+     - 0.226 and 0.224 V
    * - V_G at 1.62 V (window bench)
      - 0.810 V
      - 0.937 V
      - 0.690 V
    * - slope over the last tenth of each ramp against mid-ramp, worst and mean, at 1.62 V (window bench)
-     - -9.6% and -7.7%
-     - -14.0% and -10.9%
-     - -15.0% and -9.0%
+     - -12.1% and -9.0%
+     - -15.4% and -10.4%
+     - -9.3% and -7.4%
    * - V_SD of the ramping node's cascode and of its source with degeneration at the ramp top, 1.62 V (window bench)
-     - 0.195 and 0.203 V
-     - 0.099 and 0.138 V
-     - 0.330 and 0.313 V
+     - 0.190 and 0.204 V
+     - 0.098 and 0.138 V
+     - 0.344 and 0.314 V
    * - supply current with EN low (standby bench)
      - 0.74 uA
      - 0.53 uA
@@ -497,8 +497,9 @@ The main operating points from the same run are below.
 
 The cascodes hold the charge current to the ramp top at ss_cold and 1.62 V, where the slope of the
 landed circuit fell 21% over the last tenth of each ramp (probe on the schematic). What the window
-bench still reads over that tenth is the off device starting to conduct before the turn, which at
-ff_hot, with the cascode saturated by 0.33 V, is the largest. The swing at ff_hot sits 7% under
+bench still reads over that tenth at ff_hot, with the cascode saturated by 0.34 V, is the off device
+starting to conduct before the turn; at ss_cold, where it reads most, the cascode keeps 0.098 V at
+the ramp top. The swing at ff_hot sits 10% under
 V_SW, which sets the frequency, the capacitor_swing miss and part of code_linearity_model there
 (``doc/design_notes.rst``).
 
@@ -519,20 +520,20 @@ each amplifier's offset 0.6%, replica matching 1.2%), 4.9% in all. Measured on t
      - run
    * - replica residual (swing against V_SW, tt to ff_hot)
      - 1.2%
-     - +2% at tt, -9% at ff_hot
-     - window bench, 9a9a662
+     - +2% at tt, -10% at ff_hot
+     - window bench, bb094e9
    * - E over the corners, E / 32
      - 0.8%
-     - 3.1% (E 0.63 to 1.62)
-     - e_factor bench, 9a9a662
+     - 3.0% (E 0.65 to 1.62)
+     - e_factor bench, bb094e9
    * - duty of CLK_REF, 40 to 60%
      - 0.4% with settling
-     - 0.22 to 0.47%
-     - duty bench, 9a9a662
+     - 0.05 to 0.51%
+     - duty bench, bb094e9
    * - mismatch, 8 samples (half their range)
      - 2.0% at 3 sigma
-     - 3.2% at tt, 4.8% at ss_cold, 3.6% at ff_hot
-     - freq bench, 9a9a662
+     - 4.2% at tt, 6.3% at ss_cold, 5.2% at ff_hot
+     - freq bench, bb094e9
 
 Both parts are over budget, the PVT part mostly through the swing at ff_hot and E, so the
 frequency at code 32 misses at every corner with its samples (row frequency_code32, pending). The
@@ -830,7 +831,7 @@ core's points at codes 16, 32 and 64 (circles) and the whole circuit at code 32 
 .. image:: model_supply_temp.png
 
 Frequency at code 32 against VDD (the model's line through each corner's supply; at tt it runs
-through 1.8 and 1.98 V and gives +0.34% from 1.62 to 1.98 V, where the supply bench finds -0.57%)
+through 1.8 and 1.98 V and gives +0.34% from 1.62 to 1.98 V, where the supply bench finds -1.24%)
 and against temperature at tt.
 
 .. image:: model_ripple.png
@@ -838,7 +839,7 @@ and against temperature at tt.
 Largest period deviation from the clean period under a 100 mVpp sine on VDD, over one ripple
 cycle and at least 20 periods, from 10 kHz to 20 MHz. The model holds only the static slope
 s_vdd, so this is the slow-ripple limit (0.047% at tt, 0.21% at tt and -40 C); the supply edges'
-kicks, which set the transistor ripple rows (3.64% at tt), are not in it.
+kicks, which set the transistor ripple rows (1.28% at tt), are not in it.
 
 No jitter figure is given: none was estimated, neither from ``.noise`` nor otherwise.
 

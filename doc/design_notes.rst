@@ -946,7 +946,7 @@ In the signoff run of 2026-12-20 with the new ota_n the row read 3.15%, 12.9% an
 The cascodes, the shorter pair and the low-threshold array switches took the row to 0.47%, 0.81%
 and 1.57% (clean-clone run of a9e99d1); see the entries from Charge current lost at the ramp top
 on. With VCAS's bypass at 5 pF (Period deviation with supply ripple, item 10) it reads 1.24%,
-0.47% and 1.47% (spec step of the clean-clone run of ea9b3a5), within 1.5% at every corner; the
+0.47% and 1.47% (clean-clone run of bb094e9), within 1.5% at every corner; the
 supply deck still has no maximum step.
 
 Frequency at code 32 and its decomposition (open)
@@ -1300,6 +1300,11 @@ s, faults step 829 s). Measured alone at tt, the codes run costs about 22 CPU-mi
 e_factor run 7, an odd_codes run 10 (15 to 16 at ss_cold and ff_hot), and a model bench run
 about 21 (``make model-curves``, five runs in 107 CPU-minutes). The 200 CPU-minutes that a 2-core
 machine allows in CI's 120 minutes are not met, and no bench was cut to meet them.
+
+The clean-clone ``.ci/run`` of bb094e9, with the ripple decks also at a 1 ns maximum step, took
+60 minutes on 8 cores and 340 CPU-minutes of user time (spec step 2216 s, faults step 1261 s).
+A ripple run at 1 ns took 317 to 341 CPU-seconds at code 32 (one run at each corner, beside
+other runs).
 
 Code spread read at a coarse step
 ---------------------------------

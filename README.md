@@ -43,16 +43,17 @@ in Magic, and every whole-circuit deck simulates its extraction. The design is d
 
 The plot is the last 3 us of the function bench at tt and code 32 on the extracted core, drawn
 with `benches/measure.py function ... --plot` (as `make main` does) from the clean-clone run of
-2026-12-21 on commit 9a9a662.
+2026-12-21 on commit bb094e9.
 
 ## Results
 
-Every row ran in the clean-clone `.ci/run` of 2026-12-21 on commit 9a9a662, which ended SIGNOFF
+Every row ran in the clean-clone `.ci/run` of 2026-12-21 on commit bb094e9, which ended SIGNOFF
 OPEN: the transistor rows on the whole circuit with the extracted core (capacitance only) and the
 other blocks as schematics, the model rows on the real-number model whose parameters come from block
 simulations at the same corner, the counter rows on its RTL in Icarus and on the routed counter from
-OpenROAD. The codes, e_factor, odd_codes and model decks run at a 0.5 ns maximum step; the other
-transient decks have none yet, so their frequencies read high (2.6% at code 32 and tt). The
+OpenROAD. The codes, e_factor, odd_codes and model decks run at a 0.5 ns maximum step and the
+ripple decks at 1 ns; the other transient decks have none yet, so their frequencies read high (2.0%
+at code 32 and tt). The
 datasheet's results table names the source of each figure. Frequency at code 32 is the range of its
 8 mismatch samples. No row is signed off, and `signoff/pending` lists every miss with its attempts.
 
@@ -60,19 +61,19 @@ datasheet's results table names the source of each figure. Frequency at code 32 
 |---|---|---|---|---|---|
 | function_typical | 19 to 28 cycles in 12 us | 24 | | | met |
 | function_corners | 19 to 28 cycles in 12 us | 24 | 23 | 28 | met |
-| frequency_code32 | 1.90 to 2.10 MHz | 2.002 to 2.136 | 1.872 to 2.062 | 2.250 to 2.420 | pending |
-| supply_step | at most 1.5% | 0.57% | 0.05% | 1.71% | pending |
-| ripple_period | at most 2% | 3.64% | 3.72% | 1.90% | pending |
-| slope_linearity | at most 1.5% of swing | 2.46% | 2.44% | 3.26% | pending |
-| code_linearity_transistors | at most 4% | 3.11% | | | met |
-| startup | at most 20 us | 11.6 us | 12.2 us | 9.44 us | met |
+| frequency_code32 | 1.90 to 2.10 MHz | 1.982 to 2.156 | 1.827 to 2.075 | 2.231 to 2.473 | pending |
+| supply_step | at most 1.5% | 1.24% | 0.47% | 1.47% | met |
+| ripple_period | at most 2% | 1.28% | 1.83% | 0.34% | met |
+| slope_linearity | at most 1.5% of swing | 2.18% | 2.29% | 3.86% | pending |
+| code_linearity_transistors | at most 4% | 3.24% | | | met |
+| startup | at most 20 us | 11.6 us | 11.1 us | 9.41 us | met |
 | power | at most 0.9 mW | 0.165 mW | | | met |
-| tempco (stretch) | at most 300 ppm/C | 341 ppm/C | | | missed, gates nothing |
+| tempco (stretch) | at most 300 ppm/C | 307 ppm/C | | | missed, gates nothing |
 | vi_loop_stability | at least 45 deg | 60.3 deg | 67.4 deg | 51.2 deg | met |
-| replica_loop_stability | at least 45 deg | 73.1 deg | 70.6 deg | 78.0 deg | met |
+| replica_loop_stability | at least 45 deg | 73.0 deg | 70.4 deg | 78.0 deg | met |
 | bias_startup | at most 5 us | 1.38 us | 1.22 us | 1.12 us | met |
-| model_agreement | at most 2% | 0.44% | 0.40% | 0.69% | met |
-| code_linearity_model | at most 4% | 3.03% | 3.49% | 7.03% | pending |
+| model_agreement | at most 2% | 0.48% | 0.32% | 0.70% | met |
+| code_linearity_model | at most 4% | 3.09% | 3.62% | 7.07% | pending |
 | counter_bench | 0 failed checks | 0 | | | met |
 | counter_reset | 0 unknown outputs | 0 | | | met |
 | counter_setup_slack | at least 0 ns | 7.12 ns (slow and fast Liberty) | | | met |
@@ -83,26 +84,26 @@ The project's own rows answer the design review (`doc/design_review.rst`):
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| node_window_top | at least 0.1 V | 0.414 V | 0.252 V | 0.664 V | met |
-| node_window_on_device | at least 0.1 V | 0.414 V | 0.592 V | 0.179 V | met |
-| node_window_bottom | at least 0.2 V | 0.783 V | 0.923 V | 0.612 V | met |
-| capacitor_swing | 0.2375 to 0.2625 V | 0.254 V | 0.255 V | 0.228 V | pending |
-| fixed_error | -0.25 to 0.25 | 0.670 | 0.630 | 1.616 | pending |
-| turn_step | at most 10 mV | 19.3 mV | 37.5 mV | 11.2 mV | pending |
-| clock_duty | at most 0.1% | 0.472% | 0.215% | 0.347% | pending |
-| codes_below_16 | at most 1% | 0.04% | 0.75% | 0.05% | met |
-| recovery_code_step | at most 20 us | 0.95 us | 1.99 us | 0.84 us | met |
-| recovery_code_back | at most 20 us | 0.48 us | 0.43 us | 0.37 us | met |
-| recovery_enable | at most 20 us | 10.7 us | 9.02 us | 8.47 us | met |
-| recovery_clock | at most 20 us | 15.0 us | 16.5 us | 10.6 us | met |
-| ripple_detuned_code | at most 2% | 1.48% | 2.41% | 1.68% | pending |
-| supply_kick | at most 5 mV | 124 mV | 142 mV | 11.3 mV | pending |
+| node_window_top | at least 0.1 V | 0.409 V | 0.254 V | 0.666 V | met |
+| node_window_on_device | at least 0.1 V | 0.413 V | 0.593 V | 0.176 V | met |
+| node_window_bottom | at least 0.2 V | 0.781 V | 0.922 V | 0.612 V | met |
+| capacitor_swing | 0.2375 to 0.2625 V | 0.256 V | 0.255 V | 0.226 V | pending |
+| fixed_error | -0.25 to 0.25 | 0.709 | 0.654 | 1.616 | pending |
+| turn_step | at most 10 mV | 23.3 mV | 37.5 mV | 9.98 mV | pending |
+| clock_duty | at most 0.1% | 0.050% | 0.512% | 0.510% | pending |
+| codes_below_16 | at most 1% | 0.11% | 0.85% | 0.08% | met |
+| recovery_code_step | at most 20 us | 0.97 us | 2.02 us | 1.25 us | met |
+| recovery_code_back | at most 20 us | 0.47 us | 0.26 us | 0.27 us | met |
+| recovery_enable | at most 20 us | 11.4 us | 6.20 us | 8.48 us | met |
+| recovery_clock | at most 20 us | 15.2 us | 16.6 us | 11.0 us | met |
+| ripple_detuned_code | at most 2% | 1.16% | 1.28% | 0.25% | met |
+| supply_kick | at most 5 mV | 19.8 mV | 28.6 mV | 9.59 mV | pending |
 | standby_current | at most 10 uA | 0.74 uA | 0.53 uA | 2.49 uA | met |
 
 The drawn core is judged alone by `signoff run signoff/ramp_core.toml` (same run): DRC and LVS
 pass, its extraction is simulated, the planted layout fault fails LVS, and its block row
 core_frequency (1.6 to 2.8 MHz with V_G held by the bench) reads 1.72 MHz at tt, 1.31 MHz at
-ss_cold and 2.80 MHz at ff_hot, so it is pending. What is pending, and why, is in
+ss_cold and 2.798 MHz at ff_hot, so it is pending at ss_cold. What is pending, and why, is in
 `signoff/pending` and `doc/design_notes.rst`.
 
 ## Use
