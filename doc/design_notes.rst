@@ -1267,9 +1267,10 @@ direction (per-edge reading of the ripple run at tt). Attempts on the kick:
    25.6 mV in the bench and 3.25% on ripple_period at tt (3.46% without). The drain still drifted
    by 13 to 17 mV after a falling edge, so V_G is not the path; not kept.
 
-The probe of item 9 of Period deviation with supply ripple traced the drift at ss_cold: the
-charge current falls after a falling edge because VCAS and the gate line stay behind VDDC, and
-the on-side drain follows the on device's current. With VCAS's bypass at 5 pF the row reads
+The probe of item 9 of Period deviation with supply ripple traced part of the drift at ss_cold:
+the charge current falls after a falling edge because VCAS and the gate line stay behind VDDC,
+and the on-side drain follows the on device's current. The drift that remains with VCAS held was
+not traced. With VCAS's bypass at 5 pF the row reads
 19.8, 28.6 and 9.6 mV at tt, ss_cold and ff_hot (``signoff sim``, 1 ns step), a figure that
 does not settle with the step (item 8 there).
 
